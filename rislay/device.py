@@ -1,0 +1,136 @@
+"""Unit transistors drawn by the kit's generators, and their measured geometry."""
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import magic
+from .tech import LAYERS, SizeError, device as device_kind, to_grid, um
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One generator call: nf fingers of width w and length l (grid steps)."""
+
+    device: str
+    w: int
+    l: int
+    nf: int
+
+    @classmethod
+    def from_um(cls, device, w, l, nf):
+        kind = device_kind(device)
+        w_steps = to_grid(w, "w")
+        l_steps = to_grid(l, "l")
+        if w_steps < kind.w_min:
+            raise SizeError(f"w = {w} um is below the minimum {um(kind.w_min)} um of {device}")
+        if l_steps < kind.l_min:
+            raise SizeError(f"l = {l} um is below the minimum {um(kind.l_min)} um of {device}")
+        if l_steps > kind.l_max:
+            raise SizeError(f"l = {l} um is above {um(kind.l_max)} um, where the models of {device} end")
+        if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
+            raise SizeError(f"nf = {nf!r} must be a whole number of fingers, at least 1")
+        return cls(device, w_steps, l_steps, nf)
+
+    @property
+    def kind(self):
+        return device_kind(self.device)
+
+    @property
+    def key(self):
+        return f"{self.device}_w{self.w}_l{self.l}_nf{self.nf}"
+
+    def gencell(self, instance, x, y):
+        """Tcl that places the unit with its bounding box's lower left at (x, y)."""
+        return [
+            f"box values {um(x)}um {um(y)}um {um(x)}um {um(y)}um",
+            f"magic::gencell sky130::{self.kind.model} {instance} "
+            f"w {um(self.w)} l {um(self.l)} nf {self.nf} m 1 guard 0 topc 1 botc 0",
+        ]
+
+
+@dataclass
+class Geometry:
+    """Where the generator put a unit's shapes, in grid steps from its lower left."""
+
+    width: int
+    height: int
+    diff: tuple
+    gates: list
+    strips: list
+    top_pads: list
+    bottom_pads: list
+    extra: dict = field(default_factory=dict)
+
+    def to_json(self):
+        return json.dumps(self.__dict__)
+
+    @classmethod
+    def from_json(cls, text):
+        data = json.loads(text)
+        for key in ("diff",):
+            data[key] = tuple(data[key])
+        for key in ("gates", "strips", "top_pads", "bottom_pads"):
+            data[key] = [tuple(item) for item in data[key]]
+        return cls(**data)
+
+
+def probe(unit, run_dir):
+    """Draw the unit alone, read its GDS back and return its Geometry."""
+    run_dir = Path(run_dir)
+    cache = run_dir / f"{unit.key}.json"
+    if cache.is_file():
+        return Geometry.from_json(cache.read_text())
+    top = f"probe_{unit.key}"
+    script = magic.Tcl(top)
+    for line in unit.gencell("unit", 0, 0):
+        script.add(line)
+    magic.run(script.text(), run_dir, name=top, expect=[f"{top}.gds"])
+    geometry = read_geometry(run_dir / f"{top}.gds", unit)
+    cache.write_text(geometry.to_json())
+    return geometry
+
+
+def read_geometry(gds_path, unit):
+    """Shapes of a unit placed at the origin, the lower left of Magic's box."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    top = layout.top_cell()
+    scale = layout.dbu * 1000 / 5
+
+    def region(name):
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index)).merged()
+
+    def boxes(shapes):
+        found = []
+        for polygon in shapes.each():
+            box = polygon.bbox()
+            found.append(tuple(round(value * scale) for value in (box.left, box.bottom, box.right, box.top)))
+        return sorted(found)
+
+    diffs = boxes(region("diff"))
+    if len(diffs) != 1:
+        raise SizeError(f"unit {unit.key}: expected one diffusion, found {len(diffs)}")
+    diff = diffs[0]
+    metal = boxes(region("met1"))
+    strips = [box for box in metal if box[1] >= diff[1] and box[3] <= diff[3]]
+    top_pads = [box for box in metal if box[1] >= diff[3]]
+    bottom_pads = [box for box in metal if box[3] <= diff[1]]
+    gates = boxes(region("poly") & region("diff"))
+    if len(strips) != unit.nf + 1:
+        raise SizeError(f"unit {unit.key}: expected {unit.nf + 1} contact strips, found {len(strips)}")
+    if len(gates) != unit.nf or len(top_pads) + len(bottom_pads) != unit.nf:
+        raise SizeError(f"unit {unit.key}: expected {unit.nf} gates and gate contacts, "
+                        f"found {len(gates)} and {len(top_pads) + len(bottom_pads)}")
+    drawn = boxes(region("diff") + region("poly") + region("li") + region("met1") + region("nwell"))
+    if min(box[0] for box in drawn) < 0 or min(box[1] for box in drawn) < 0:
+        raise SizeError(f"unit {unit.key}: drawn shapes lie left of or below the placement point")
+    return Geometry(
+        width=max(box[2] for box in drawn), height=max(box[3] for box in drawn),
+        diff=diff, gates=gates, strips=sorted(strips), top_pads=sorted(top_pads),
+        bottom_pads=sorted(bottom_pads))
