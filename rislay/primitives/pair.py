@@ -127,6 +127,8 @@ class Pair:
             for number, strip in enumerate(unit.strips):
                 net = source_net if number % 2 == 0 else drain_net
                 middle = x + (strip[0] + strip[2]) // 2
+                # the generator's strip is narrower than via1 at its ends, so widen it
+                shapes.append(("metal1", (middle - via // 2, strip[1], middle + via // 2, strip[3])))
                 shapes.append(("via1", (middle - via // 2, strip[1] + RULES["via1_m1_end"],
                                         middle + via // 2, strip[3] - RULES["via1_m1_end"])))
                 strip_stubs.append((net, middle, strip[3]))
