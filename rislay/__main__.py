@@ -1,12 +1,12 @@
-"""Command line: python -m rislay build|config|bench|check|time-units."""
+"""Command line: python -m rislay build|config|bench|check|timing."""
 
 import argparse
+import shutil
 import sys
 import time
 from pathlib import Path
 
-from . import generate, sweep
-from .device import probe
+from . import generate, magic, sweep
 from .magic import MagicError
 from .tech import SizeError
 
@@ -51,19 +51,32 @@ def check(args):
     print(f"{args.sweep}: {len(cells)} cells, every size legal")
 
 
-def time_units(args):
-    """Time the bare generator call of every unit of the sweep, one Magic run each."""
+def timing(args):
+    """Sweep build against bare generator calls for the same units, one Magic run per cell each."""
     cells = sweep.load(args.sweep)
-    total = 0.0
+    out = Path(args.out)
+    if out.exists():
+        shutil.rmtree(out)
+    start = time.monotonic()
     for cell in cells:
-        folder = Path(args.out) / cell.name
-        start = time.monotonic()
+        cell.build(out / "cells")
+    built = time.monotonic() - start
+
+    start = time.monotonic()
+    for cell in cells:
+        script = magic.Tcl(f"bare_{cell.name}")
+        pitch = cell.unit.w * cell.nf + 4000
         for index in range(len(cell.row)):
-            probe(cell.unit, folder / f"unit{index}")
-        spent = time.monotonic() - start
-        total += spent
-        print(f"{cell.name}: {len(cell.row)} bare unit runs in {spent:.2f} s")
-    print(f"bare unit runs in all: {total:.2f} s")
+            for line in cell.unit.gencell(f"u{index}", index * pitch, 0):
+                script.add(line)
+        magic.run(script.text(), out / "bare" / cell.name, name=f"bare_{cell.name}",
+                  expect=[f"bare_{cell.name}.gds"])
+    bare = time.monotonic() - start
+
+    units = sum(len(cell.row) for cell in cells)
+    print(f"sweep build: {len(cells)} cells, {units} units in {built:.2f} s")
+    print(f"bare generator calls: the same {units} units in {bare:.2f} s")
+    print(f"ratio: {built / bare:.2f}")
 
 
 def main(argv=None):
@@ -89,9 +102,9 @@ def main(argv=None):
     command = commands.add_parser("check", help="size check of every sweep entry")
     command.set_defaults(func=check)
 
-    command = commands.add_parser("time-units", help="time the bare generator calls")
+    command = commands.add_parser("timing", help="sweep build against bare generator calls")
     command.add_argument("--out", default="build/timing")
-    command.set_defaults(func=time_units)
+    command.set_defaults(func=timing)
 
     args = parser.parse_args(argv)
     try:

@@ -1,6 +1,7 @@
 """Magic Tcl writer and the batch runner."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -9,6 +10,9 @@ from .tech import um
 
 DONE_MARK = "RISLAY-DONE"
 ERROR_MARK = "RISLAY-ERROR"
+
+# Magic reports some failed commands, a bad layer name among them, only in its output
+COMPLAINT = re.compile(r"^(Unrecognized|Unknown|Error|Usage|Invalid|Bad)\b")
 
 
 class MagicError(RuntimeError):
@@ -95,6 +99,10 @@ def run(script_text, run_dir, name="build", timeout=600, expect=()):
     output = result.stdout
     if ERROR_MARK in output or DONE_MARK not in output or result.returncode != 0:
         raise MagicError(f"magic failed in {run_dir} (exit {result.returncode})\n" + _tail(output))
+    script_output = output.split(f'Loading "{script.name}" from command line.', 1)[-1]
+    complaints = [line for line in script_output.splitlines() if COMPLAINT.match(line)]
+    if complaints:
+        raise MagicError(f"magic complained in {run_dir}: {complaints[0]}\n" + _tail(output))
     for expected in expect:
         if not (run_dir / expected).is_file():
             raise MagicError(f"magic wrote no {expected} in {run_dir}\n" + _tail(output))

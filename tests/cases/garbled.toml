@@ -1,0 +1,4 @@
+[[pair]]
+name = "pair_broken"
+device = "nfet_01v8
+w = "1"

@@ -1,0 +1,57 @@
+import pytest
+
+from rislay.primitives.pair import Pair
+from rislay.tech import SizeError, to_grid, um
+
+
+def pair(**changes):
+    sizes = dict(name="pair_case", device="nfet_01v8", w="0.42", l="0.15", nf=1, units=2)
+    sizes.update(changes)
+    return Pair(**sizes)
+
+
+@pytest.mark.parametrize("changes, words", [
+    (dict(w="0.423"), ["w = 0.423", "grid"]),
+    (dict(l="0.152"), ["l = 0.152", "grid"]),
+    (dict(w="0.415"), ["w = 0.415", "minimum 0.42"]),
+    (dict(l="0.145"), ["l = 0.145", "minimum 0.15"]),
+    (dict(device="pfet_01v8_lvt", l="0.345"), ["l = 0.345", "minimum 0.35", "pfet_01v8_lvt"]),
+    (dict(l="20.005"), ["l = 20.005", "models"]),
+    (dict(units=3), ["units = 3", "odd"]),
+    (dict(units=1), ["units = 1", "at least 2"]),
+    (dict(device="nokit"), ["device = 'nokit'", "unknown"]),
+    (dict(nf=0), ["nf = 0"]),
+    (dict(w="wide"), ["w = 'wide'", "not a number"]),
+])
+def test_refused(changes, words, tmp_path):
+    with pytest.raises(SizeError) as refused:
+        pair(**changes).build(tmp_path / "out")
+    for word in words:
+        assert word in str(refused.value)
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("changes", [
+    dict(w="0.425"),
+    dict(l="0.155"),
+    dict(device="pfet_01v8_lvt", l="0.35"),
+    dict(units=2),
+    dict(l="20"),
+])
+def test_just_inside_builds(changes, tmp_path):
+    cell = pair(**changes)
+    gds = cell.build(tmp_path)
+    assert gds.is_file() and gds.stat().st_size > 0
+    assert (tmp_path / cell.name / f"{cell.name}.spice").is_file()
+
+
+def test_grid_is_exact():
+    assert to_grid("0.42", "w") == 84
+    assert to_grid(1, "w") == 200
+    assert um(84) == "0.42"
+    assert um(200) == "1"
+    assert um(1) == "0.005"
+    with pytest.raises(SizeError):
+        to_grid("0.4201", "w")
+    with pytest.raises(SizeError):
+        to_grid("nan", "w")

@@ -1,0 +1,55 @@
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+from rislay import generate, sweep
+from rislay.primitives.pair import Pair
+from rislay.tech import SizeError, to_grid
+
+
+def test_every_sweep_entry_passes_the_size_check():
+    cells = sweep.load(ROOT / "cells" / "sweep.toml")
+    assert len(cells) >= 6
+    for cell in cells:
+        Pair.from_entry({key: getattr(cell, key) for key in
+                         ("name", "device", "w", "l", "nf", "units", "dummies", "pattern")})
+
+
+def test_sweep_spans_what_the_plan_asks():
+    pairs = [cell for cell in sweep.load(ROOT / "cells" / "sweep.toml") if isinstance(cell, Pair)]
+    assert {cell.device for cell in pairs} >= {"nfet_01v8", "pfet_01v8_lvt"}
+    assert any(cell.units == 2 and cell.unit.w == cell.unit.kind.w_min
+               and cell.unit.l == cell.unit.kind.l_min for cell in pairs)
+    assert max(cell.unit.w * cell.nf * cell.units for cell in pairs) >= to_grid("100", "w")
+    assert len({cell.w for cell in pairs}) >= 3 and len({cell.l for cell in pairs}) >= 3
+
+
+def test_one_unit_per_half_is_refused():
+    with pytest.raises(SizeError, match="units = 1"):
+        sweep.load(CASES / "one_unit_per_half.toml")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("duplicate_name.toml", "appears twice"),
+    ("garbled.toml", "garbled.toml"),
+    ("no_such_sweep.toml", "no such sweep file"),
+])
+def test_bad_sweep_files_fail(case, words):
+    with pytest.raises(SizeError, match=words):
+        sweep.load(CASES / case)
+
+
+def test_bad_sweep_fails_on_the_command_line():
+    result = subprocess.run([sys.executable, "-m", "rislay", "--sweep",
+                             str(CASES / "one_unit_per_half.toml"), "check"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "units = 1" in result.stderr
+
+
+def test_generated_files_follow_the_sweep():
+    cells = sweep.load(ROOT / "cells" / "sweep.toml")
+    assert (ROOT / "signoff" / "primitives.toml").read_text() == generate.config_text(cells)
+    assert (ROOT / "benches" / "pair.sp").read_text() == generate.bench_text(cells)
