@@ -51,8 +51,9 @@ def pair_lines(index, pair):
     tag = f"p{index}"
     tail = f"{tail_current(pair):.4e}"
     lines = [f"* {pair.name}: {pair.device}, tail {tail} A"]
-    lines.append(f"x{tag} da_{tag} db_{tag} ga_{tag} gb_{tag} s_{tag} "
-                 f"{'0' if n else f's_{tag}'} {'0' if n else 'vdd'} {pair.name}")
+    # body and dummies on one net: ground for nfet, the source for pfet (its n-well)
+    body = "0" if n else f"s_{tag}"
+    lines.append(f"x{tag} da_{tag} db_{tag} ga_{tag} gb_{tag} s_{tag} {body} {body} {pair.name}")
     drain_level = "0.8" if n else "0.2"
     lines.append(f"vdr_{tag} dr_{tag} 0 {{{drain_level}*vdd}}")
     lines.append(f"vda_{tag} dr_{tag} da_{tag} 0")

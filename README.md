@@ -75,7 +75,9 @@ copied with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 `benches/pair.sp` drives every pair of the sweep at once. Both drains of a pair are held
 at one voltage (0.8 VDD for nfet pairs, 0.2 VDD for pfet pairs), the gates sit at
 VDD/2 plus and minus half of a common differential voltage, and an ideal tail current
-of 0.5 uA per um of gate width of one half feeds the source. The pfet n-well is tied to
-the source, as in the OTA. The offset is the differential voltage at which both drain
+of 0.5 uA per um of gate width of one half feeds the source. Body and dummies share one
+net: ground for an nfet pair, and the source for a pfet pair, whose n-well is tied to
+its source as in the OTA. A pfet dummy held at VDD while the well sits at the source
+would forward-bias its diffusion into the well. The offset is the differential voltage at which both drain
 currents are equal, found from the two points 0 and 100 uV, and printed as `offset_uv`
 after a line naming the cell.
