@@ -1,8 +1,9 @@
 # Rislay: every layout, netlist and sign-off from source
-PYTHON ?= python3
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
 RISLAY = $(PYTHON) -m rislay
 SOURCES := $(shell find rislay -name '*.py') cells/sweep.toml
-CELLS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(e["name"] for k in tomllib.load(open("cells/sweep.toml", "rb")).values() for e in k))')
+CELLS := $(shell python3 -c 'import tomllib; print(" ".join(e["name"] for k in tomllib.load(open("cells/sweep.toml", "rb")).values() for e in k))')
 BUILT := $(foreach cell,$(CELLS),build/cells/$(cell)/built)
 STAGE = scripts/stage
 
@@ -11,27 +12,33 @@ STAGE = scripts/stage
 
 all: signoff
 
+# the project and its test extras, in a Python 3.11 venv
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -e '.[test]'
+	touch $@
+
 cells: $(BUILT)
 
-build/cells/%/built: $(SOURCES)
+build/cells/%/built: $(SOURCES) $(VENV)/installed
 	$(RISLAY) build $*
 	touch $@
 
-generated:
+generated: $(VENV)/installed
 	$(RISLAY) config --check
 	$(RISLAY) bench --check
 
 signoff: generated cells
 	signoff run signoff/primitives.toml
 
-pytest:
+pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-timing:
+timing: $(VENV)/installed
 	$(RISLAY) timing
 
 test:

@@ -53,3 +53,12 @@ def test_generated_files_follow_the_sweep():
     cells = sweep.load(ROOT / "cells" / "sweep.toml")
     assert (ROOT / "signoff" / "primitives.toml").read_text() == generate.config_text(cells)
     assert (ROOT / "benches" / "pair.sp").read_text() == generate.bench_text(cells)
+
+
+def test_stale_generated_file_fails_the_check(tmp_path):
+    stale = tmp_path / "primitives.toml"
+    stale.write_text((ROOT / "signoff" / "primitives.toml").read_text().replace("pair_n_min", "pair_n_old"))
+    result = subprocess.run([sys.executable, "-m", "rislay", "config", "--check", "--config", str(stale)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "out of date" in result.stderr
