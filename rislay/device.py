@@ -1,7 +1,7 @@
 """Unit transistors drawn by the kit's generators, and their measured geometry."""
 
 import json
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import magic
@@ -60,7 +60,6 @@ class Geometry:
     strips: list
     top_pads: list
     bottom_pads: list
-    extra: dict = field(default_factory=dict)
 
     def to_json(self):
         return json.dumps(self.__dict__)
@@ -68,8 +67,7 @@ class Geometry:
     @classmethod
     def from_json(cls, text):
         data = json.loads(text)
-        for key in ("diff",):
-            data[key] = tuple(data[key])
+        data["diff"] = tuple(data["diff"])
         for key in ("gates", "strips", "top_pads", "bottom_pads"):
             data[key] = [tuple(item) for item in data[key]]
         return cls(**data)

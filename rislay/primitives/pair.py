@@ -26,7 +26,7 @@ TAP_HEIGHT = to_grid("0.41", "tap")
 NWELL_MARGIN = to_grid("0.4", "nwell")
 
 
-def sequence(units, pattern="ABBA"):
+def sequence(units):
     """Order of the halves along the row, without dummies."""
     return "ABBA" * (units // 2)
 
@@ -74,7 +74,7 @@ class Pair:
     @property
     def row(self):
         ends = "D" * self.dummies
-        return ends + sequence(self.units, self.pattern) + ends
+        return ends + sequence(self.units) + ends
 
     # layout
 
