@@ -3,7 +3,7 @@ VENV = .venv
 PYTHON ?= $(VENV)/bin/python
 RISLAY = $(PYTHON) -m rislay
 SOURCES := $(shell find rislay -name '*.py') cells/sweep.toml
-CELLS := $(shell python3 -c 'import tomllib; print(" ".join(e["name"] for k in tomllib.load(open("cells/sweep.toml", "rb")).values() for e in k))')
+CELLS := $(shell python3 -m rislay names)
 BUILT := $(foreach cell,$(CELLS),build/cells/$(cell)/built)
 STAGE = scripts/stage
 
@@ -19,6 +19,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 cells: $(BUILT)
+	@test -n "$(CELLS)" || { echo "no cells: cells/sweep.toml did not load"; exit 1; }
 
 build/cells/%/built: $(SOURCES) $(VENV)/installed
 	$(RISLAY) build $*
@@ -45,7 +46,7 @@ test:
 	$(STAGE) generated $(MAKE) --no-print-directory generated
 	$(STAGE) cells $(MAKE) --no-print-directory -j$$(nproc) cells
 	$(STAGE) pytest $(MAKE) --no-print-directory pytest
-	$(STAGE) signoff signoff run signoff/primitives.toml
+	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	$(STAGE) timing $(MAKE) --no-print-directory timing
 	@$(MAKE) --no-print-directory pending
 

@@ -1,4 +1,4 @@
-"""Command line: python -m rislay build|config|bench|check|timing."""
+"""Command line: python -m rislay build|config|bench|names|check|timing."""
 
 import argparse
 import shutil
@@ -17,8 +17,13 @@ BENCH = "benches/pair.sp"
 
 def build(args):
     cells = sweep.load(args.sweep)
-    chosen = cells if not args.cells else [sweep.by_name(args.sweep, name) for name in args.cells]
-    for cell in chosen:
+    if args.cells:
+        known = {cell.name: cell for cell in cells}
+        missing = [name for name in args.cells if name not in known]
+        if missing:
+            raise SizeError(f"{args.sweep}: no cell named {missing[0]!r}")
+        cells = [known[name] for name in args.cells]
+    for cell in cells:
         start = time.monotonic()
         cell.build(args.out)
         print(f"built {cell.name} in {time.monotonic() - start:.2f} s")
@@ -29,7 +34,8 @@ def write_if_changed(path, text, check):
     old = path.read_text() if path.is_file() else None
     if check:
         if old != text:
-            raise SizeError(f"{path} is out of date with the sweep: run python -m rislay config bench")
+            raise SizeError(f"{path} is out of date with the sweep: run python -m rislay config "
+                            "and python -m rislay bench")
         print(f"{path} is up to date")
         return
     if old != text:
@@ -44,6 +50,10 @@ def config(args):
 
 def bench(args):
     write_if_changed(args.bench, generate.bench_text(sweep.load(args.sweep)), args.check)
+
+
+def names(args):
+    print(" ".join(cell.name for cell in sweep.load(args.sweep)))
 
 
 def check(args):
@@ -98,6 +108,9 @@ def main(argv=None):
     command.add_argument("--bench", default=BENCH)
     command.add_argument("--check", action="store_true")
     command.set_defaults(func=bench)
+
+    command = commands.add_parser("names", help="print the cell names of the sweep")
+    command.set_defaults(func=names)
 
     command = commands.add_parser("check", help="size check of every sweep entry")
     command.set_defaults(func=check)

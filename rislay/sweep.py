@@ -34,9 +34,3 @@ def load(path):
         raise SizeError(f"{path}: no cells")
     return cells
 
-
-def by_name(path, name):
-    for cell in load(path):
-        if cell.name == name:
-            return cell
-    raise SizeError(f"{path}: no cell named {name!r}")

@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -10,11 +11,10 @@ from rislay.tech import SizeError, to_grid
 
 
 def test_every_sweep_entry_passes_the_size_check():
-    cells = sweep.load(ROOT / "cells" / "sweep.toml")
-    assert len(cells) >= 6
-    for cell in cells:
-        Pair.from_entry({key: getattr(cell, key) for key in
-                         ("name", "device", "w", "l", "nf", "units", "dummies", "pattern")})
+    entries = tomllib.loads((ROOT / "cells" / "sweep.toml").read_text())["pair"]
+    assert len(entries) >= 6
+    for entry in entries:
+        Pair.from_entry(entry)
 
 
 def test_sweep_spans_what_the_plan_asks():
@@ -62,3 +62,11 @@ def test_stale_generated_file_fails_the_check(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "out of date" in result.stderr
+
+
+def test_unknown_cell_name_fails_the_build(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "rislay", "build", "pair_nokit", "--out", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "no cell named 'pair_nokit'" in result.stderr
+    assert not any(tmp_path.iterdir())
