@@ -1,10 +1,17 @@
 Design review
 =============
 
-The first plan of the project was reviewed for faults in ordinary operation, at limits
-and against its budgets. Nine faults came back. Each row below gives the failing case,
-its severity, the fix and the test or run that holds it. A row whose test belongs to a
-later release says "not built yet".
+The first plan of the project was given to three readers who had no part in it. One
+looked for faults in ordinary operation, one at limits and mode changes, and one against
+the budgets, and nine faults came back. A second reading of the plan against the
+specification, with nothing simulated, brought four more. A third worked the changed
+plan through with xschem, Magic and small ngspice runs and brought five. Each row below
+gives the failing case, its severity, the fix and the test or run that holds it. A row
+whose test does not exist yet says "Not built yet", and from row 10 on it names the
+issue that will build it.
+
+The four cases of *Cases from a second review of the plan* held for the plan and are
+rows 10 to 13.
 
 .. list-table::
    :header-rows: 1
@@ -56,9 +63,9 @@ later release says "not built yet".
      - The tail-shrunk fault drove the outputs to VSS, the gain never reached 0 dB and the
        GBW measure voided the run, so the fault was caught only by a crash.
      - medium
-     - ``gbw_mhz`` is the gain-bandwidth product in the 20 dB a decade region, always a
-       number, the output CM is printed, and the CMFB range covers a 30% top-current
-       error.
+     - ``gbw_mhz`` is always a number (row 13 makes it the 0 dB crossing, with 0 where
+       the gain never gets there), the output CM is printed, and the CMFB must hold the
+       output CM at the worst top-current error (row 16).
      - Not built yet: the ``tail_shrunk`` fault with a FAIL and a figure on ``spec:gbw``.
    * - 6
      - The sweep asked for a pair with one unit per half, which a one-dimensional common
@@ -92,3 +99,106 @@ later release says "not built yet".
        low supply only, and each issue times ``make test`` on two cores.
      - ``make test`` prints the time of each stage. The primitive stage is timed on two
        cores with ``taskset -c 0,1`` for each issue that adds runs.
+   * - 10
+     - The Monte Carlo swing had no end point. A 1.6 V sample whose CMFB pins one output
+       beyond +/-0.3 V differential still spans more than 2 Vpp when the sweep overdrives
+       it, and it passed.
+     - high
+     - The swing is the continuous range around balance where the incremental open-loop
+       gain across the OTA's own input pins stays at 60 dB or more and the output CM
+       within 50 mV of VCM. The CACE datasheet uses the same definition.
+     - Not built yet: a copy with one sensing resistor shorted must give ``pass`` 0 in
+       the ``mc`` bench, which prints the output CM at both swing ends, in *Monte Carlo
+       yield at 1.6 V and the stretch rows of the OTA*.
+   * - 11
+     - Each CMFB sensing pair needs a tail for each half and a resistor of about
+       0.8 Mohm between the two sources. ``Pair`` had one shared source and resistors
+       came only in Release 4, so the OTA could not be laid out from the primitives.
+     - high
+     - ``Pair`` takes split sources (SA and SB), and a matched ``Resistor`` primitive in
+       ``res_xhigh_po`` joins Release 1 with its sweep entries, layout proofs and the
+       ``resistor_ratio`` row.
+     - Not built yet: split-source pairs and resistor arrays in the sweep, signed off by
+       ``signoff/primitives.toml``, and the layout proofs on every resistor cell, in
+       *Matched poly resistor, split-source pair and nfet_01v8_lvt units*.
+   * - 12
+     - LVS of the OTA compared the layout with a netlist from its own generator. A
+       folding-sink length changed after Release 2 but missed in ``ota_fc.py`` would be
+       copied into the reference and pass.
+     - medium
+     - Blocks are compared with the netlist exported from their xschem schematic.
+       Generated netlists stay for primitives, whose sizes the layout proofs hold to the
+       sweep.
+     - Not built yet: the export and the test that holds it to ``sizes.toml`` device by
+       device, in *The OTA schematic in xschem, its operating point at the worst corners
+       and CMFB start-up*. The ``layout_drift`` fault (one sink length changed in the
+       generator only) must fail LVS and comes with the OTA layout of Release 3.
+   * - 13
+     - ``gbw_mhz`` was the product of gain and frequency in the 20 dB a decade region.
+       With a product of 1.1 MHz and a second pole at 1.2 MHz the gain crosses 0 dB at
+       0.89 MHz, yet the row printed 1.1 and passed, and ``pm_dm`` passed at 54 degrees.
+     - high
+     - ``gbw_mhz`` is the 0 dB crossing at every point, or 0 where the gain never gets
+       there. The product is printed for information only. This replaces the GBW
+       measure of row 5.
+     - Not built yet: the ``tail_shrunk`` fault must fail ``spec:gbw`` with 0 or a figure
+       below 1 MHz, and a test holds the crossing to the product at tt, in *OTA signed
+       off on the schematic: gain, GBW, both phase margins, noise and current*.
+   * - 14
+     - ``xschem -n -s -q`` writes the top level's ``.subckt`` line as a comment, so the
+       LVS reference of the OTA held no cell ``ota_fc`` and no ports, and a bench that
+       used it voided. The port order also follows the order in which the pins were
+       placed.
+     - high
+     - The export runs with ``--tcl 'set lvs_netlist 1'``, and ``ports`` in
+       ``signoff/ota.toml`` follows the order of the port table.
+     - Not built yet: a test that the export begins with ``.subckt ota_fc`` and the ten
+       ports in order, in *The OTA schematic in xschem, its operating point at the worst
+       corners and CMFB start-up*.
+   * - 15
+     - One n-well ring held the whole PMOS half. With the ring at VDD the input pair's
+       body is off its source, LVS fails against the schematic and the tail VSD at sf,
+       -20 C, 1.6 V drops from 0.165 to 0.136 V, where about 0.137 V is needed. With the
+       ring on the source, p+ at VDD sits in a well 0.8 V lower at ff and fs, 85 C,
+       1.98 V and draws about 0.4 to 0.6 mA.
+     - high
+     - The input pair is placed in an n-well of its own, with an n-tap ring on its common
+       source and its dummies on that net, spaced from the VDD well.
+     - Not built yet: the op bench at ff and fs, 85 C, 1.98 V with the supply current,
+       and the export test that fails on a moved bulk, in *The OTA schematic in xschem,
+       its operating point at the worst corners and CMFB start-up*. LVS of the layout
+       against that export, with the pair's bulk on its source, comes with the OTA
+       layout of Release 3.
+   * - 16
+     - Degeneration cuts the DC gain of the CM loop about seven times (0.91 uS against
+       about 6.9 uS). With the diode copied 1:1, each percent of top-current error moves
+       the output CM about 5.5 mV, and the 10% sink-bias copy of row 8 sat about 190 mV
+       low with no swing left.
+     - medium
+     - A fixed source in parallel with the CMFB diode and a diode-to-top ratio above
+       one. The sizing script asserts that the output CM stays within 50 mV of VCM at
+       the worst systematic top-current error.
+     - Not built yet: that assertion, in *gm/ID device tables and the sizing script of
+       the OTA*, and the CMFB range report with the 10% and 20% sink-bias copies, in
+       *Monte Carlo yield at 1.6 V and the stretch rows of the OTA*.
+   * - 17
+     - The output-side source of a split pair follows the output. At OUT = 0.55 V it
+       sits at 0.085 to 0.198 V at tt and lower at ss, -20 C, while a 0.5 uA half tail
+       needs 0.10 to 0.16 V for 90% of its current. The +/-0.4 V range of row 8 was not
+       there.
+     - medium
+     - Wide sense devices in weak inversion, tails with a low VDSsat, a usable range of
+       about +/-0.3 V, and a headroom row for the half tails at OUT = VCM - 0.25 V, tt,
+       1.6 V with the budgeted CM error.
+     - Not built yet: the sizing-script assertion at that point, in *gm/ID device tables
+       and the sizing script of the OTA*, the op bench, in *The OTA schematic in xschem,
+       its operating point at the worst corners and CMFB start-up*, and the Monte Carlo
+       swing, in *Monte Carlo yield at 1.6 V and the stretch rows of the OTA*.
+   * - 18
+     - The 1.8 V MOS models have no bin above W = 100 um in one instance, so an input
+       device drawn as W 200 um with nf 20 stops every run.
+     - low
+     - Wider devices are drawn as repeated instances, in xschem too, and the size check
+       refuses more than 100 um in one instance.
+     - A refused-size case in the size tests (W times nf above 100 um in one generator
+       call)
