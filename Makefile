@@ -7,10 +7,10 @@ CELLS := $(shell python3 -m rislay names)
 BUILT := $(foreach cell,$(CELLS),build/cells/$(cell)/built)
 STAGE = scripts/stage
 
-.PHONY: all cells generated signoff test pytest pending timing clean
+.PHONY: all cells generated proofs signoff test pytest pending timing clean
 .DELETE_ON_ERROR:
 
-all: signoff
+all: proofs signoff
 
 # the project and its test extras, in a Python 3.11 venv
 $(VENV)/installed: pyproject.toml
@@ -29,6 +29,10 @@ generated: $(VENV)/installed
 	$(RISLAY) config --check
 	$(RISLAY) bench --check
 
+# layout proofs of every cell, read from its GDS and the sweep
+proofs: cells
+	$(PYTHON) -m rislay.proofs
+
 signoff: generated cells
 	signoff run signoff/primitives.toml
 
@@ -46,6 +50,7 @@ test:
 	$(STAGE) generated $(MAKE) --no-print-directory generated
 	$(STAGE) cells $(MAKE) --no-print-directory -j$$(nproc) cells
 	$(STAGE) pytest $(MAKE) --no-print-directory pytest
+	$(STAGE) proofs $(MAKE) --no-print-directory proofs
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	$(STAGE) timing $(MAKE) --no-print-directory timing
 	@$(MAKE) --no-print-directory pending

@@ -79,6 +79,8 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "lvtn": (125, 44),
+    "li_label": (67, 5),
     "met1_label": (68, 5),
     "met2_label": (69, 5),
     "met3_label": (70, 5),

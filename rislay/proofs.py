@@ -1,0 +1,486 @@
+"""Layout proofs: matched gates, centroids, dummies, via counts and guard rings, from the GDS.
+
+The proofs read a cell's GDS, its top-level labels and the requested sizes in
+cells/sweep.toml. They never read the generated netlist or the generator's objects,
+because those move together with the layout when the generator is wrong.
+"""
+
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+from .tech import GRID_NM, LAYERS, SizeError, device as device_kind, to_grid
+
+SWEEP = "cells/sweep.toml"
+BUILD = "build/cells"
+
+PAIR_DEFAULTS = {"nf": 1, "units": 2, "dummies": 1, "pattern": "ABBA", "ring": False}
+PATTERN_ROWS = {"ABBA": "ABBA"}
+LABEL_LAYERS = ("li_label", "met1_label", "met2_label", "met3_label")
+MATCHED_NETS = (("DA", "DB"), ("GA", "GB"), ("SA", "SB"))
+CUT_LAYERS = ("via1", "via2")
+
+
+class ProofError(RuntimeError):
+    """A proof that cannot run: no GDS, an unreadable one, a missing label or sweep entry."""
+
+
+@dataclass
+class Result:
+    cell: str
+    proof: str
+    passed: bool
+    detail: str
+
+    def line(self):
+        return f"{'PASS' if self.passed else 'FAIL'}  {self.cell:<24} {self.proof:<9} {self.detail}"
+
+
+@dataclass
+class Gate:
+    """One finger: its polygon in database units and the nets of its terminals."""
+
+    polygon: object
+    gate: str
+    diffusions: frozenset
+    polarity: str
+    low_vt: bool
+    size: tuple = None
+    role: str = ""
+
+    @property
+    def box(self):
+        return self.polygon.bbox()
+
+
+@dataclass
+class Extraction:
+    name: str
+    dbu_nm: Fraction
+    labels: dict
+    gates: list
+    cuts: dict
+    region: dict = field(repr=False)
+    l2n: object = field(repr=False)
+
+
+# reading the GDS
+
+def read_layout(gds_path):
+    import klayout.db as db
+
+    path = Path(gds_path)
+    if not path.is_file():
+        raise ProofError(f"{path}: no GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ProofError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})")
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise ProofError(f"{path}: expected one top cell, found {len(tops)}")
+    return layout, tops[0]
+
+
+def extract(gds_path):
+    """Gates with their nets, top-level labels and via cuts of one cell."""
+    import klayout.db as db
+
+    layout, top = read_layout(gds_path)
+    dbu_nm = Fraction(str(layout.dbu)) * 1000
+
+    labels = {}
+    for name in LABEL_LAYERS:
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels.setdefault(shape.text.string, []).append((name.replace("_label", ""), shape.text.trans.disp))
+
+    layout.flatten(top.cell_index(), -1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    region = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
+              for name in ("nwell", "diff", "tap", "poly", "licon", "li", "mcon",
+                           "met1", "via1", "met2", "via2", "met3", "lvtn")}
+    pdiff = region["diff"] & region["nwell"]
+    ndiff = region["diff"] - region["nwell"]
+    for polarity, diff in (("p", pdiff), ("n", ndiff)):
+        gate = diff & region["poly"]
+        source_drain = diff - region["poly"]
+        l2n.register(gate, f"gate_{polarity}")
+        l2n.register(source_drain, f"sd_{polarity}")
+        region[f"gate_{polarity}"] = gate
+        region[f"sd_{polarity}"] = source_drain
+        extractor = db.DeviceExtractorMOS3Transistor(f"MOS_{polarity}")
+        l2n.extract_devices(extractor, {"SD": source_drain, "G": gate, "P": region["poly"]})
+
+    stack = ["licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"]
+    for name in ["poly", "tap", "sd_p", "sd_n"] + stack:
+        l2n.connect(region[name])
+    for lower in ("poly", "tap", "sd_p", "sd_n"):
+        l2n.connect(region[lower], region["licon"])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(region[lower], region[upper])
+    l2n.extract_netlist()
+
+    names = {}
+    for text, places in labels.items():
+        for layer, point in places:
+            net = l2n.probe_net(region[layer], point)
+            if net is None:
+                raise ProofError(f"{gds_path}: label {text} on {layer} sits on no {layer} shape")
+            names.setdefault(net.cluster_id, set()).add(text)
+
+    def net_name(net):
+        found = names.get(net.cluster_id, set())
+        return "+".join(sorted(found)) if found else f"unlabelled{net.cluster_id}"
+
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    gates = []
+    for device in circuit.each_device() if circuit else []:
+        polarity = device.device_class().name[-1]
+        centre = device.trans.disp
+        point = db.Point(round(centre.x / layout.dbu), round(centre.y / layout.dbu))
+        probe = db.Region(db.Box(point, point).enlarged(1, 1))
+        found = list(region[f"gate_{polarity}"].interacting(probe).each())
+        if len(found) != 1:
+            raise ProofError(f"{gds_path}: the gate at {centre} is not one polygon")
+        polygon = found[0]
+        low_vt = not (db.Region(polygon) & region["lvtn"]).is_empty()
+        terminals = [net_name(device.net_for_terminal(terminal)) for terminal in range(3)]
+        gates.append(Gate(polygon, terminals[1], frozenset((terminals[0], terminals[2])), polarity,
+                          low_vt, finger_size(polygon, region[f"sd_{polarity}"])))
+
+    cuts = {}
+    for text, places in labels.items():
+        layer, point = places[0]
+        net = l2n.probe_net(region[layer], point)
+        cuts[text] = {name: count_cuts(l2n, net, region[name]) for name in CUT_LAYERS}
+    return Extraction(top.name, dbu_nm, {text: places for text, places in labels.items()},
+                      gates, cuts, region, l2n)
+
+
+def count_cuts(l2n, net, layer):
+    return l2n.polygons_of_net(net, l2n.layer_of(layer), True).merged().count()
+
+
+# exact geometry
+
+def centroid(polygons):
+    """Area-weighted centroid of polygons, exact, in database units."""
+    total_area = Fraction(0)
+    moment_x = Fraction(0)
+    moment_y = Fraction(0)
+    for polygon in polygons:
+        points = [(point.x, point.y) for point in polygon.each_point_hull()]
+        area = Fraction(0)
+        cx = Fraction(0)
+        cy = Fraction(0)
+        for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]):
+            cross = x0 * y1 - x1 * y0
+            area += cross
+            cx += (x0 + x1) * cross
+            cy += (y0 + y1) * cross
+        # shoelace sums are twice the area and six times the moments
+        area /= 2
+        if area == 0:
+            continue
+        moment_x += cx / 6
+        moment_y += cy / 6
+        total_area += area
+    if total_area == 0:
+        raise ProofError("no gate area to weigh")
+    return moment_x / total_area, moment_y / total_area
+
+
+def finger_size(polygon, source_drain):
+    """W and L of a rectangular finger in database units, or None for any other shape."""
+    import klayout.db as db
+
+    box = polygon.bbox()
+    if polygon.num_points_hull() != 4 or polygon.holes():
+        return None
+    # W is the edge that the source and drain diffusions touch
+    left_edge = db.Region(db.Box(box.left - 1, box.bottom, box.left, box.top))
+    if not (source_drain & left_edge).is_empty():
+        return box.height(), box.width()
+    return box.width(), box.height()
+
+
+def shape_key(polygon):
+    """A polygon moved to its own lower left, for exact comparison of fingers."""
+    box = polygon.bbox()
+    return tuple(sorted((point.x - box.left, point.y - box.bottom) for point in polygon.each_point_hull()))
+
+
+def nm(value, dbu_nm):
+    number = Fraction(value) * dbu_nm
+    return str(number.numerator) if number.denominator == 1 else f"{float(number):.3f}"
+
+
+# sweep entries
+
+def load_sweep(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ProofError(f"{path}: no sweep file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ProofError(f"{path}: {error}")
+    entries = {}
+    for kind, items in data.items():
+        if not isinstance(items, list):
+            raise ProofError(f"{path}: {kind} must be a list of [[{kind}]] tables")
+        for item in items:
+            if "name" not in item:
+                raise ProofError(f"{path}: a [[{kind}]] entry has no name")
+            entries[item["name"]] = (kind, item)
+    return entries
+
+
+def steps_to_dbu(steps, dbu_nm, what):
+    value = Fraction(steps * GRID_NM) / dbu_nm
+    if value.denominator != 1:
+        raise ProofError(f"{what} is not a whole number of database units")
+    return int(value)
+
+
+# the proofs of a pair
+
+def classify(gates, split):
+    source_a, source_b = ("SA", "SB") if split else ("S", "S")
+    roles = {("GA", frozenset((source_a, "DA"))): "A",
+             ("GB", frozenset((source_b, "DB"))): "B",
+             ("DUM", frozenset(("DUM",))): "D"}
+    for gate in gates:
+        gate.role = roles.get((gate.gate, gate.diffusions), "?")
+
+
+def rows_of(gates):
+    """Gates grouped into rows by overlapping vertical extent, each sorted left to right."""
+    rows = []
+    for gate in sorted(gates, key=lambda gate: (gate.box.bottom, gate.box.left)):
+        for row in rows:
+            if gate.box.bottom < row["top"] and gate.box.top > row["bottom"]:
+                row["gates"].append(gate)
+                row["top"] = max(row["top"], gate.box.top)
+                row["bottom"] = min(row["bottom"], gate.box.bottom)
+                break
+        else:
+            rows.append({"gates": [gate], "top": gate.box.top, "bottom": gate.box.bottom})
+    return [sorted(row["gates"], key=lambda gate: gate.box.left) for row in rows]
+
+
+def prove_pair(name, entry, extraction):
+    entry = {**PAIR_DEFAULTS, **entry}
+    results = []
+
+    def report(proof, passed, detail):
+        results.append(Result(name, proof, passed, detail))
+
+    split = entry.get("sources", "shared") == "split"
+    needed = ["DA", "DB", "GA", "GB", "B", "DUM"] + (["SA", "SB"] if split else ["S"])
+    missing = [label for label in needed if label not in extraction.labels]
+    if missing:
+        raise ProofError(f"{name}: label {missing[0]} is missing from the top cell")
+    report("labels", True, f"{len(needed)} port labels found")
+
+    gates = extraction.gates
+    classify(gates, split)
+    kind = device_kind(entry["device"])
+    low_vt = entry["device"].endswith("_lvt")
+    unknown = [gate for gate in gates if gate.role == "?"]
+    wrong_kind = [gate for gate in gates if gate.polarity != kind.polarity or gate.low_vt != low_vt]
+    if unknown:
+        gate = unknown[0]
+        report("nets", False, f"{len(unknown)} fingers on no matched or dummy net, first at "
+               f"{gate.box} with gate {gate.gate} and diffusions {'/'.join(sorted(gate.diffusions))}")
+    else:
+        report("nets", True, f"{len(gates)} fingers, each on the nets of A, of B or of the dummies")
+    if wrong_kind:
+        report("device", False, f"{len(wrong_kind)} fingers are not {entry['device']}")
+    else:
+        report("device", True, f"every finger is {entry['device']}")
+
+    halves = {role: [gate for gate in gates if gate.role == role] for role in "AB"}
+    expected = entry["units"] * entry["nf"]
+    counts = {role: len(found) for role, found in halves.items()}
+    report("fingers", counts["A"] == counts["B"] == expected,
+           f"A {counts['A']}, B {counts['B']}, requested {expected}")
+
+    w = steps_to_dbu(to_grid(entry["w"], "w"), extraction.dbu_nm, "w")
+    l = steps_to_dbu(to_grid(entry["l"], "l"), extraction.dbu_nm, "l")
+    matched = halves["A"] + halves["B"]
+    off_size = [gate for gate in matched if gate.size != (w, l)]
+    shapes = {shape_key(gate.polygon) for gate in matched}
+    if off_size:
+        gate = off_size[0]
+        size = gate.size or ("not", "a rectangle")
+        report("size", False, f"{len(off_size)} fingers differ from W {nm(w, extraction.dbu_nm)} "
+               f"L {nm(l, extraction.dbu_nm)} nm, first {gate.role} at x {nm(gate.box.left, extraction.dbu_nm)} "
+               f"is W {size[0]} L {size[1]} (database units)")
+    elif len(shapes) != 1:
+        report("size", False, f"A and B fingers have {len(shapes)} different shapes")
+    else:
+        report("size", True, f"every A and B finger is W {nm(w, extraction.dbu_nm)} "
+               f"L {nm(l, extraction.dbu_nm)} nm, one shape")
+
+    if counts["A"] and counts["B"]:
+        centre_a = centroid(gate.polygon for gate in halves["A"])
+        centre_b = centroid(gate.polygon for gate in halves["B"])
+        where = ", ".join(nm(value, extraction.dbu_nm) for value in centre_a)
+        if centre_a == centre_b:
+            report("centroid", True, f"A and B both at ({where}) nm")
+        else:
+            other = ", ".join(nm(value, extraction.dbu_nm) for value in centre_b)
+            report("centroid", False, f"A at ({where}) nm, B at ({other}) nm")
+    else:
+        report("centroid", False, "a half has no fingers")
+
+    rows = rows_of(gates)
+    ends = "D" * entry["dummies"]
+    wanted = ends + PATTERN_ROWS[entry["pattern"]] * (entry["units"] // 2) + ends
+    read = []
+    for row in rows:
+        units = [row[start:start + entry["nf"]] for start in range(0, len(row), entry["nf"])]
+        read.append("".join(unit[0].role if len({gate.role for gate in unit}) == 1 else "?"
+                            for unit in units))
+    dummies_ok = all(row.startswith(ends) and row.endswith(ends) for row in read)
+    report("dummies", dummies_ok and bool(read),
+           f"rows {' '.join(read)}, dummy units wanted at each end: {entry['dummies']}")
+    report("order", read == [wanted], f"rows {' '.join(read)}, requested {wanted}")
+
+    for net_a, net_b in MATCHED_NETS:
+        if net_a not in extraction.cuts:
+            continue
+        cuts_a = extraction.cuts[net_a]
+        cuts_b = extraction.cuts.get(net_b, {})
+        same = cuts_a == cuts_b
+        detail = ", ".join(f"{layer} {cuts_a[layer]} and {cuts_b.get(layer, 0)}" for layer in CUT_LAYERS)
+        report("vias", same, f"{net_a} and {net_b}: {detail}")
+
+    if entry["ring"]:
+        results += prove_ring(name, extraction, enclosed=gates, ring_net="B",
+                              nwell=kind.polarity == "p")
+    return results
+
+
+# the proof of a ring
+
+def prove_ring(name, extraction, enclosed, ring_net, nwell, inner=None):
+    import klayout.db as db
+
+    results = []
+    tap = extraction.region["tap"].merged()
+    loops = [polygon for polygon in tap.each() if polygon.holes() > 0]
+    if len(loops) != 1 or loops[0].holes() != 1:
+        holes = [polygon.holes() for polygon in loops]
+        return [Result(name, "ring", False,
+                       f"tap forms {len(loops)} closed loops with holes {holes}, one loop with one hole wanted")]
+    loop = loops[0]
+    loop_region = db.Region(loop)
+    hole = db.Region(db.Polygon(list(loop.each_point_hole(0))))
+
+    metal = (extraction.region["met1"] & loop_region).merged()
+    metal_loops = [polygon for polygon in metal.each() if polygon.holes() == 1]
+    inside = sum(1 for gate in enclosed if (db.Region(gate.polygon) - hole).is_empty())
+    problems = []
+    if len(metal_loops) != 1:
+        problems.append(f"metal 1 over the tap forms {len(metal_loops)} closed loops")
+    if inside != len(enclosed):
+        problems.append(f"{len(enclosed) - inside} of {len(enclosed)} fingers lie outside the ring")
+    if nwell and not (loop_region - extraction.region["nwell"]).is_empty():
+        problems.append("part of the n-tap loop lies outside the n-well")
+    if inner is not None:
+        box = hole.bbox()
+        if box.width() < inner[0] or box.height() < inner[1]:
+            problems.append(f"inner area {box.width()} x {box.height()} is below the requested "
+                            f"{inner[0]} x {inner[1]} database units")
+    # a point just inside the left side of the loop
+    net = extraction.l2n.probe_net(extraction.region["tap"],
+                                   db.Point(loop.bbox().left + 1, loop.bbox().center().y))
+    label_nets = extraction.labels.get(ring_net)
+    if not label_nets:
+        raise ProofError(f"{name}: label {ring_net} is missing from the top cell")
+    layer, point = label_nets[0]
+    labelled = extraction.l2n.probe_net(extraction.region[layer], point)
+    if net is None or labelled is None or net.cluster_id != labelled.cluster_id:
+        problems.append(f"the ring is not on net {ring_net}")
+    if problems:
+        results.append(Result(name, "ring", False, "; ".join(problems)))
+    else:
+        results.append(Result(name, "ring", True,
+                              f"one closed loop of tap and of metal 1 on {ring_net}, "
+                              f"{len(enclosed)} fingers inside"))
+    return results
+
+
+def prove_ring_cell(name, entry, extraction, port):
+    if port not in extraction.labels:
+        raise ProofError(f"{name}: label {port} is missing from the top cell")
+    results = [Result(name, "labels", True, f"port label {port} found")]
+    inner = (steps_to_dbu(to_grid(entry["width"], "width"), extraction.dbu_nm, "width"),
+             steps_to_dbu(to_grid(entry["height"], "height"), extraction.dbu_nm, "height"))
+    return results + prove_ring(name, extraction, enclosed=extraction.gates, ring_net=port,
+                                nwell=entry["kind"] == "nwell", inner=inner)
+
+
+# command line
+
+def prove(name, entries, build):
+    if name not in entries:
+        raise ProofError(f"{name}: no entry in the sweep")
+    kind, entry = entries[name]
+    extraction = extract(Path(build) / name / f"{name}.gds")
+    try:
+        if kind == "pair":
+            return prove_pair(name, entry, extraction)
+        if kind == "ring":
+            return prove_ring_cell(name, entry, extraction, port=RING_PORT)
+    except (SizeError, KeyError) as error:
+        raise ProofError(f"{name}: sweep entry unusable ({error})")
+    raise ProofError(f"{name}: no proofs for cells of kind {kind}")
+
+
+RING_PORT = "B"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rislay.proofs")
+    parser.add_argument("cells", nargs="*", help="cells to prove (default: every sweep entry)")
+    parser.add_argument("--sweep", default=SWEEP)
+    parser.add_argument("--build", default=BUILD)
+    args = parser.parse_args(argv)
+
+    failed = 0
+    try:
+        entries = load_sweep(args.sweep)
+    except ProofError as error:
+        print(f"ERROR {error}")
+        return 1
+    names = args.cells or list(entries)
+    counts = {}
+    for name in names:
+        try:
+            results = prove(name, entries, args.build)
+        except ProofError as error:
+            print(f"ERROR {name:<24} {error}")
+            failed += 1
+            continue
+        for result in results:
+            print(result.line())
+        counts[name] = len(results)
+        failed += sum(1 for result in results if not result.passed)
+    proved = sum(counts.values())
+    print(f"proofs: {len(names)} cells, {proved} proofs run, {failed} failed or could not run")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

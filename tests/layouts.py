@@ -1,0 +1,136 @@
+"""Small hand-drawn layouts for the proof tests, written straight to GDS with klayout.db.
+
+A row is a string of units (A, B or D for a dummy), one finger each, read left to
+right. Nets reach metal 1 tracks through li stripes: sources and drains below the
+row, gates above, each track labelled with its net. Lengths are in nm (dbu 1 nm).
+"""
+
+import klayout.db as db
+
+from rislay.tech import LAYERS
+
+W = 420
+L = 150
+SD = 300           # source or drain diffusion on each side of a gate
+STRIPE = 170
+TRACK = 300
+TRACK_SPACE = 400
+
+BELOW = ("S", "DA", "DB", "DUM")
+ABOVE = ("GA", "GB", "DUM")
+NETS = {"A": ("GA", "DA"), "B": ("GB", "DB"), "D": ("DUM", "DUM")}
+
+
+def draw(path, row="DABBAD", shift=None, widths=None, ring=None, ring_gap=None, metal_gap=None,
+         labels=None, polarity="n", length=L):
+    """Write a pair layout; shift moves unit i by dx, widths gives unit i another W."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("case")
+    layer = {name: layout.layer(*LAYERS[name]) for name in LAYERS}
+    shift = shift or {}
+    widths = widths or {}
+
+    def box(name, x1, y1, x2, y2):
+        top.shapes(layer[name]).insert(db.Box(x1, y1, x2, y2))
+
+    pitch = 2 * SD + length + 600
+    track_y = {}
+    y = -TRACK_SPACE
+    for net in BELOW:
+        track_y[("below", net)] = (y - TRACK, y)
+        y -= TRACK + TRACK_SPACE
+    y = W + 600
+    for net in ABOVE:
+        track_y[("above", net)] = (y, y + TRACK)
+        y += TRACK + TRACK_SPACE
+    stubs = []
+
+    for index, half in enumerate(row):
+        x = index * pitch + shift.get(index, 0)
+        width = widths.get(index, W)
+        gate_net, drain_net = NETS[half]
+        source_net = "S" if half != "D" else "DUM"
+        box("diff", x, 0, x + 2 * SD + length, width)
+        box("poly", x + SD, -130, x + SD + length, W + 400)
+        box("licon", x + SD + length // 2 - 85, W + 200, x + SD + length // 2 + 85, W + 370)
+        stubs.append(("above", gate_net, x + SD + length // 2, W + 180))
+        for net, middle in ((source_net, x + SD // 2), (drain_net, x + SD + length + SD // 2)):
+            box("licon", middle - 85, 60, middle + 85, 230)
+            stubs.append(("below", net, middle, 250))
+
+    for side, net, middle, start in stubs:
+        y1, y2 = track_y[(side, net)]
+        if side == "below":
+            box("li", middle - STRIPE // 2, y1, middle + STRIPE // 2, start)
+        else:
+            box("li", middle - STRIPE // 2, start, middle + STRIPE // 2, y2)
+        box("mcon", middle - 85, y1 + 65, middle + 85, y1 + 235)
+
+    left = -1000
+    right = len(row) * pitch + 1000
+    for (side, net), (y1, y2) in track_y.items():
+        start = left if net == "DUM" else left + TRACK + TRACK_SPACE
+        box("met1", start, y1, right, y2)
+    text_layer = layer["met1_label"]
+    for (side, net), (y1, y2) in track_y.items():
+        if side == "above" and net == "DUM":
+            continue
+        if labels is None or net in labels:
+            top.shapes(text_layer).insert(db.Text(net, db.Trans(db.Point(right - 200, (y1 + y2) // 2))))
+    # both DUM tracks are one net: join them at the left
+    box("met1", left, track_y[("below", "DUM")][0], left + TRACK, track_y[("above", "DUM")][1])
+
+    body_y = track_y[("above", "DUM")][1] + 600
+    box("tap", left, body_y, right, body_y + 400)
+    box("licon", left + 200, body_y + 115, left + 370, body_y + 285)
+    box("li", left + 100, body_y + 50, right - 100, body_y + 350)
+    box("mcon", left + 200, body_y + 115, left + 370, body_y + 285)
+    box("met1", left + 100, body_y + 50, right - 100, body_y + 350)
+    if labels is None or "B" in labels:
+        top.shapes(text_layer).insert(db.Text("B", db.Trans(db.Point(left + 300, body_y + 200))))
+
+    if polarity == "p":
+        box("nwell", left - 2000, track_y[("below", "DUM")][0] - 2000, right + 2000, body_y + 2000)
+        box("lvtn", 0, -500, len(row) * pitch, W + 500)
+
+    if ring is not None:
+        inner = (left - 1500, track_y[("below", "DUM")][0] - 1500, right + 1500, body_y + 1500)
+        draw_ring(top, layer, inner, ring_gap, metal_gap)
+        # the loop joins the body tap's metal at its left end
+        box("met1", inner[0] - 10, body_y + 50, left + 110, body_y + 350)
+        if polarity == "p":
+            box("nwell", inner[0] - 2000, inner[1] - 2000, inner[2] + 2000, inner[3] + 2000)
+
+    layout.write(str(path))
+    return path
+
+
+def draw_ring(top, layer, inner, gap_side=None, metal_gap_side=None, width=300):
+    """A closed loop of tap with metal 1 over it; a gap side leaves a 5 nm cut."""
+    x1, y1, x2, y2 = inner
+    sides = {
+        "left": (x1 - width, y1 - width, x1, y2 + width),
+        "right": (x2, y1 - width, x2 + width, y2 + width),
+        "bottom": (x1 - width, y1 - width, x2 + width, y1),
+        "top": (x1 - width, y2, x2 + width, y2 + width),
+    }
+    for name in ("tap", "met1"):
+        region = db.Region()
+        for box in sides.values():
+            region.insert(db.Box(*box))
+        cut_side = gap_side if name == "tap" else (metal_gap_side or gap_side)
+        if cut_side is not None:
+            bx1, by1, bx2, by2 = sides[cut_side]
+            if cut_side in ("left", "right"):
+                middle = (by1 + by2) // 2
+                region -= db.Region(db.Box(bx1 - 10, middle, bx2 + 10, middle + 5))
+            else:
+                middle = (bx1 + bx2) // 2
+                region -= db.Region(db.Box(middle, by1 - 10, middle + 5, by2 + 10))
+        top.shapes(layer[name]).insert(region)
+    # one contact stack ties the loop to the body tap's metal
+    cx, cy = x1 - width // 2, (y1 + y2) // 2
+    for name in ("licon", "mcon"):
+        top.shapes(layer[name]).insert(db.Box(cx - 85, cy - 85, cx + 85, cy + 85))
+    top.shapes(layer["li"]).insert(db.Box(cx - 120, cy - 120, cx + 120, cy + 120))
