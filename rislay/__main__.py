@@ -52,17 +52,26 @@ def bench(args):
     write_if_changed(args.bench, generate.bench_text(sweep.load(args.sweep)), args.check)
 
 
+def kind_name(cell):
+    return next(kind for kind, cls in sweep.KINDS.items() if isinstance(cell, cls))
+
+
 def names(args):
-    print(" ".join(cell.name for cell in sweep.load(args.sweep)))
+    cells = sweep.load(args.sweep)
+    if args.kind:
+        cells = [cell for cell in cells if kind_name(cell) == args.kind]
+    print(" ".join(cell.name for cell in cells))
 
 
 def check(args):
     cells = sweep.load(args.sweep)
-    print(f"{args.sweep}: {len(cells)} cells, every size legal")
+    counts = ", ".join(f"{sum(kind_name(cell) == kind for cell in cells)} {kind}"
+                       for kind in sweep.KINDS)
+    print(f"{args.sweep}: {len(cells)} cells ({counts}), every size legal")
 
 
 def timing(args):
-    """Sweep build against bare generator calls for the same units, one Magic run per cell each."""
+    """Sweep build against bare generator calls for the same cells, one Magic run per cell each."""
     cells = sweep.load(args.sweep)
     out = Path(args.out)
     if out.exists():
@@ -74,18 +83,14 @@ def timing(args):
 
     start = time.monotonic()
     for cell in cells:
-        script = magic.Tcl(f"bare_{cell.name}")
-        pitch = cell.unit.w * cell.nf + 4000
-        for index in range(len(cell.row)):
-            for line in cell.unit.gencell(f"u{index}", index * pitch, 0):
-                script.add(line)
-        magic.run(script.text(), out / "bare" / cell.name, name=f"bare_{cell.name}",
-                  expect=[f"bare_{cell.name}.gds"])
+        name = f"bare_{cell.name}"
+        magic.run(cell.bare(), out / "bare" / cell.name, name=name, expect=[f"{name}.gds"])
     bare = time.monotonic() - start
 
-    units = sum(len(cell.row) for cell in cells)
-    print(f"sweep build: {len(cells)} cells, {units} units in {built:.2f} s")
-    print(f"bare generator calls: the same {units} units in {bare:.2f} s")
+    units = sum(len(cell.row) for cell in cells if kind_name(cell) == "pair")
+    rings = sum(kind_name(cell) == "ring" for cell in cells)
+    print(f"sweep build: {len(cells)} cells, {units} units and {rings} rings in {built:.2f} s")
+    print(f"bare generator calls: the same units and rings in {bare:.2f} s")
     print(f"ratio: {built / bare:.2f}")
 
 
@@ -110,6 +115,7 @@ def main(argv=None):
     command.set_defaults(func=bench)
 
     command = commands.add_parser("names", help="print the cell names of the sweep")
+    command.add_argument("--kind", choices=sorted(sweep.KINDS))
     command.set_defaults(func=names)
 
     command = commands.add_parser("check", help="size check of every sweep entry")

@@ -31,7 +31,7 @@ def config_text(cells):
         lines += ["[[cell]]",
                   f'name = "{cell.name}"',
                   f'ports = "{" ".join(cell.ports)}"',
-                  'parasitics = "rc"',
+                  f'parasitics = "{cell.parasitics}"',
                   ""]
     lines += ["[[bench]]",
               'name = "pair"',

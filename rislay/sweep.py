@@ -4,9 +4,10 @@ import tomllib
 from pathlib import Path
 
 from .primitives.pair import Pair
+from .primitives.ring import GuardRing
 from .tech import SizeError
 
-KINDS = {"pair": Pair}
+KINDS = {"pair": Pair, "ring": GuardRing}
 
 
 def load(path):

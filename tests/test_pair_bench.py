@@ -5,6 +5,11 @@ import pytest
 
 from conftest import ROOT, kit_root, need
 from rislay import sweep
+from rislay.primitives.pair import Pair
+
+
+def pairs():
+    return [cell for cell in sweep.load(ROOT / "cells" / "sweep.toml") if isinstance(cell, Pair)]
 
 
 def run_bench(folder, plants=(), drop=None):
@@ -52,7 +57,7 @@ def plant(tag, side, volts):
 
 def test_planted_offsets_are_recovered(tmp_path):
     # 37 uV on gate A of the first pair, 23 uV on gate B of a pfet pair
-    cells = [cell.name for cell in sweep.load(ROOT / "cells" / "sweep.toml")]
+    cells = [cell.name for cell in pairs()]
     pfet = next(index for index, name in enumerate(cells) if name.startswith("pair_p"))
     result, offsets = run_bench(tmp_path, plants=[plant("p0", "a", "37e-6"),
                                                   plant(f"p{pfet}", "b", "23e-6")])
@@ -68,12 +73,12 @@ def test_planted_offsets_are_recovered(tmp_path):
 def test_schematic_offset_is_below_one_microvolt(tmp_path):
     result, offsets = run_bench(tmp_path)
     assert result.returncode == 0
-    assert len(offsets) == len(sweep.load(ROOT / "cells" / "sweep.toml"))
+    assert len(offsets) == len(pairs())
     assert max(offsets.values()) < 1
 
 
 def test_missing_cell_prints_no_figure(tmp_path):
-    first = sweep.load(ROOT / "cells" / "sweep.toml")[0].name
+    first = pairs()[0].name
     result, offsets = run_bench(tmp_path, drop=first)
     assert first not in offsets
     assert result.returncode != 0 or not offsets

@@ -7,6 +7,7 @@ import pytest
 from conftest import CASES, ROOT
 from rislay import generate, sweep
 from rislay.primitives.pair import Pair
+from rislay.primitives.ring import GuardRing
 from rislay.tech import SizeError, to_grid
 
 
@@ -53,6 +54,22 @@ def test_generated_files_follow_the_sweep():
     cells = sweep.load(ROOT / "cells" / "sweep.toml")
     assert (ROOT / "signoff" / "primitives.toml").read_text() == generate.config_text(cells)
     assert (ROOT / "benches" / "pair.sp").read_text() == generate.bench_text(cells)
+
+
+def test_configuration_lists_every_cell_with_its_parasitics():
+    cells = sweep.load(ROOT / "cells" / "sweep.toml")
+    configuration = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    assert configuration["library"]["cells"] == [cell.name for cell in cells]
+    parasitics = {entry["name"]: entry["parasitics"] for entry in configuration["cell"]}
+    for cell in cells:
+        assert parasitics[cell.name] == ("c" if isinstance(cell, GuardRing) else "rc")
+
+
+def test_bench_drives_pairs_only():
+    cells = sweep.load(ROOT / "cells" / "sweep.toml")
+    deck = (ROOT / "benches" / "pair.sp").read_text()
+    for cell in cells:
+        assert (f"echo cell {cell.name}\n" in deck) == isinstance(cell, Pair)
 
 
 def test_stale_generated_file_fails_the_check(tmp_path):

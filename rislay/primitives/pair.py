@@ -7,6 +7,7 @@ from .. import magic
 from ..device import Unit, probe
 from ..netlist import Mos, subckt
 from ..tech import RULES, SizeError, to_grid
+from .ring import GuardRing
 
 PORTS = ("DA", "DB", "GA", "GB", "S", "B", "DUM")
 PATTERNS = ("ABBA",)
@@ -24,6 +25,7 @@ ROW_CLEARANCE = to_grid("0.4", "clearance")
 TRACK_MARGIN = to_grid("0.3", "margin")
 TAP_HEIGHT = to_grid("0.41", "tap")
 NWELL_MARGIN = to_grid("0.4", "nwell")
+RING_CLEARANCE = to_grid("0.4", "ring")
 
 
 def sequence(units):
@@ -41,6 +43,9 @@ class Pair:
     units: int = 2
     dummies: int = 1
     pattern: str = "ABBA"
+    ring: bool = False
+
+    parasitics = "rc"
 
     def __post_init__(self):
         self.unit = Unit.from_um(self.device, self.w, self.l, self.nf)
@@ -55,10 +60,12 @@ class Pair:
             raise SizeError(f"dummies = {self.dummies!r} per row end: at least 1 is needed")
         if not self.name or not self.name.replace("_", "").isalnum():
             raise SizeError(f"name = {self.name!r} must be letters, digits and underscores")
+        if not isinstance(self.ring, bool):
+            raise SizeError(f"ring = {self.ring!r} must be true or false")
 
     @classmethod
     def from_entry(cls, entry):
-        known = {"name", "device", "w", "l", "nf", "units", "dummies", "pattern"}
+        known = {"name", "device", "w", "l", "nf", "units", "dummies", "pattern", "ring"}
         unknown = set(entry) - known
         if unknown:
             raise SizeError(f"pair {entry.get('name')!r}: unknown key {sorted(unknown)[0]!r}")
@@ -72,6 +79,10 @@ class Pair:
         return PORTS
 
     @property
+    def ring_kind(self):
+        return "ptap" if self.unit.kind.polarity == "n" else "nwell"
+
+    @property
     def row(self):
         ends = "D" * self.dummies
         return ends + sequence(self.units) + ends
@@ -79,7 +90,8 @@ class Pair:
     # layout
 
     def plan(self, geometry):
-        """Every shape of the cell as (layer, box) and every label, in grid steps."""
+        """Every shape of the cell as (layer, box), every label, and the guard ring with the
+        lower left of its inner area, in grid steps."""
         unit = geometry
         shapes = []
         labels = []
@@ -187,6 +199,18 @@ class Pair:
             middle = (y1 + y2) // 2
             shapes.append(("via2", (x - via2 // 2, middle - via2 // 2, x + via2 // 2, middle + via2 // 2)))
 
+        # the guard ring is the body tap, around everything drawn so far
+        if self.ring:
+            boxes = [box for _, box in shapes]
+            boxes += [(x, y, x + unit.width, y + unit.height) for _, x, y in placements]
+            x1 = min(box[0] for box in boxes) - RING_CLEARANCE
+            y1 = min(box[1] for box in boxes) - RING_CLEARANCE
+            x2 = max(box[2] for box in boxes) + RING_CLEARANCE
+            y2 = max(box[3] for box in boxes) + RING_CLEARANCE
+            ring = GuardRing.around(f"{self.name}_ring", self.ring_kind, x2 - x1, y2 - y1)
+            labels.append(("B", "metal1", ring.label_point(x1, y1, side="top")))
+            return placements, shapes, labels, (ring, x1, y1)
+
         # body tap along the top
         tap_x1, tap_x2 = join_left[0], join_right[1]
         tap_y1 = highest + ROW_CLEARANCE
@@ -207,19 +231,31 @@ class Pair:
         if self.unit.kind.polarity == "p":
             shapes.insert(0, ("nwell", (tap_x1 - NWELL_MARGIN, row_bottom - NWELL_MARGIN,
                                         tap_x2 + NWELL_MARGIN, tap_y2 + NWELL_MARGIN)))
-        return placements, shapes, labels
+        return placements, shapes, labels, None
 
     def script(self, geometry):
-        placements, shapes, labels = self.plan(geometry)
+        placements, shapes, labels, ring = self.plan(geometry)
         tcl = magic.Tcl(self.name)
         for instance, x, y in placements:
             for line in self.unit.gencell(instance, x, y):
                 tcl.add(line)
+        if ring:
+            cell, x, y = ring
+            cell.draw(tcl, x, y)
         for layer, box in shapes:
             tcl.paint(layer, *box)
         half = to_grid("0.1", "label")
         for number, (text, layer, (x, y)) in enumerate(labels, start=1):
             tcl.label(text, layer, x - half, y - half, x + half, y + half, port=number)
+        return tcl.text()
+
+    def bare(self):
+        """The same units from the generator alone, spread along a row, for timing."""
+        tcl = magic.Tcl(f"bare_{self.name}")
+        pitch = self.unit.w * self.nf + 4000
+        for index in range(len(self.row)):
+            for line in self.unit.gencell(f"u{index}", index * pitch, 0):
+                tcl.add(line)
         return tcl.text()
 
     # netlist
@@ -236,8 +272,9 @@ class Pair:
         return found
 
     def netlist(self):
+        ring = f", in a {self.ring_kind} guard ring" if self.ring else ""
         header = [f"{self.name}: {self.device} pair, w {self.w} l {self.l} nf {self.nf}, "
-                  f"{self.units} units per half, row {self.row}",
+                  f"{self.units} units per half, row {self.row}{ring}",
                   "generated by rislay.primitives.pair from cells/sweep.toml"]
         return subckt(self.name, self.ports, self.devices(), header)
 

@@ -6,8 +6,9 @@ generators, places the units on the 5 nm grid, routes them and labels the ports.
 layout gets a SPICE netlist written beside it from the same Python objects, and both
 are judged by the `signoff` command.
 
-The first primitive is the common-centroid differential pair with dummies. Its sizes
-are listed in `cells/sweep.toml`, and every entry is built and signed off.
+The primitives so far are the common-centroid differential pair with dummies and the
+guard ring. Their sizes are listed in `cells/sweep.toml`, and every entry is built and
+signed off.
 
 ## Set-up
 
@@ -42,7 +43,8 @@ sign-off. No release is cut while that list holds a row.
 ## Common-centroid pair
 
 `Pair` takes the device, the width W and length L of one finger, the fingers per unit
-(nf), the units per half and the dummy units at each row end. The units sit in one row
+(nf), the units per half, the dummy units at each row end and whether a guard ring
+encloses it (`ring`, off by default). The units sit in one row
 in the order ABBA, repeated for larger unit counts, with dummies at both ends. Dummy
 gates, sources and drains are all on the `DUM` net.
 
@@ -62,6 +64,41 @@ Sizes that the library refuses, before Magic runs and without writing anything: 
 L off the 5 nm grid, W below 0.42 um, L below 0.15 um (0.35 um for `pfet_01v8_lvt`),
 L above 20 um where the models end, an odd or single unit count per half, and an
 unknown device.
+
+## Guard rings
+
+`GuardRing` draws one closed ring of tap, contacts and metal 1 around a clear inner
+area. Its width and height are those of the opening inside the metal 1, which is
+0.23 um wide and centred on the 0.17 um tap. The kit's `sky130::guard_ring` procedure
+draws the tap, the licon rows and a continuous li loop (its `full_metal` option), and
+we paint the mcon rows and the metal 1 loop ourselves. The procedure's own via rows
+meet at the corners, where they break mcon.2 and m1.1 at any size.
+
+| Kind | Tap | Well |
+|---|---|---|
+| `ptap` | p+ (psd) | none |
+| `nwell` | n+ (nsd) | n-well under the tap and over the inner area, 0.18 um past the tap |
+
+| Port | Net |
+|---|---|
+| B | the ring, labelled on metal 1 |
+
+A pair with `ring = true` gets a ring in place of its top tap, 0.4 um clear of
+everything else: a p-tap ring around an nfet pair, an n-well ring around a pfet pair.
+The ring is on `B`, the n-well ring's well replaces the pair's own, and the ports and
+devices are the same as without it.
+
+Sizes that the library refuses, before Magic runs and without writing anything: an
+unknown kind, a width or height off the 5 nm grid, an odd number of 5 nm steps (the
+procedure draws the ring about its centre, so sizes are multiples of 0.01 um), and a
+width or height below 0.5 um. Rings pass DRC down to 0.38 um, but below 0.5 um the side
+rows have no room for an mcon cut.
+
+Ring cells are extracted with capacitance only (`parasitics = "c"`), because Magic's
+resistance extraction can fail on a cell without MOS. Note that signoff 1.6c refuses LVS
+of a cell whose schematic holds no device, so a ring on its own fails its `lvs` item.
+The pairs with rings are compared in full, and `tests/test_ring.py` checks that a ring
+is one net, named by its label.
 
 ## Generated files
 
