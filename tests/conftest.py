@@ -2,7 +2,10 @@ import os
 import shutil
 from pathlib import Path
 
+import klayout.db as db
 import pytest
+
+from rislay.tech import GRID_NM, LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -23,3 +26,36 @@ def kit_root():
     if not (root / "sky130A").is_dir():
         pytest.fail(f"no sky130A under {root}")
     return root
+
+
+# reading GDS
+
+def read(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, layout.top_cell()
+
+
+def region(layout, top, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def nm(box):
+    """A box in grid steps as a box in the GDS database units of 1 nm."""
+    return db.Box(*(value * GRID_NM for value in box))
+
+
+def loops(shapes):
+    """Polygons of a merged region that enclose a hole."""
+    return [polygon for polygon in shapes.each() if polygon.holes()]
+
+
+def labels(layout, top, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return []
+    return [(shape.text.string, shape.text.x, shape.text.y)
+            for shape in top.shapes(index).each() if shape.is_text()]

@@ -1,11 +1,10 @@
 import klayout.db as db
 import pytest
 
-from conftest import need
+from conftest import labels, loops, need, read, region
 from rislay import sweep
 from rislay.primitives.pair import PORTS, Pair
 from rislay.tech import SizeError
-from test_ring import labels, loops, read, region
 
 DEVICES = {"n": "nfet_01v8", "p": "pfet_01v8_lvt"}
 

@@ -1,48 +1,16 @@
 import klayout.db as db
 import pytest
 
-from conftest import CASES, need
+from conftest import CASES, labels, need, nm, read, region
 from rislay import sweep
 from rislay.primitives.ring import SMALLEST_INNER, GuardRing
 from rislay.tech import LAYERS, SizeError, um
-
-NM_PER_STEP = 5
 
 
 def ring(**changes):
     sizes = dict(name="ring_case", kind="ptap", width="0.5", height="0.5")
     sizes.update(changes)
     return GuardRing(**sizes)
-
-
-def read(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.top_cell()
-
-
-def region(layout, top, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
-
-
-def nm(box):
-    return db.Box(*(value * NM_PER_STEP for value in box))
-
-
-def loops(shapes):
-    """Polygons of a merged region that enclose a hole."""
-    return [polygon for polygon in shapes.each() if polygon.holes()]
-
-
-def labels(layout, top, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return []
-    return [(shape.text.string, shape.text.x, shape.text.y)
-            for shape in top.shapes(index).each() if shape.is_text()]
 
 
 # refused sizes
