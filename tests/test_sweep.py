@@ -72,6 +72,14 @@ def test_bench_drives_pairs_only():
         assert (f"echo cell {cell.name}\n" in deck) == isinstance(cell, Pair)
 
 
+def test_names_of_one_kind():
+    rings = [cell.name for cell in sweep.load(ROOT / "cells" / "sweep.toml") if isinstance(cell, GuardRing)]
+    result = subprocess.run([sys.executable, "-m", "rislay", "names", "--kind", "ring"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.split() == rings
+
+
 def test_stale_generated_file_fails_the_check(tmp_path):
     stale = tmp_path / "primitives.toml"
     stale.write_text((ROOT / "signoff" / "primitives.toml").read_text().replace("pair_n_min", "pair_n_old"))
