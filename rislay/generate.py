@@ -33,9 +33,11 @@ def config_text(cells):
                   f'ports = "{" ".join(cell.ports)}"',
                   f'parasitics = "{cell.parasitics}"',
                   ""]
+    # offset_uv is printed in uV as it stands; see the pair bench for why
     lines += ["[[bench]]",
               'name = "pair"',
               'deck = "benches/pair.sp"',
+              'as_printed = ["offset_uv"]',
               ""]
     return "\n".join(lines)
 
@@ -73,6 +75,10 @@ def bench_text(cells):
              "* Each pair: both drains held at one voltage, gates at vdd/2 plus and minus vd/2,",
              "* tail current 0.5 uA per um of gate width of one half. The offset is the vd",
              "* at which both drain currents are equal, from the two points vd = 0 and 100 uV.",
+             "* offset_uv is printed in uV exactly as computed, and the configuration lists it",
+             "* as_printed. A well-matched pair really sits at a few hundredths of a uV, which",
+             "* signoff would otherwise take for a figure missing its prefix. The scale is held",
+             "* by the planted-offset tests instead (37 uV, 23 uV and 10 nV recovered).",
              "",
              "vsupply vdd 0 {vdd}",
              "vcm cm 0 {vdd/2}",

@@ -36,7 +36,7 @@ class Result:
     detail: str
 
     def line(self):
-        return f"{'PASS' if self.passed else 'FAIL'}  {self.cell:<24} {self.proof:<9} {self.detail}"
+        return f"{'PASS' if self.passed else 'FAIL'} {self.proof:<9} {self.cell}: {self.detail}"
 
 
 @dataclass
@@ -398,9 +398,13 @@ def prove_ring(name, extraction, enclosed, ring_net, nwell, inner=None):
     if nwell and not (loop_region - extraction.region["nwell"]).is_empty():
         problems.append("part of the n-tap loop lies outside the n-well")
     if inner is not None:
-        box = hole.bbox()
-        if box.width() < inner[0] or box.height() < inner[1]:
-            problems.append(f"inner area {box.width()} x {box.height()} is below the requested "
+        # the requested size is the clear opening inside the metal 1 loop
+        openings = [db.Polygon(list(polygon.each_point_hole(0))).bbox()
+                    for polygon in extraction.region["met1"].merged().each()
+                    if polygon.holes() == 1 and polygon.bbox().contains(hole.bbox().center())]
+        sizes = [(box.width(), box.height()) for box in openings]
+        if sizes != [tuple(inner)]:
+            problems.append(f"metal 1 openings {sizes} differ from the requested "
                             f"{inner[0]} x {inner[1]} database units")
     # a point just inside the left side of the loop
     net = extraction.l2n.probe_net(extraction.region["tap"],
@@ -470,7 +474,7 @@ def main(argv=None):
         try:
             results = prove(name, entries, args.build)
         except ProofError as error:
-            print(f"ERROR {name:<24} {error}")
+            print(f"ERROR {name}: {error}")
             failed += 1
             continue
         for result in results:

@@ -87,3 +87,11 @@ def test_missing_cell_prints_no_figure(tmp_path):
 def test_garbled_figure_is_refused():
     with pytest.raises(ValueError, match="unparsed"):
         parse("cell pair_n_min\noffset_uv = \n")
+
+
+def test_ten_nanovolts_are_resolved(tmp_path):
+    # a match this good must print as a small figure in uV, never as zero or noise
+    result, offsets = run_bench(tmp_path, plants=[plant("p0", "a", "1e-8")])
+    assert result.returncode == 0, result.stdout[-2000:]
+    first = sweep.load(ROOT / "cells" / "sweep.toml")[0].name
+    assert offsets[first] == pytest.approx(0.01, rel=0.02)

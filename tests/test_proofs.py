@@ -89,7 +89,7 @@ def test_command_passes_on_a_good_cell(tmp_path, capsys):
 
 def test_command_fails_on_a_failed_proof(tmp_path, capsys):
     assert run_main(tmp_path, PAIR_ENTRY, shift={1: 5}) == 1
-    assert "FAIL  case" in capsys.readouterr().out
+    assert "FAIL centroid  case: A at" in capsys.readouterr().out
 
 
 def test_command_fails_on_a_missing_label(tmp_path, capsys):
