@@ -111,3 +111,17 @@ def test_command_fails_on_a_missing_gds(tmp_path, capsys):
     sweep = write_sweep(tmp_path, PAIR_ENTRY)
     assert proofs.main(["--sweep", str(sweep), "--build", str(tmp_path / "none"), "case"]) == 1
     assert "no GDS" in capsys.readouterr().out
+
+
+def test_abab_drawn_by_the_generator_fails(tmp_path, monkeypatch):
+    # the order is read from the GDS, so a plan that draws ABAB is caught
+    from rislay.primitives import pair
+
+    monkeypatch.setattr(pair, "sequence", lambda units: "AB" * units)
+    cell = pair.Pair("case", "nfet_01v8", "0.42", "0.15", nf=1, units=2)
+    assert cell.row == "DABABD"
+    cell.build(tmp_path)
+    results = proofs.prove_pair("case", {"device": "nfet_01v8", "w": "0.42", "l": "0.15"},
+                                proofs.extract(tmp_path / "case" / "case.gds"))
+    failed = {result.proof for result in results if not result.passed}
+    assert failed == {"centroid", "order"}
