@@ -57,8 +57,11 @@ rows 10 to 13.
      - medium
      - Requested sizes come from ``cells/sweep.toml``, every A finger must equal every B
        finger exactly, centroids are compared exactly in integer grid units.
-     - Not built yet: the layout proofs and the gate-width fault planted in the unit
-       object and in the drawing only.
+     - ``make proofs`` (``rislay/proofs.py``) in CI on every cell, with the hand-drawn
+       cases of ``tests/test_proofs.py`` (a centroid 5 nm apart, A or B heavier). The
+       faults ``gate_width_step_object`` (10 nm, the generators' grid) and
+       ``gate_width_step_drawing`` (5 nm of diffusion) both fail the size proof in
+       ``signoff run``.
    * - 5
      - The tail-shrunk fault drove the outputs to VSS, the gain never reached 0 dB and the
        GBW measure voided the run, so the fault was caught only by a crash.
@@ -72,6 +75,7 @@ rows 10 to 13.
        centroid cannot hold, so CI failed on its first clean build.
      - medium
      - The smallest pair has two units per half. One unit per half is a refused case.
+       The smallest legal guard ring (0.5 um opening) is in the sweep too.
      - ``tests/test_sweep.py`` runs the size check on every sweep entry and refuses
        ``tests/cases/one_unit_per_half.toml``. ``make test`` builds every sweep entry
        from a clean checkout in CI.

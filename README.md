@@ -96,9 +96,42 @@ rows have no room for an mcon cut.
 
 Ring cells are extracted with capacitance only (`parasitics = "c"`), because Magic's
 resistance extraction can fail on a cell without MOS. Note that signoff 1.6c refuses LVS
-of a cell whose schematic holds no device, so a ring on its own fails its `lvs` item.
-The pairs with rings are compared in full, and `tests/test_ring.py` checks that a ring
-is one net, named by its label.
+of a cell whose schematic holds no device, so a ring on its own fails its `lvs` item,
+which stands in `signoff/pending` as a `tool:` row. The pairs with rings are compared in
+full, and for a lone ring the ring proof below and `tests/test_ring.py` stand in.
+
+## Layout proofs
+
+LVS matches sizes within 1% and says nothing of placement, so `make proofs`
+(`python -m rislay.proofs`) checks what matching needs straight from each cell's GDS.
+It reads the GDS, the labels of its top cell and the requested sizes in
+`cells/sweep.toml`, and never the generated netlist or the generator's objects, because
+those follow the layout when the generator is wrong. KLayout extracts every gate
+(poly over diffusion) with the nets of its terminals, named by the port labels.
+
+| Proof | Holds when |
+|---|---|
+| labels | every port of the cell is labelled in the top cell |
+| nets | every finger is an A finger (GA, DA, S), a B finger (GB, DB, S) or a dummy (all on DUM) |
+| device | every finger has the polarity and threshold implant of the requested device |
+| fingers | A and B each have units times nf fingers |
+| size | every A and B finger is exactly the requested W and L, and all have one shape |
+| centroid | the area-weighted gate centroids of A and B are equal, in exact rational arithmetic |
+| dummies | every row starts and ends with the requested number of dummy units |
+| order | the row read from the GDS is the requested pattern (DABBAD for two units per half) |
+| vias | DA and DB, and GA and GB, have the same number of via1 cuts and of via2 cuts |
+| ring | the tap is one closed loop with metal 1 over it all round, on net B, around every finger; a lone ring's opening is exactly the requested size |
+
+Each proof prints one line, `PASS` or `FAIL`, with the proof, the cell and the figures
+it compared. The command exits non-zero on any failure, and on a missing or unreadable
+GDS, a missing label, a sweep entry that is missing or unusable, or a sweep that does not
+parse. There is no tolerance anywhere: a finger 5 nm wide of the rest, or one unit moved
+by one grid step, fails.
+
+Seven planted faults in `tests/faults/` are listed in `signoff/primitives.toml` and must
+each fail in a copy of the project: `spacing_cut` fails DRC, and `gate_width_step_object`,
+`gate_width_step_drawing`, `dummy_removed`, `ring_broken`, `unit_shift` and `via_cut`
+fail the proofs.
 
 ## Generated files
 
