@@ -22,7 +22,7 @@ NETS = {"A": ("GA", "DA"), "B": ("GB", "DB"), "D": ("DUM", "DUM")}
 
 
 def draw(path, row="DABBAD", shift=None, widths=None, ring=None, ring_gap=None, metal_gap=None,
-         labels=None, polarity="n", length=L):
+         labels=None, polarity="n", length=L, extra_cuts=None):
     """Write a pair layout; shift moves unit i by dx, widths gives unit i another W."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -78,6 +78,15 @@ def draw(path, row="DABBAD", shift=None, widths=None, ring=None, ring_gap=None, 
             continue
         if labels is None or net in labels:
             top.shapes(text_layer).insert(db.Text(net, db.Trans(db.Point(right - 200, (y1 + y2) // 2))))
+    # spare via1 cuts on a track, with metal 2 over them
+    for net, count in (extra_cuts or {}).items():
+        side = "above" if net.startswith("G") else "below"
+        y1, y2 = track_y[(side, net)]
+        for number in range(count):
+            x = right - 1000 - 400 * number
+            box("via1", x - 75, y1 + 75, x + 75, y1 + 225)
+            box("met2", x - 130, y1 + 20, x + 130, y1 + 280)
+
     # both DUM tracks are one net: join them at the left
     box("met1", left, track_y[("below", "DUM")][0], left + TRACK, track_y[("above", "DUM")][1])
 

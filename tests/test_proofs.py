@@ -8,7 +8,8 @@ from layouts import draw
 from rislay import proofs
 
 LAYOUTS = tomllib.loads((CASES / "proofs" / "layouts.toml").read_text())["case"]
-DRAW_KEYS = {"row", "shift", "widths", "ring", "ring_gap", "metal_gap", "polarity", "length"}
+DRAW_KEYS = {"row", "shift", "widths", "ring", "ring_gap", "metal_gap", "polarity", "length",
+             "extra_cuts"}
 
 
 def entry_for(case):

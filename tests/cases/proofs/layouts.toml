@@ -83,3 +83,18 @@ fails = []
 name = "nfet_drawn_asked_pfet"
 device = "pfet_01v8"
 fails = ["device"]
+
+[[case]]
+name = "via_extra_on_a_drain"
+extra_cuts = { DA = 1 }
+fails = ["vias"]
+
+[[case]]
+name = "via_extra_on_b_gate"
+extra_cuts = { GB = 2 }
+fails = ["vias"]
+
+[[case]]
+name = "vias_equal"
+extra_cuts = { DA = 1, DB = 1 }
+fails = []

@@ -125,7 +125,7 @@ those follow the layout when the generator is wrong. KLayout extracts every gate
 Each proof prints one line, `PASS` or `FAIL`, with the proof, the cell and the figures
 it compared. The command exits non-zero on any failure, and on a missing or unreadable
 GDS, a missing label, a sweep entry that is missing or unusable, or a sweep that does not
-parse. There is no tolerance anywhere: a finger 5 nm wide of the rest, or one unit moved
+parse. There is no tolerance anywhere: a finger 5 nm wider than the rest, or one unit moved
 by one grid step, fails.
 
 Seven planted faults in `tests/faults/` are listed in `signoff/primitives.toml` and must
