@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import magic
-from .tech import LAYERS, SizeError, device as device_kind, to_grid, um
+from .tech import (INSTANCE_WIDTH_MAX, LAYERS, SIZE_GRID_NM, SIZE_STEPS, SizeError,
+                   device as device_kind, to_grid, um)
 
 
 @dataclass(frozen=True)
@@ -28,8 +29,16 @@ class Unit:
             raise SizeError(f"l = {l} um is below the minimum {um(kind.l_min)} um of {device}")
         if l_steps > kind.l_max:
             raise SizeError(f"l = {l} um is above {um(kind.l_max)} um, where the models of {device} end")
+        for name, value, steps in (("w", w, w_steps), ("l", l, l_steps)):
+            if steps % SIZE_STEPS:
+                raise SizeError(f"{name} = {value} um is off the {SIZE_GRID_NM} nm grid of the kit's "
+                                f"generators, which would draw it as {um(steps + 1)} um")
         if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
             raise SizeError(f"nf = {nf!r} must be a whole number of fingers, at least 1")
+        if w_steps * nf > INSTANCE_WIDTH_MAX:
+            raise SizeError(f"w = {w} um with nf = {nf} is {um(w_steps * nf)} um of gate in one "
+                            f"instance, above {um(INSTANCE_WIDTH_MAX)} um where the binned models "
+                            f"of {device} end (ngspice: could not find a valid modelname)")
         return cls(device, w_steps, l_steps, nf)
 
     @property
@@ -78,15 +87,31 @@ def probe(unit, run_dir):
     run_dir = Path(run_dir)
     cache = run_dir / f"{unit.key}.json"
     if cache.is_file():
-        return Geometry.from_json(cache.read_text())
-    top = f"probe_{unit.key}"
-    script = magic.Tcl(top)
-    for line in unit.gencell("unit", 0, 0):
-        script.add(line)
-    magic.run(script.text(), run_dir, name=top, expect=[f"{top}.gds"])
-    geometry = read_geometry(run_dir / f"{top}.gds", unit)
-    cache.write_text(geometry.to_json())
+        geometry = Geometry.from_json(cache.read_text())
+    else:
+        top = f"probe_{unit.key}"
+        script = magic.Tcl(top)
+        for line in unit.gencell("unit", 0, 0):
+            script.add(line)
+        magic.run(script.text(), run_dir, name=top, expect=[f"{top}.gds"])
+        geometry = read_geometry(run_dir / f"{top}.gds", unit)
+        cache.write_text(geometry.to_json())
+
+    # checked on every call, so a cached geometry is held to the request too
+    check_gates(geometry, unit)
     return geometry
+
+
+def check_gates(geometry, unit):
+    """Every drawn gate must have exactly the requested W and L."""
+    if len(geometry.gates) != unit.nf:
+        raise SizeError(f"unit {unit.key}: expected {unit.nf} gates, found {len(geometry.gates)}")
+    for left, bottom, right, top in geometry.gates:
+        drawn_w, drawn_l = top - bottom, right - left
+        if (drawn_w, drawn_l) != (unit.w, unit.l):
+            raise SizeError(f"unit {unit.key}: the generator drew a gate of W {um(drawn_w)} um "
+                            f"and L {um(drawn_l)} um for the requested W {um(unit.w)} um "
+                            f"and L {um(unit.l)} um")
 
 
 def read_geometry(gds_path, unit):
@@ -104,11 +129,18 @@ def read_geometry(gds_path, unit):
             return db.Region()
         return db.Region(top.begin_shapes_rec(index)).merged()
 
+    def steps(value):
+        exact = value * scale
+        if abs(exact - round(exact)) > 1e-6:
+            raise SizeError(f"unit {unit.key}: a shape edge at {value * layout.dbu:g} um is off "
+                            "the 5 nm grid")
+        return round(exact)
+
     def boxes(shapes):
         found = []
         for polygon in shapes.each():
             box = polygon.bbox()
-            found.append(tuple(round(value * scale) for value in (box.left, box.bottom, box.right, box.top)))
+            found.append(tuple(steps(value) for value in (box.left, box.bottom, box.right, box.top)))
         return sorted(found)
 
     diffs = boxes(region("diff"))

@@ -9,6 +9,12 @@ from decimal import Decimal, InvalidOperation
 GRID_NM = 5
 STEPS_PER_UM = 1000 // GRID_NM
 
+# The kit's generators draw each device about its centre, so half of an odd 5 nm step
+# falls off Magic's grid and the drawn W or L grows by 5 nm. Device sizes are therefore
+# kept to 10 nm, while coordinates stay on the 5 nm grid.
+SIZE_GRID_NM = 10
+SIZE_STEPS = SIZE_GRID_NM // GRID_NM
+
 
 class SizeError(ValueError):
     """A requested size that the library refuses before Magic runs."""
@@ -55,6 +61,14 @@ DEVICES = {
     "pfet_01v8_lvt": DeviceKind("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "p",
                                 to_grid("0.42", "w"), to_grid("0.35", "l"), to_grid("20", "l")),
 }
+
+
+# Gate width of one generator call (W times nf). The binned 1.8 V models of
+# libs.tech/ngspice have no bin above W = 100 um: in ngspice 45 at tt, W 100 runs on all
+# four 1.8 V devices and W 100.001 stops with "could not find a valid modelname", and
+# nf 20 does not move that edge. The continuous models of libs.tech/combined go on to
+# W = 1010 um.
+INSTANCE_WIDTH_MAX = to_grid("100", "width")
 
 
 def device(name):

@@ -13,6 +13,10 @@ def pair(**changes):
 @pytest.mark.parametrize("changes, words", [
     (dict(w="0.423"), ["w = 0.423", "grid"]),
     (dict(l="0.152"), ["l = 0.152", "grid"]),
+    (dict(w="0.425"), ["w = 0.425", "10 nm grid", "0.43"]),
+    (dict(l="0.155"), ["l = 0.155", "10 nm grid", "0.16"]),
+    (dict(w="5.01", nf=20), ["w = 5.01", "nf = 20", "100.2 um", "above 100 um"]),
+    (dict(w="100.01"), ["w = 100.01", "nf = 1", "above 100 um"]),
     (dict(w="0.415"), ["w = 0.415", "minimum 0.42"]),
     (dict(l="0.145"), ["l = 0.145", "minimum 0.15"]),
     (dict(device="pfet_01v8_lvt", l="0.345"), ["l = 0.345", "minimum 0.35", "pfet_01v8_lvt"]),
@@ -32,8 +36,9 @@ def test_refused(changes, words, tmp_path):
 
 
 @pytest.mark.parametrize("changes", [
-    dict(w="0.425"),
-    dict(l="0.155"),
+    dict(w="0.43"),
+    dict(l="0.16"),
+    dict(w="5", nf=20),
     dict(device="pfet_01v8_lvt", l="0.35"),
     dict(units=2),
     dict(l="20"),

@@ -59,9 +59,12 @@ the row. Drains and the source leave every contact strip through one via1 and on
 via2 to metal 3 tracks below the row, so both halves see the same via count.
 
 Sizes that the library refuses, before Magic runs and without writing anything: a W or
-L off the 5 nm grid, W below 0.42 um, L below 0.15 um (0.35 um for `pfet_01v8_lvt`),
-L above 20 um where the models end, an odd or single unit count per half, and an
-unknown device.
+L off the 10 nm grid, W below 0.42 um, L below 0.15 um (0.35 um for `pfet_01v8_lvt`),
+L above 20 um where the models end, more than 100 um of gate (W times nf) in one unit,
+where the binned 1.8 V models end, an odd or single unit count per half, and an unknown
+device. The kit's generators draw a W or L on an odd 5 nm step 5 nm larger (W 0.425 um
+becomes 0.43 um, see `doc/generator_rounding.md`), and the probe of each unit refuses
+any gate drawn at another size than requested. Coordinates stay on the 5 nm grid.
 
 ## Generated files
 
