@@ -71,6 +71,16 @@ DEVICES = {
 INSTANCE_WIDTH_MAX = to_grid("100", "width")
 
 
+def check_keys(kind, entry, known, required):
+    """Refuse a sweep entry with an unknown key or without a required one."""
+    unknown = set(entry) - set(known)
+    if unknown:
+        raise SizeError(f"{kind} {entry.get('name')!r}: unknown key {sorted(unknown)[0]!r}")
+    for key in required:
+        if key not in entry:
+            raise SizeError(f"{kind} {entry.get('name')!r}: {key} is missing")
+
+
 def device(name):
     try:
         return DEVICES[name]

@@ -22,7 +22,7 @@ def ring(**changes):
     (dict(kind="nwell", width="0.49"), ["width = 0.49", "smallest", "nwell"]),
     (dict(kind="nwell", height="0.49"), ["height = 0.49", "smallest", "nwell"]),
     (dict(width="-2"), ["width = -2", "smallest"]),
-    (dict(width="2.495"), ["width = 2.495", "odd number of 5 nm steps"]),
+    (dict(width="2.495"), ["width = 2.495", "10 nm grid"]),
     (dict(height="2.002"), ["height = 2.002", "off the 5 nm grid"]),
     (dict(width="wide"), ["width = 'wide'", "not a number"]),
     (dict(height="1um"), ["height = '1um'", "not a number"]),

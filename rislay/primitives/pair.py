@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import magic
 from ..device import Unit, probe
 from ..netlist import Mos, subckt
-from ..tech import RULES, SizeError, to_grid
+from ..tech import RULES, SizeError, check_keys, to_grid
 from .ring import GuardRing
 
 PORTS = ("DA", "DB", "GA", "GB", "S", "B", "DUM")
@@ -65,13 +65,8 @@ class Pair:
 
     @classmethod
     def from_entry(cls, entry):
-        known = {"name", "device", "w", "l", "nf", "units", "dummies", "pattern", "ring"}
-        unknown = set(entry) - known
-        if unknown:
-            raise SizeError(f"pair {entry.get('name')!r}: unknown key {sorted(unknown)[0]!r}")
-        for key in ("name", "device", "w", "l"):
-            if key not in entry:
-                raise SizeError(f"pair {entry.get('name')!r}: {key} is missing")
+        required = ("name", "device", "w", "l")
+        check_keys("pair", entry, required + ("nf", "units", "dummies", "pattern", "ring"), required)
         return cls(**entry)
 
     @property

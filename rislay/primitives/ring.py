@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import magic
 from ..netlist import subckt
-from ..tech import SizeError, to_grid, um
+from ..tech import SIZE_GRID_NM, SIZE_STEPS, SizeError, check_keys, to_grid, um
 
 PORTS = ("B",)
 
@@ -51,10 +51,9 @@ def kind_of(name):
 
 def inner_steps(value, name, kind):
     steps = to_grid(value, name)
-    if steps % 2:
-        raise SizeError(f"{name} = {value} um is an odd number of 5 nm steps: the kit's "
-                        "procedure draws the ring about its centre, so the inner size "
-                        "must be a multiple of 0.01 um")
+    if steps % SIZE_STEPS:
+        raise SizeError(f"{name} = {value} um is off the {SIZE_GRID_NM} nm grid of the kit's "
+                        "generators: the procedure draws the ring about its centre")
     smallest = SMALLEST_INNER[kind.name]
     if steps < smallest:
         raise SizeError(f"{name} = {value} um is below the smallest inner {name} "
@@ -82,13 +81,8 @@ class GuardRing:
 
     @classmethod
     def from_entry(cls, entry):
-        known = {"name", "kind", "width", "height"}
-        unknown = set(entry) - known
-        if unknown:
-            raise SizeError(f"ring {entry.get('name')!r}: unknown key {sorted(unknown)[0]!r}")
-        for key in ("name", "kind", "width", "height"):
-            if key not in entry:
-                raise SizeError(f"ring {entry.get('name')!r}: {key} is missing")
+        fields = ("name", "kind", "width", "height")
+        check_keys("ring", entry, fields, fields)
         return cls(**entry)
 
     @classmethod

@@ -92,9 +92,9 @@ The ring is on `B`, the n-well ring's well replaces the pair's own, and the port
 devices are the same as without it.
 
 Sizes that the library refuses, before Magic runs and without writing anything: an
-unknown kind, a width or height off the 5 nm grid, an odd number of 5 nm steps (the
-procedure draws the ring about its centre, so sizes are multiples of 0.01 um), and a
-width or height below 0.5 um. Rings pass DRC down to 0.38 um, but below 0.5 um the side
+unknown kind, a width or height off the generators' 10 nm grid (the procedure draws the
+ring about its centre and rounds an odd 5 nm step up), and a width or height below
+0.5 um. Rings pass DRC down to 0.38 um, but below 0.5 um the side
 rows have no room for an mcon cut.
 
 Ring cells are extracted with capacitance only (`parasitics = "c"`), because Magic's
