@@ -61,6 +61,7 @@ class Extraction:
     name: str
     dbu_nm: Fraction
     labels: dict
+    nets: dict
     gates: list
     cuts: dict
     region: dict = field(repr=False)
@@ -129,12 +130,14 @@ def extract(gds_path):
     l2n.extract_netlist()
 
     names = {}
+    nets = {}
     for text, places in labels.items():
         for layer, point in places:
             net = l2n.probe_net(region[layer], point)
             if net is None:
                 raise ProofError(f"{gds_path}: label {text} on {layer} sits on no {layer} shape")
             names.setdefault(net.cluster_id, set()).add(text)
+            nets.setdefault(text, net)
 
     def net_name(net):
         found = names.get(net.cluster_id, set())
@@ -156,13 +159,9 @@ def extract(gds_path):
         gates.append(Gate(polygon, terminals[1], frozenset((terminals[0], terminals[2])), polarity,
                           low_vt, finger_size(polygon, region[f"sd_{polarity}"])))
 
-    cuts = {}
-    for text, places in labels.items():
-        layer, point = places[0]
-        net = l2n.probe_net(region[layer], point)
-        cuts[text] = {name: count_cuts(l2n, net, region[name]) for name in CUT_LAYERS}
-    return Extraction(top.name, dbu_nm, {text: places for text, places in labels.items()},
-                      gates, cuts, region, l2n)
+    cuts = {text: {name: count_cuts(l2n, net, region[name]) for name in CUT_LAYERS}
+            for text, net in nets.items()}
+    return Extraction(top.name, dbu_nm, labels, nets, gates, cuts, region, l2n)
 
 
 def count_cuts(l2n, net, layer):
@@ -409,12 +408,10 @@ def prove_ring(name, extraction, enclosed, ring_net, nwell, inner=None):
     # a point just inside the left side of the loop
     net = extraction.l2n.probe_net(extraction.region["tap"],
                                    db.Point(loop.bbox().left + 1, loop.bbox().center().y))
-    label_nets = extraction.labels.get(ring_net)
-    if not label_nets:
+    labelled = extraction.nets.get(ring_net)
+    if labelled is None:
         raise ProofError(f"{name}: label {ring_net} is missing from the top cell")
-    layer, point = label_nets[0]
-    labelled = extraction.l2n.probe_net(extraction.region[layer], point)
-    if net is None or labelled is None or net.cluster_id != labelled.cluster_id:
+    if net is None or net.cluster_id != labelled.cluster_id:
         problems.append(f"the ring is not on net {ring_net}")
     if problems:
         results.append(Result(name, "ring", False, "; ".join(problems)))

@@ -71,6 +71,11 @@ DEVICES = {
 INSTANCE_WIDTH_MAX = to_grid("100", "width")
 
 
+def check_name(name):
+    if not isinstance(name, str) or not name.replace("_", "").isalnum():
+        raise SizeError(f"name = {name!r} must be letters, digits and underscores")
+
+
 def check_keys(kind, entry, known, required):
     """Refuse a sweep entry with an unknown key or without a required one."""
     unknown = set(entry) - set(known)

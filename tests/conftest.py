@@ -59,3 +59,14 @@ def labels(layout, top, name):
         return []
     return [(shape.text.string, shape.text.x, shape.text.y)
             for shape in top.shapes(index).each() if shape.is_text()]
+
+
+def assert_refused(make, words, out):
+    """Making and building a cell must raise SizeError naming every word, and write nothing."""
+    from rislay.tech import SizeError
+
+    with pytest.raises(SizeError) as refused:
+        make().build(out)
+    for word in words:
+        assert word in str(refused.value)
+    assert not out.exists()

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from conftest import CASES, labels, need, nm, read, region
+from conftest import CASES, assert_refused, labels, need, nm, read, region
 from rislay import sweep
 from rislay.primitives.ring import SMALLEST_INNER, GuardRing
 from rislay.tech import LAYERS, SizeError, um
@@ -28,11 +28,7 @@ def ring(**changes):
     (dict(height="1um"), ["height = '1um'", "not a number"]),
 ])
 def test_refused(changes, words, tmp_path):
-    with pytest.raises(SizeError) as refused:
-        ring(**changes).build(tmp_path / "out")
-    for word in words:
-        assert word in str(refused.value)
-    assert not (tmp_path / "out").exists()
+    assert_refused(lambda: ring(**changes), words, tmp_path / "out")
 
 
 def test_sweep_entry_below_the_smallest_is_refused():

@@ -1,5 +1,6 @@
 import pytest
 
+from conftest import assert_refused
 from rislay.primitives.pair import Pair
 from rislay.tech import SizeError, to_grid, um
 
@@ -28,11 +29,7 @@ def pair(**changes):
     (dict(w="wide"), ["w = 'wide'", "not a number"]),
 ])
 def test_refused(changes, words, tmp_path):
-    with pytest.raises(SizeError) as refused:
-        pair(**changes).build(tmp_path / "out")
-    for word in words:
-        assert word in str(refused.value)
-    assert not (tmp_path / "out").exists()
+    assert_refused(lambda: pair(**changes), words, tmp_path / "out")
 
 
 @pytest.mark.parametrize("changes", [

@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import magic
 from ..device import Unit, probe
 from ..netlist import Mos, subckt
-from ..tech import RULES, SizeError, check_keys, to_grid
+from ..tech import RULES, SizeError, check_keys, check_name, to_grid
 from .ring import GuardRing
 
 PORTS = ("DA", "DB", "GA", "GB", "S", "B", "DUM")
@@ -58,8 +58,7 @@ class Pair:
                             "common centroid needs an even count")
         if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 1:
             raise SizeError(f"dummies = {self.dummies!r} per row end: at least 1 is needed")
-        if not self.name or not self.name.replace("_", "").isalnum():
-            raise SizeError(f"name = {self.name!r} must be letters, digits and underscores")
+        check_name(self.name)
         if not isinstance(self.ring, bool):
             raise SizeError(f"ring = {self.ring!r} must be true or false")
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import magic
 from ..netlist import subckt
-from ..tech import SIZE_GRID_NM, SIZE_STEPS, SizeError, check_keys, to_grid, um
+from ..tech import SIZE_GRID_NM, SIZE_STEPS, SizeError, check_keys, check_name, to_grid, um
 
 PORTS = ("B",)
 
@@ -74,8 +74,7 @@ class GuardRing:
 
     def __post_init__(self):
         self.ring = kind_of(self.kind)
-        if not isinstance(self.name, str) or not self.name.replace("_", "").isalnum():
-            raise SizeError(f"name = {self.name!r} must be letters, digits and underscores")
+        check_name(self.name)
         self.inner_width = inner_steps(self.width, "width", self.ring)
         self.inner_height = inner_steps(self.height, "height", self.ring)
 
@@ -89,8 +88,8 @@ class GuardRing:
     def around(cls, name, kind, width, height):
         """The smallest legal ring whose inner area holds width by height grid steps."""
         smallest = SMALLEST_INNER[kind_of(kind).name]
-        width = max(width + width % 2, smallest)
-        height = max(height + height % 2, smallest)
+        width = max(width + -width % SIZE_STEPS, smallest)
+        height = max(height + -height % SIZE_STEPS, smallest)
         return cls(name, kind, um(width), um(height))
 
     @property
