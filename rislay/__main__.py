@@ -12,7 +12,6 @@ from .tech import SizeError
 
 SWEEP = "cells/sweep.toml"
 CONFIG = "signoff/primitives.toml"
-BENCH = "benches/pair.sp"
 
 
 def build(args):
@@ -49,7 +48,9 @@ def config(args):
 
 
 def bench(args):
-    write_if_changed(args.bench, generate.bench_text(sweep.load(args.sweep)), args.check)
+    cells = sweep.load(args.sweep)
+    for path, text in generate.bench_texts(cells).items():
+        write_if_changed(Path(args.root) / path, text, args.check)
 
 
 def kind_name(cell):
@@ -109,8 +110,8 @@ def main(argv=None):
     command.add_argument("--check", action="store_true")
     command.set_defaults(func=config)
 
-    command = commands.add_parser("bench", help="write the pair bench")
-    command.add_argument("--bench", default=BENCH)
+    command = commands.add_parser("bench", help="write the bench decks")
+    command.add_argument("--root", default=".")
     command.add_argument("--check", action="store_true")
     command.set_defaults(func=bench)
 

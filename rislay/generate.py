@@ -1,4 +1,4 @@
-"""Files generated from cells/sweep.toml: the signoff configuration and the pair bench."""
+"""Files generated from cells/sweep.toml: the signoff configuration and the benches."""
 
 from decimal import Decimal
 
@@ -44,12 +44,11 @@ def config_text(cells):
                   f'ports = "{" ".join(cell.ports)}"',
                   f'parasitics = "{cell.parasitics}"',
                   ""]
-    # offset_uv is printed in uV as it stands; see the pair bench for why
-    lines += ["[[bench]]",
-              'name = "pair"',
-              'deck = "benches/pair.sp"',
-              'as_printed = ["offset_uv"]',
-              ""]
+    for name, deck, as_printed, _ in BENCHES:
+        lines += ["[[bench]]", f'name = "{name}"', f'deck = "{deck}"']
+        if as_printed:
+            lines.append("as_printed = [" + ", ".join(f'"{figure}"' for figure in as_printed) + "]")
+        lines.append("")
     for name, caught_by, says in FAULTS:
         lines += ["[[fault]]",
                   f'name = "{name}"',
@@ -119,3 +118,15 @@ def bench_text(cells):
                   f"echo offset_uv = $&off_{tag}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# benches: name, deck, figures judged as printed, and the writer of the deck
+# offset_uv is printed in uV as it stands; see the pair bench for why
+BENCHES = [
+    ("pair", "benches/pair.sp", ["offset_uv"], bench_text),
+]
+
+
+def bench_texts(cells):
+    """Every bench deck as {path: text}."""
+    return {deck: writer(cells) for _, deck, _, writer in BENCHES}

@@ -53,7 +53,8 @@ def test_bad_sweep_fails_on_the_command_line():
 def test_generated_files_follow_the_sweep():
     cells = sweep.load(ROOT / "cells" / "sweep.toml")
     assert (ROOT / "signoff" / "primitives.toml").read_text() == generate.config_text(cells)
-    assert (ROOT / "benches" / "pair.sp").read_text() == generate.bench_text(cells)
+    for path, text in generate.bench_texts(cells).items():
+        assert (ROOT / path).read_text() == text
 
 
 def test_configuration_lists_every_cell_with_its_parasitics():
