@@ -7,7 +7,7 @@ CELLS := $(shell python3 -m rislay names)
 BUILT := $(foreach cell,$(CELLS),build/cells/$(cell)/built)
 STAGE = scripts/stage
 
-.PHONY: all cells generated proofs signoff test pytest pending timing clean
+.PHONY: all cells generated proofs signoff test pytest pending timing crossings clean
 .DELETE_ON_ERROR:
 
 all: proofs signoff
@@ -45,6 +45,10 @@ pending:
 
 timing: $(VENV)/installed
 	$(RISLAY) timing
+
+# the crossings study, outside CI; it rewrites doc/crossings.md
+crossings: generated cells
+	$(PYTHON) scripts/crossings.py
 
 test:
 	$(STAGE) generated $(MAKE) --no-print-directory generated
