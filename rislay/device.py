@@ -17,19 +17,21 @@ class Unit:
     w: int
     l: int
     nf: int
+    gate_side: str = "top"
 
     @classmethod
-    def from_um(cls, device, w, l, nf):
+    def from_um(cls, device, w, l, nf, gate_side="top", l_name="l"):
         kind = device_kind(device)
         w_steps = to_grid(w, "w")
-        l_steps = to_grid(l, "l")
+        l_steps = to_grid(l, l_name)
         if w_steps < kind.w_min:
             raise SizeError(f"w = {w} um is below the minimum {um(kind.w_min)} um of {device}")
         if l_steps < kind.l_min:
-            raise SizeError(f"l = {l} um is below the minimum {um(kind.l_min)} um of {device}")
+            raise SizeError(f"{l_name} = {l} um is below the minimum {um(kind.l_min)} um of {device}")
         if l_steps > kind.l_max:
-            raise SizeError(f"l = {l} um is above {um(kind.l_max)} um, where the models of {device} end")
-        for name, value, steps in (("w", w, w_steps), ("l", l, l_steps)):
+            raise SizeError(f"{l_name} = {l} um is above {um(kind.l_max)} um, where the models of "
+                            f"{device} end")
+        for name, value, steps in (("w", w, w_steps), (l_name, l, l_steps)):
             if steps % SIZE_STEPS:
                 raise SizeError(f"{name} = {value} um is off the {SIZE_GRID_NM} nm grid of the kit's "
                                 f"generators, which would draw it as {um(steps + 1)} um")
@@ -39,7 +41,9 @@ class Unit:
             raise SizeError(f"w = {w} um with nf = {nf} is {um(w_steps * nf)} um of gate in one "
                             f"instance, above {um(INSTANCE_WIDTH_MAX)} um where the binned models "
                             f"of {device} end (ngspice: could not find a valid modelname)")
-        return cls(device, w_steps, l_steps, nf)
+        if gate_side not in ("top", "bottom"):
+            raise SizeError(f"gate_side = {gate_side!r} must be top or bottom")
+        return cls(device, w_steps, l_steps, nf, gate_side)
 
     @property
     def kind(self):
@@ -47,14 +51,16 @@ class Unit:
 
     @property
     def key(self):
-        return f"{self.device}_w{self.w}_l{self.l}_nf{self.nf}"
+        key = f"{self.device}_w{self.w}_l{self.l}_nf{self.nf}"
+        return key if self.gate_side == "top" else f"{key}_{self.gate_side}"
 
     def gencell(self, instance, x, y):
         """Tcl that places the unit with its bounding box's lower left at (x, y)."""
         return [
             f"box values {um(x)}um {um(y)}um {um(x)}um {um(y)}um",
             f"magic::gencell sky130::{self.kind.model} {instance} "
-            f"w {um(self.w)} l {um(self.l)} nf {self.nf} m 1 guard 0 topc 1 botc 0",
+            f"w {um(self.w)} l {um(self.l)} nf {self.nf} m 1 guard 0 "
+            f"topc {int(self.gate_side == 'top')} botc {int(self.gate_side == 'bottom')}",
         ]
 
 

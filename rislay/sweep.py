@@ -3,11 +3,12 @@
 import tomllib
 from pathlib import Path
 
+from .primitives.mirror import CascodeMirror
 from .primitives.pair import Pair
 from .primitives.ring import GuardRing
 from .tech import SizeError
 
-KINDS = {"pair": Pair, "ring": GuardRing}
+KINDS = {"pair": Pair, "ring": GuardRing, "mirror": CascodeMirror}
 
 
 def load(path):
