@@ -17,9 +17,11 @@ PORTS = ("DA", "DB", "XA", "XB", "G", "GC", "S", "B", "DUM")
 DEVICES = ("nfet_01v8", "pfet_01v8")
 
 # The XA and XB tracks are reached from both rows. Each row lands its via2 in its own
-# half of the track, so stubs of the two rows never end side by side on metal 2.
-SHARED_WIDTH = to_grid("1.0", "track")
+# half of the track, so stubs of the two rows never end side by side on metal 2. A stub
+# that ends there runs 0.06 um past its via2 for the metal 2 overlap of via2.4a.
+SHARED_WIDTH = to_grid("1.2", "track")
 VIA2_MARGIN = (TRACK_WIDTH - RULES["via2_size"]) // 2
+STUB_END = to_grid("0.06", "stub")
 
 # nets of each row's units: gate, even contact strips, odd contact strips
 NETS = {
@@ -287,11 +289,11 @@ class CascodeMirror:
             upward = y1 >= start
             if net in ("XA", "XB"):
                 if upward:
-                    low, high = start, y1 + VIA2_MARGIN + via2
                     cut = y1 + VIA2_MARGIN
+                    low, high = start, cut + via2 + STUB_END
                 else:
-                    low, high = y2 - VIA2_MARGIN - via2, start
                     cut = y2 - VIA2_MARGIN - via2
+                    low, high = cut - STUB_END, start
             else:
                 cut = (y1 + y2) // 2 - via2 // 2
                 low, high = (start, y2) if upward else (y1, start)
@@ -309,27 +311,33 @@ class CascodeMirror:
             labels.append(("B", "metal1", ring.label_point(x1, y1, side="top")))
             return placements, shapes, labels, (ring, x1, y1)
 
-        # body tap along the top
+        # Body taps along the top and the bottom, joined by metal 1 at both ends. One tap
+        # would leave the far row more than the 15 um of LU.2 and LU.3 from it.
         tap_x1, tap_x2 = join_left[0], join_right[1]
-        tap_y1 = highest + ROW_CLEARANCE
-        tap_y2 = tap_y1 + TAP_HEIGHT
+        taps = [(highest + ROW_CLEARANCE, highest + ROW_CLEARANCE + TAP_HEIGHT),
+                (lowest - ROW_CLEARANCE - TAP_HEIGHT, lowest - ROW_CLEARANCE)]
         inset = to_grid("0.12", "tap")
+        metal_inset = to_grid("0.09", "tap")
         contact = "psc" if self.polarity == "n" else "nsc"
         diffusion = "psd" if self.polarity == "n" else "nsd"
-        shapes.append((diffusion, (tap_x1, tap_y1, tap_x2, tap_y2)))
-        shapes.append((contact, (tap_x1 + inset, tap_y1 + inset, tap_x2 - inset, tap_y2 - inset)))
-        shapes.append(("locali", (tap_x1 + to_grid("0.04", "tap"), tap_y1 + inset,
-                                  tap_x2 - to_grid("0.04", "tap"), tap_y2 - inset)))
-        shapes.append(("mcon", (tap_x1 + to_grid("0.2", "tap"), tap_y1 + inset,
-                                tap_x2 - to_grid("0.2", "tap"), tap_y2 - inset)))
-        shapes.append(("metal1", (tap_x1 + to_grid("0.14", "tap"), tap_y1 + to_grid("0.09", "tap"),
-                                  tap_x2 - to_grid("0.14", "tap"), tap_y2 - to_grid("0.09", "tap"))))
-        labels.append(("B", "metal1", ((tap_x1 + tap_x2) // 2, (tap_y1 + tap_y2) // 2)))
+        for tap_y1, tap_y2 in taps:
+            shapes.append((diffusion, (tap_x1, tap_y1, tap_x2, tap_y2)))
+            shapes.append((contact, (tap_x1 + inset, tap_y1 + inset, tap_x2 - inset, tap_y2 - inset)))
+            shapes.append(("locali", (tap_x1 + to_grid("0.04", "tap"), tap_y1 + inset,
+                                      tap_x2 - to_grid("0.04", "tap"), tap_y2 - inset)))
+            shapes.append(("mcon", (tap_x1 + to_grid("0.2", "tap"), tap_y1 + inset,
+                                    tap_x2 - to_grid("0.2", "tap"), tap_y2 - inset)))
+            shapes.append(("metal1", (tap_x1 + to_grid("0.14", "tap"), tap_y1 + metal_inset,
+                                      tap_x2 - to_grid("0.14", "tap"), tap_y2 - metal_inset)))
+        metal_bottom = taps[1][0] + metal_inset
+        metal_top = taps[0][1] - metal_inset
+        for x1 in (tap_x1 + to_grid("0.14", "tap"), tap_x2 - to_grid("0.14", "tap") - TRACK_WIDTH):
+            shapes.append(("metal1", (x1, metal_bottom, x1 + TRACK_WIDTH, metal_top)))
+        labels.append(("B", "metal1", ((tap_x1 + tap_x2) // 2, (taps[0][0] + taps[0][1]) // 2)))
 
         if self.polarity == "p":
-            bottom = min(box[1] for box in unit_boxes)
-            shapes.insert(0, ("nwell", (tap_x1 - NWELL_MARGIN, bottom - NWELL_MARGIN,
-                                        tap_x2 + NWELL_MARGIN, tap_y2 + NWELL_MARGIN)))
+            shapes.insert(0, ("nwell", (tap_x1 - NWELL_MARGIN, taps[1][0] - NWELL_MARGIN,
+                                        tap_x2 + NWELL_MARGIN, taps[0][1] + NWELL_MARGIN)))
         return placements, shapes, labels, None
 
     def script(self, mirror_geometry, cascode_geometry):
