@@ -19,6 +19,8 @@ BUILD = "build/cells"
 
 PAIR_DEFAULTS = {"nf": 1, "units": 2, "dummies": 1, "pattern": "ABBA", "ring": False}
 PATTERN_ROWS = {"ABBA": "ABBA"}
+MIRROR_DEFAULTS = {"nf": 1, "units": 2, "ratio": 1, "dummies": 1, "ring": False}
+MIRROR_PORTS = ("DA", "DB", "XA", "XB", "G", "GC", "S", "B", "DUM")
 LABEL_LAYERS = ("li_label", "met1_label", "met2_label", "met3_label")
 MATCHED_NETS = (("DA", "DB"), ("GA", "GB"), ("SA", "SB"))
 CUT_LAYERS = ("via1", "via2")
@@ -250,15 +252,60 @@ def steps_to_dbu(steps, dbu_nm, what):
     return int(value)
 
 
-# the proofs of a pair
+# checks shared by the pair and the mirror
 
-def classify(gates, split):
-    source_a, source_b = ("SA", "SB") if split else ("S", "S")
-    roles = {("GA", frozenset((source_a, "DA"))): "A",
-             ("GB", frozenset((source_b, "DB"))): "B",
-             ("DUM", frozenset(("DUM",))): "D"}
-    for gate in gates:
-        gate.role = roles.get((gate.gate, gate.diffusions), "?")
+def labels_result(name, needed, extraction):
+    missing = [label for label in needed if label not in extraction.labels]
+    if missing:
+        raise ProofError(f"{name}: label {missing[0]} is missing from the top cell")
+    return Result(name, "labels", True, f"{len(needed)} port labels found")
+
+
+def net_and_device_results(name, device, gates, groups):
+    """Every finger in a known role, and of the requested device."""
+    kind = device_kind(device)
+    low_vt = device.endswith("_lvt")
+    unknown = [gate for gate in gates if gate.role == "?"]
+    wrong_kind = [gate for gate in gates if gate.polarity != kind.polarity or gate.low_vt != low_vt]
+    if unknown:
+        gate = unknown[0]
+        nets = Result(name, "nets", False,
+                      f"{len(unknown)} fingers on no matched or dummy net, first at {gate.box} "
+                      f"with gate {gate.gate} and diffusions {'/'.join(sorted(gate.diffusions))}")
+    else:
+        nets = Result(name, "nets", True, f"{len(gates)} fingers, each on the nets of {groups}")
+    if wrong_kind:
+        kinds = Result(name, "device", False, f"{len(wrong_kind)} fingers are not {device}")
+    else:
+        kinds = Result(name, "device", True, f"every finger is {device}")
+    return [nets, kinds]
+
+
+def size_detail(fingers, w, l, dbu_nm, what):
+    """Whether every finger is exactly W by L and all have one shape, and what was found."""
+    off_size = [gate for gate in fingers if gate.size != (w, l)]
+    shapes = {shape_key(gate.polygon) for gate in fingers}
+    wanted = f"W {nm(w, dbu_nm)} L {nm(l, dbu_nm)} nm"
+    if off_size:
+        gate = off_size[0]
+        size = gate.size or ("not", "a rectangle")
+        return False, (f"{len(off_size)} fingers differ from {wanted}, first {gate.role} at "
+                       f"x {nm(gate.box.left, dbu_nm)} is W {size[0]} L {size[1]} (database units)")
+    if len(shapes) != 1:
+        return False, f"{what} fingers have {len(shapes)} different shapes"
+    return True, f"every {what} finger is {wanted}, one shape"
+
+
+def centroid_detail(group_a, group_b, dbu_nm, words=("A", "B")):
+    if not group_a or not group_b:
+        return False, f"{words[0]} or {words[1]} has no fingers"
+    centre_a = centroid(gate.polygon for gate in group_a)
+    centre_b = centroid(gate.polygon for gate in group_b)
+    where = ", ".join(nm(value, dbu_nm) for value in centre_a)
+    if centre_a == centre_b:
+        return True, f"{words[0]} and {words[1]} both at ({where}) nm"
+    other = ", ".join(nm(value, dbu_nm) for value in centre_b)
+    return False, f"{words[0]} at ({where}) nm, {words[1]} at ({other}) nm"
 
 
 def rows_of(gates):
@@ -276,6 +323,27 @@ def rows_of(gates):
     return [sorted(row["gates"], key=lambda gate: gate.box.left) for row in rows]
 
 
+def read_row(row, nf, letters):
+    """A row as one letter a unit of nf fingers; '?' for a unit of mixed or foreign roles."""
+    units = [row[start:start + nf] for start in range(0, len(row), nf)]
+    read = ""
+    for unit in units:
+        roles = {gate.role for gate in unit}
+        read += letters.get(unit[0].role, "?") if len(roles) == 1 and len(unit) == nf else "?"
+    return read
+
+
+# the proofs of a pair
+
+def classify(gates, split):
+    source_a, source_b = ("SA", "SB") if split else ("S", "S")
+    roles = {("GA", frozenset((source_a, "DA"))): "A",
+             ("GB", frozenset((source_b, "DB"))): "B",
+             ("DUM", frozenset(("DUM",))): "D"}
+    for gate in gates:
+        gate.role = roles.get((gate.gate, gate.diffusions), "?")
+
+
 def prove_pair(name, entry, extraction):
     entry = {**PAIR_DEFAULTS, **entry}
     results = []
@@ -285,27 +353,11 @@ def prove_pair(name, entry, extraction):
 
     split = entry.get("sources", "shared") == "split"
     needed = ["DA", "DB", "GA", "GB", "B", "DUM"] + (["SA", "SB"] if split else ["S"])
-    missing = [label for label in needed if label not in extraction.labels]
-    if missing:
-        raise ProofError(f"{name}: label {missing[0]} is missing from the top cell")
-    report("labels", True, f"{len(needed)} port labels found")
+    results.append(labels_result(name, needed, extraction))
 
     gates = extraction.gates
     classify(gates, split)
-    kind = device_kind(entry["device"])
-    low_vt = entry["device"].endswith("_lvt")
-    unknown = [gate for gate in gates if gate.role == "?"]
-    wrong_kind = [gate for gate in gates if gate.polarity != kind.polarity or gate.low_vt != low_vt]
-    if unknown:
-        gate = unknown[0]
-        report("nets", False, f"{len(unknown)} fingers on no matched or dummy net, first at "
-               f"{gate.box} with gate {gate.gate} and diffusions {'/'.join(sorted(gate.diffusions))}")
-    else:
-        report("nets", True, f"{len(gates)} fingers, each on the nets of A, of B or of the dummies")
-    if wrong_kind:
-        report("device", False, f"{len(wrong_kind)} fingers are not {entry['device']}")
-    else:
-        report("device", True, f"every finger is {entry['device']}")
+    results += net_and_device_results(name, entry["device"], gates, "A, of B or of the dummies")
 
     halves = {role: [gate for gate in gates if gate.role == role] for role in "AB"}
     expected = entry["units"] * entry["nf"]
@@ -315,41 +367,12 @@ def prove_pair(name, entry, extraction):
 
     w = steps_to_dbu(to_grid(entry["w"], "w"), extraction.dbu_nm, "w")
     l = steps_to_dbu(to_grid(entry["l"], "l"), extraction.dbu_nm, "l")
-    matched = halves["A"] + halves["B"]
-    off_size = [gate for gate in matched if gate.size != (w, l)]
-    shapes = {shape_key(gate.polygon) for gate in matched}
-    if off_size:
-        gate = off_size[0]
-        size = gate.size or ("not", "a rectangle")
-        report("size", False, f"{len(off_size)} fingers differ from W {nm(w, extraction.dbu_nm)} "
-               f"L {nm(l, extraction.dbu_nm)} nm, first {gate.role} at x {nm(gate.box.left, extraction.dbu_nm)} "
-               f"is W {size[0]} L {size[1]} (database units)")
-    elif len(shapes) != 1:
-        report("size", False, f"A and B fingers have {len(shapes)} different shapes")
-    else:
-        report("size", True, f"every A and B finger is W {nm(w, extraction.dbu_nm)} "
-               f"L {nm(l, extraction.dbu_nm)} nm, one shape")
+    report("size", *size_detail(halves["A"] + halves["B"], w, l, extraction.dbu_nm, "A and B"))
+    report("centroid", *centroid_detail(halves["A"], halves["B"], extraction.dbu_nm))
 
-    if counts["A"] and counts["B"]:
-        centre_a = centroid(gate.polygon for gate in halves["A"])
-        centre_b = centroid(gate.polygon for gate in halves["B"])
-        where = ", ".join(nm(value, extraction.dbu_nm) for value in centre_a)
-        if centre_a == centre_b:
-            report("centroid", True, f"A and B both at ({where}) nm")
-        else:
-            other = ", ".join(nm(value, extraction.dbu_nm) for value in centre_b)
-            report("centroid", False, f"A at ({where}) nm, B at ({other}) nm")
-    else:
-        report("centroid", False, "a half has no fingers")
-
-    rows = rows_of(gates)
     ends = "D" * entry["dummies"]
     wanted = ends + PATTERN_ROWS[entry["pattern"]] * (entry["units"] // 2) + ends
-    read = []
-    for row in rows:
-        units = [row[start:start + entry["nf"]] for start in range(0, len(row), entry["nf"])]
-        read.append("".join(unit[0].role if len({gate.role for gate in unit}) == 1 else "?"
-                            for unit in units))
+    read = [read_row(row, entry["nf"], {"A": "A", "B": "B", "D": "D"}) for row in rows_of(gates)]
     dummies_ok = all(row.startswith(ends) and row.endswith(ends) for row in read)
     report("dummies", dummies_ok and bool(read),
            f"rows {' '.join(read)}, dummy units wanted at each end: {entry['dummies']}")
@@ -366,7 +389,102 @@ def prove_pair(name, entry, extraction):
 
     if entry["ring"]:
         results += prove_ring(name, extraction, enclosed=gates, ring_net="B",
-                              nwell=kind.polarity == "p")
+                              nwell=device_kind(entry["device"]).polarity == "p")
+    return results
+
+
+# the proofs of a cascode mirror
+
+def mirror_order(units, ratio):
+    """The requested row without dummies: a palindrome of units A and ratio * units B units.
+
+    The fewer branch (A on a tie) takes the whole places nearest to (k + 1/2) * n / m - 1/2
+    for k < m, a place halfway between two going to the one farther from the row's centre.
+    """
+    counts = {"A": units, "B": units * ratio}
+    if counts["A"] % 2 and counts["B"] % 2:
+        raise ProofError(f"units = {units} and ratio = {ratio}: no palindrome holds two odd counts")
+    total = counts["A"] + counts["B"]
+    fewer, more = ("A", "B") if counts["A"] <= counts["B"] else ("B", "A")
+    spread = counts[fewer]
+    places = set()
+    for number in range(spread):
+        # place times 2 * spread, in whole numbers
+        twice = (2 * number + 1) * total - spread
+        lower, rest = divmod(twice, 2 * spread)
+        if 2 * rest > 2 * spread or (2 * rest == 2 * spread and twice > spread * (total - 1)):
+            lower += 1
+        places.add(lower)
+    return "".join(fewer if index in places else more for index in range(total))
+
+
+def classify_mirror(gates):
+    roles = {("G", frozenset(("S", "XA"))): "MA",
+             ("G", frozenset(("S", "XB"))): "MB",
+             ("GC", frozenset(("XA", "DA"))): "CA",
+             ("GC", frozenset(("XB", "DB"))): "CB",
+             ("DUM", frozenset(("DUM",))): "D"}
+    for gate in gates:
+        gate.role = roles.get((gate.gate, gate.diffusions), "?")
+
+
+def prove_mirror(name, entry, extraction):
+    entry = {**MIRROR_DEFAULTS, "cascode_l": entry.get("l"), **entry}
+    results = []
+    dbu_nm = extraction.dbu_nm
+
+    def report(proof, passed, detail):
+        results.append(Result(name, proof, passed, detail))
+
+    results.append(labels_result(name, MIRROR_PORTS, extraction))
+    gates = extraction.gates
+    classify_mirror(gates)
+    results += net_and_device_results(name, entry["device"], gates,
+                                      "a mirror A or B, a cascode A or B or a dummy device")
+
+    groups = {role: [gate for gate in gates if gate.role == role] for role in ("MA", "MB", "CA", "CB")}
+    counts = {role: len(found) for role, found in groups.items()}
+    wanted_a = entry["units"] * entry["nf"]
+    wanted_b = entry["ratio"] * wanted_a
+    report("fingers", counts["MA"] == counts["CA"] == wanted_a and counts["MB"] == counts["CB"] == wanted_b,
+           f"mirror A {counts['MA']} B {counts['MB']}, cascode A {counts['CA']} B {counts['CB']}, "
+           f"requested A {wanted_a} B {wanted_b}")
+
+    w = steps_to_dbu(to_grid(entry["w"], "w"), dbu_nm, "w")
+    for row, length in (("mirror", entry["l"]), ("cascode", entry["cascode_l"])):
+        l = steps_to_dbu(to_grid(length, "l"), dbu_nm, "l")
+        fingers = groups[f"{row[0].upper()}A"] + groups[f"{row[0].upper()}B"]
+        passed, detail = size_detail(fingers, w, l, dbu_nm, f"{row} A and B")
+        report("size", passed and bool(fingers), detail)
+        report("centroid", *centroid_detail(groups[f"{row[0].upper()}A"], groups[f"{row[0].upper()}B"],
+                                             dbu_nm, (f"{row} A", f"{row} B")))
+
+    # the lower row is the mirror, the upper one the cascode
+    ends = "D" * entry["dummies"]
+    wanted = ends + mirror_order(entry["units"], entry["ratio"]) + ends
+    letters = ({"MA": "A", "MB": "B", "D": "D"}, {"CA": "A", "CB": "B", "D": "D"})
+    rows = rows_of(gates)
+    read = [read_row(row, entry["nf"], letters[min(number, 1)]) for number, row in enumerate(rows)]
+    dummies_ok = all(row.startswith(ends) and row.endswith(ends) for row in read)
+    report("dummies", dummies_ok and bool(read),
+           f"rows {' '.join(read)}, dummy units wanted at each end: {entry['dummies']}")
+    report("order", read == [wanted, wanted],
+           f"rows {' '.join(read)} from the bottom, requested {wanted} for the mirror and the cascode")
+
+    # B has ratio times the units of A, so the counts are compared per unit
+    units_a = entry["units"]
+    units_b = entry["units"] * entry["ratio"]
+    for net_a, net_b in (("DA", "DB"), ("XA", "XB")):
+        cuts_a = extraction.cuts[net_a]
+        cuts_b = extraction.cuts[net_b]
+        same = all(Fraction(cuts_a[layer], units_a) == Fraction(cuts_b[layer], units_b)
+                   for layer in CUT_LAYERS)
+        detail = ", ".join(f"{layer} {cuts_a[layer]} and {cuts_b[layer]}" for layer in CUT_LAYERS)
+        report("vias", same, f"{net_a} over {units_a} units and {net_b} over {units_b} units: {detail}")
+
+    if entry["ring"]:
+        results += prove_ring(name, extraction, enclosed=gates, ring_net="B",
+                              nwell=device_kind(entry["device"]).polarity == "p")
     return results
 
 
@@ -444,7 +562,9 @@ def prove(name, entries, build):
             return prove_pair(name, entry, extraction)
         if kind == "ring":
             return prove_ring_cell(name, entry, extraction, port=RING_PORT)
-    except (SizeError, KeyError) as error:
+        if kind == "mirror":
+            return prove_mirror(name, entry, extraction)
+    except (SizeError, KeyError, TypeError) as error:
         raise ProofError(f"{name}: sweep entry unusable ({error})")
     raise ProofError(f"{name}: no proofs for cells of kind {kind}")
 
