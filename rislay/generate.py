@@ -2,6 +2,7 @@
 
 from decimal import Decimal
 
+from . import mirror_bench
 from .primitives.pair import Pair
 from .tech import um
 
@@ -124,6 +125,7 @@ def bench_text(cells):
 # offset_uv is printed in uV as it stands; see the pair bench for why
 BENCHES = [
     ("pair", "benches/pair.sp", ["offset_uv"], bench_text),
+    ("mirror", "benches/mirror.sp", [], mirror_bench.bench_text),
 ]
 
 

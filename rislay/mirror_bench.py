@@ -2,6 +2,7 @@
 
 from decimal import Decimal
 
+from .primitives.mirror import CascodeMirror
 from .tech import um
 
 HEADER = """\
@@ -20,12 +21,12 @@ CASCODE_SHIFT = "0.3"
 
 
 def input_current(mirror):
-    squares = Decimal(um(mirror.unit.w)) * mirror.nf * mirror.units / Decimal(um(mirror.unit.l))
-    return squares * CURRENT_PER_SQUARE[mirror.unit.kind.polarity]
+    squares = Decimal(um(mirror.mirror_unit.w)) * mirror.nf * mirror.units / Decimal(um(mirror.mirror_unit.l))
+    return squares * CURRENT_PER_SQUARE[mirror.polarity]
 
 
 def mirror_lines(index, mirror):
-    n = mirror.unit.kind.polarity == "n"
+    n = mirror.polarity == "n"
     tag = f"m{index}"
     current = f"{input_current(mirror):.4e}"
     rail = "0" if n else "vdd"
@@ -56,7 +57,7 @@ def mirror_lines(index, mirror):
 
 
 def bench_text(cells):
-    mirrors = [cell for cell in cells if type(cell).__name__ == "CascodeMirror"]
+    mirrors = [cell for cell in cells if isinstance(cell, CascodeMirror)]
     lines = [HEADER.rstrip("\n"), "", "vsupply vdd 0 {vdd}", ""]
     for index, mirror in enumerate(mirrors):
         lines += mirror_lines(index, mirror)

@@ -1,0 +1,126 @@
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT, kit_root, need
+from rislay import sweep
+from rislay.mirror_bench import input_current
+from rislay.primitives.mirror import CascodeMirror
+
+
+def mirrors():
+    return [cell for cell in sweep.load(ROOT / "cells" / "sweep.toml") if isinstance(cell, CascodeMirror)]
+
+
+def run_bench(folder, plants=(), extra=(), drop=None):
+    """The mirror bench in plain ngspice on the generated schematic netlists, tt, 1.8 V, 27 C."""
+    need("ngspice")
+    cells = sweep.load(ROOT / "cells" / "sweep.toml")
+    (folder / "cells.spice").write_text("".join(cell.netlist() for cell in cells if cell.name != drop))
+    deck = (ROOT / "benches" / "mirror.sp").read_text()
+    for old, new in plants:
+        assert old in deck
+        deck = deck.replace(old, new)
+    deck = deck.replace(".endc", "\n".join(list(extra) + [".endc"]))
+    library = kit_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    header = f".lib {library} tt\n.param vdd=1.8\n.temp 27\n.include cells.spice\n"
+    title, body = deck.split("\n", 1)
+    (folder / "run.sp").write_text(f"{title}\n{header}{body}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=600)
+    return result, parse(result.stdout)
+
+
+def parse(output):
+    found = {}
+    cell = None
+    for line in output.splitlines():
+        if line.startswith("cell "):
+            cell = line.split()[1]
+        elif line.startswith("copy_error_pct"):
+            match = re.fullmatch(r"copy_error_pct = (\S+)", line.strip())
+            if not match or cell is None:
+                raise ValueError(f"unparsed line {line!r}")
+            found[cell] = float(match.group(1))
+            cell = None
+    return found
+
+
+def values(output, names):
+    """Numbers printed by 'print NAME' lines of the control script."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)} = (\S+)$", output, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise ValueError(f"{name} was not printed")
+        found[name] = float(match.group(1))
+    return found
+
+
+def raise_output(tag, volts):
+    """Hold DB volts above DA instead of at it."""
+    old = f"edb_{tag} dbx_{tag} 0 da_{tag} 0 1"
+    new = f"edb_{tag} dbx_{tag} dbp_{tag} da_{tag} 0 1\nvplant_{tag} dbp_{tag} 0 {volts}"
+    return old, new
+
+
+def test_schematic_copy_error_is_negligible(tmp_path):
+    result, errors = run_bench(tmp_path)
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert set(errors) == {cell.name for cell in mirrors()}
+    assert max(errors.values()) < 1e-6
+
+
+def test_raised_output_against_output_conductance(tmp_path):
+    # The 1:2 nfet mirror with DB 50 mV above DA. By hand, branch B's output resistance is
+    # that of its cascode fingers (gm, gmbs and gds in parallel) over its mirror fingers:
+    # r = 1/g4 + 1/g2 + (gm4 + gmb4) / (g4 g2), and the copy error is 50 mV / r over 2 I(A).
+    cells = mirrors()
+    index, mirror = next((index, cell) for index, cell in enumerate(cells)
+                         if cell.ratio == 2 and cell.units == 2 and cell.polarity == "n")
+    tag = f"m{index}"
+    model = mirror.mirror_unit.kind.model
+    fingers = {row: [device.name.lower() for device in mirror.devices()
+                     if device.name.startswith(f"{row}B")] for row in "MC"}
+    assert len(fingers["M"]) == len(fingers["C"]) == mirror.units * mirror.ratio * mirror.nf
+
+    def parameter(finger, name):
+        return f"@m.x{tag}.x{finger}.m{model}[{name}]"
+
+    names = [parameter(finger, name) for finger in fingers["M"] for name in ("gds",)]
+    names += [parameter(finger, name) for finger in fingers["C"] for name in ("gm", "gmbs", "gds")]
+    extra = [f"print {name}" for name in names] + [f"print i(voutb_{tag}) i(vina_{tag})"]
+    result, errors = run_bench(tmp_path, plants=[raise_output(tag, "0.05")], extra=extra)
+    assert result.returncode == 0, result.stdout[-2000:]
+    found = values(result.stdout, names)
+
+    g2 = sum(found[parameter(finger, "gds")] for finger in fingers["M"])
+    g4 = sum(found[parameter(finger, "gds")] for finger in fingers["C"])
+    gm4 = sum(found[parameter(finger, "gm")] + found[parameter(finger, "gmbs")] for finger in fingers["C"])
+    resistance = 1 / g4 + 1 / g2 + gm4 / (g4 * g2)
+    hand = 100 * 0.05 / resistance / (mirror.ratio * float(input_current(mirror)))
+    assert errors[mirror.name] == pytest.approx(hand, rel=0.2)
+    assert errors[mirror.name] > 1e-4
+
+    # a higher drain draws more current: the sense of the error
+    currents = values(result.stdout, [f"i(voutb_{tag})", f"i(vina_{tag})"])
+    assert currents[f"i(voutb_{tag})"] > mirror.ratio * currents[f"i(vina_{tag})"]
+
+
+def test_missing_cell_prints_no_figure(tmp_path):
+    first = mirrors()[0].name
+    result, errors = run_bench(tmp_path, drop=first)
+    assert first not in errors
+    assert result.returncode != 0 or not errors
+
+
+def test_garbled_figure_is_refused():
+    with pytest.raises(ValueError, match="unparsed"):
+        parse("cell mirror_n_min\ncopy_error_pct = \n")
+
+
+def test_bench_drives_mirrors_only():
+    deck = (ROOT / "benches" / "mirror.sp").read_text()
+    for cell in sweep.load(ROOT / "cells" / "sweep.toml"):
+        assert (f"echo cell {cell.name}\n" in deck) == isinstance(cell, CascodeMirror)
