@@ -480,7 +480,7 @@ def prove_mirror(name, entry, extraction):
         same = all(Fraction(cuts_a[layer], units_a) == Fraction(cuts_b[layer], units_b)
                    for layer in CUT_LAYERS)
         detail = ", ".join(f"{layer} {cuts_a[layer]} and {cuts_b[layer]}" for layer in CUT_LAYERS)
-        report("vias", same, f"{net_a} over {units_a} units and {net_b} over {units_b} units: {detail}")
+        report("vias", same, f"{net_a} and {net_b}, {units_a} and {units_b} units: {detail}")
 
     if entry["ring"]:
         results += prove_ring(name, extraction, enclosed=gates, ring_net="B",

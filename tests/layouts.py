@@ -1,4 +1,4 @@
-"""Small hand-drawn layouts for the proof tests, written straight to GDS with klayout.db.
+"""Small hand-drawn pair and mirror layouts for the proof tests, written to GDS with klayout.db.
 
 A row is a string of units (A, B or D for a dummy), one finger each, read left to
 right. Nets reach metal 1 tracks through li stripes: sources and drains below the
@@ -143,3 +143,132 @@ def draw_ring(top, layer, inner, gap_side=None, metal_gap_side=None, width=300):
     for name in ("licon", "mcon"):
         top.shapes(layer[name]).insert(db.Box(cx - 85, cy - 85, cx + 85, cy + 85))
     top.shapes(layer["li"]).insert(db.Box(cx - 120, cy - 120, cx + 120, cy + 120))
+
+
+# cascode mirrors
+
+MIRROR_NETS = {
+    "mirror": {"A": ("G", "S", "XA"), "B": ("G", "S", "XB"), "D": ("DUM", "DUM", "DUM")},
+    "cascode": {"A": ("GC", "XA", "DA"), "B": ("GC", "XB", "DB"), "D": ("DUM", "DUM", "DUM")},
+}
+MIRROR_BELOW = ("G", "DUM")
+MIRROR_BETWEEN = ("DUM", "S", "XA", "XB", "DA", "DB", "DUM")
+MIRROR_ABOVE = ("GC", "DUM")
+
+
+def draw_mirror(path, row="DABBAD", cascode_row=None, shift=None, cascode_shift=None,
+                cascode_grow=None, labels=None, polarity="n", extra_cuts=None, ring=None):
+    """Write a cascode mirror layout of one finger a unit, the cascode row above the mirror row.
+
+    Each unit has its source on the left and its drain on the right. The mirror row's li
+    stripes go up to the tracks between the rows and its gates down; the cascode row's
+    stripes come down to the same tracks and its gates go up. shift and cascode_shift move
+    unit i of a row by dx; cascode_grow lengthens cascode gate i by [left, right].
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("case")
+    layer = {name: layout.layer(*LAYERS[name]) for name in LAYERS}
+    rows = {"mirror": row, "cascode": cascode_row or row}
+    shifts = {"mirror": shift or {}, "cascode": cascode_shift or {}}
+    cascode_grow = cascode_grow or {}
+
+    def box(name, x1, y1, x2, y2):
+        top.shapes(layer[name]).insert(db.Box(x1, y1, x2, y2))
+
+    pitch = 2 * SD + L + 600
+    tracks = []
+    y = -600
+    for net in MIRROR_BELOW:
+        tracks.append(("below", net, y - TRACK, y))
+        y -= TRACK + TRACK_SPACE
+    y = W + 600
+    for net in MIRROR_BETWEEN:
+        tracks.append(("between", net, y, y + TRACK))
+        y += TRACK + TRACK_SPACE
+    cascode_y = y + 200
+    y = cascode_y + W + 600
+    for net in MIRROR_ABOVE:
+        tracks.append(("above", net, y, y + TRACK))
+        y += TRACK + TRACK_SPACE
+
+    def track(side, net, row_name):
+        found = [(y1, y2) for name, track_net, y1, y2 in tracks if name == side and track_net == net]
+        return found[0] if row_name == "mirror" else found[-1]
+
+    for row_name, base in (("mirror", 0), ("cascode", cascode_y)):
+        for index, half in enumerate(rows[row_name]):
+            x = index * pitch + shifts[row_name].get(index, 0)
+            gate_net, source_net, drain_net = MIRROR_NETS[row_name][half]
+            box("diff", x, base, x + 2 * SD + L, base + W)
+            grow = cascode_grow.get(index, (0, 0)) if row_name == "cascode" else (0, 0)
+            gate_left, gate_right = x + SD - grow[0], x + SD + L + grow[1]
+            middle = x + SD + L // 2
+            if row_name == "mirror":
+                box("poly", gate_left, base - 400, gate_right, base + W + 130)
+                box("licon", middle - 85, base - 370, middle + 85, base - 200)
+                y1, y2 = track("below", gate_net, row_name)
+                box("li", middle - STRIPE // 2, y1, middle + STRIPE // 2, base - 180)
+                box("mcon", middle - 85, y1 + 65, middle + 85, y1 + 235)
+            else:
+                box("poly", gate_left, base - 130, gate_right, base + W + 400)
+                box("licon", middle - 85, base + W + 200, middle + 85, base + W + 370)
+                y1, y2 = track("above", gate_net, row_name)
+                box("li", middle - STRIPE // 2, base + W + 180, middle + STRIPE // 2, y2)
+                box("mcon", middle - 85, y1 + 65, middle + 85, y1 + 235)
+            for net, centre in ((source_net, x + SD // 2), (drain_net, x + SD + L + SD // 2)):
+                box("licon", centre - 85, base + 60, centre + 85, base + 230)
+                y1, y2 = track("between", net, row_name)
+                if row_name == "mirror":
+                    box("li", centre - STRIPE // 2, base + 40, centre + STRIPE // 2, y2)
+                else:
+                    box("li", centre - STRIPE // 2, y1, centre + STRIPE // 2, base + 250)
+                box("mcon", centre - 85, y1 + 65, centre + 85, y1 + 235)
+
+    # every track on metal 1, the DUM tracks joined at the left
+    length = max(len(text) for text in rows.values())
+    left = -1000
+    right = length * pitch + 1000
+    for side, net, y1, y2 in tracks:
+        start = left if net == "DUM" else left + TRACK + TRACK_SPACE
+        box("met1", start, y1, right, y2)
+    dummies = [(y1, y2) for _, net, y1, y2 in tracks if net == "DUM"]
+    box("met1", left, min(y1 for y1, _ in dummies), left + TRACK, max(y2 for _, y2 in dummies))
+    text_layer = layer["met1_label"]
+    named = set()
+    for side, net, y1, y2 in tracks:
+        if net in named or (labels is not None and net not in labels):
+            continue
+        named.add(net)
+        top.shapes(text_layer).insert(db.Text(net, db.Trans(db.Point(right - 200, (y1 + y2) // 2))))
+
+    # spare via1 cuts on a track, with metal 2 over them
+    for net, count in (extra_cuts or {}).items():
+        y1, y2 = next((y1, y2) for _, track_net, y1, y2 in tracks if track_net == net)
+        for number in range(count):
+            x = right - 1000 - 400 * number
+            box("via1", x - 75, y1 + 75, x + 75, y1 + 225)
+            box("met2", x - 130, y1 + 20, x + 130, y1 + 280)
+
+    body_y = max(y2 for _, _, _, y2 in tracks) + 600
+    box("tap", left, body_y, right, body_y + 400)
+    box("licon", left + 200, body_y + 115, left + 370, body_y + 285)
+    box("li", left + 100, body_y + 50, right - 100, body_y + 350)
+    box("mcon", left + 200, body_y + 115, left + 370, body_y + 285)
+    box("met1", left + 100, body_y + 50, right - 100, body_y + 350)
+    if labels is None or "B" in labels:
+        top.shapes(text_layer).insert(db.Text("B", db.Trans(db.Point(left + 300, body_y + 200))))
+
+    lowest = min(y1 for _, _, y1, _ in tracks)
+    if polarity == "p":
+        box("nwell", left - 2000, lowest - 2000, right + 2000, body_y + 2000)
+
+    if ring is not None:
+        inner = (left - 1500, lowest - 1500, right + 1500, body_y + 1500)
+        draw_ring(top, layer, inner)
+        box("met1", inner[0] - 10, body_y + 50, left + 110, body_y + 350)
+        if polarity == "p":
+            box("nwell", inner[0] - 2000, inner[1] - 2000, inner[2] + 2000, inner[3] + 2000)
+
+    layout.write(str(path))
+    return path

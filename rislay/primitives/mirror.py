@@ -78,6 +78,8 @@ def unit_routing(geometry, side):
     bottom_pads = [turn(box) for box in (geometry.bottom_pads if side == "top" else geometry.top_pads)]
     strips = [turn(box) for box in geometry.strips]
     diff = turn(geometry.diff)
+    if not top_pads:
+        raise SizeError(f"the generator drew no gate contact on the {side} of the unit")
     via = RULES["via1_size"]
     shapes = []
 
@@ -143,7 +145,7 @@ class CascodeMirror:
                                          l_name="cascode_l")
         whole(self.units, "units", 1)
         whole(self.ratio, "ratio", 1)
-        whole(self.dummies, "dummies per row end", 1)
+        whole(self.dummies, "dummies", 1)
         if not isinstance(self.ring, bool):
             raise SizeError(f"ring = {self.ring!r} must be true or false")
         self.order = sequence(self.units, self.ratio)
