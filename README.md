@@ -6,8 +6,8 @@ generators, places the units on the 5 nm grid, routes them and labels the ports.
 layout gets a SPICE netlist written beside it from the same Python objects, and both
 are judged by the `signoff` command.
 
-The primitives so far are the common-centroid differential pair with dummies and the
-guard ring. Their sizes are listed in `cells/sweep.toml`, and every entry is built and
+The primitives so far are the common-centroid differential pair with dummies, the
+cascode current mirror and the guard ring. Their sizes are listed in `cells/sweep.toml`, and every entry is built and
 signed off.
 
 ## Set-up
@@ -68,6 +68,60 @@ device. The kit's generators draw a W or L on an odd 5 nm step 5 nm larger (W 0.
 becomes 0.43 um, see `doc/generator_rounding.md`), and the probe of each unit refuses
 any gate drawn at another size than requested. Coordinates stay on the 5 nm grid.
 
+## Cascode current mirror
+
+`CascodeMirror` draws two rows of unit transistors. The mirror devices sit in the lower
+row and the cascode devices in the row above, unit over unit, so every branch sees the
+same neighbours in both rows. Branch A is the input and branch B the output, with
+`ratio` times the units of A, so the designed ratio is I(B)/I(A) = ratio. Each row is a
+palindrome of the A and B units with the fewer branch spread as evenly as it goes, which
+puts both centroids at the middle of the row, and dummy units close both ends.
+
+| units of A | ratio | row, both rows |
+|---|---|---|
+| 2 | 1 | D ABBA D |
+| 1 | 2 | D BAB D |
+| 2 | 2 | D BABBAB D |
+| 4 | 1 | D ABABBABA D |
+
+A unit of the fewer branch goes to the whole place nearest to (k + 1/2) n/m - 1/2 in a row
+of n units with m of that branch, and a place halfway between two goes to the one farther
+from the centre. A row with an odd count of both A and B has no palindrome, so 1:1 with
+one unit, or 1:3 with one unit, is refused.
+
+| Port | Net |
+|---|---|
+| DA, DB | drains of the cascode devices of branch A and branch B |
+| XA, XB | the nodes between the mirror and the cascode device of each branch |
+| G | gates of the mirror devices |
+| GC | gates of the cascode devices |
+| S | sources of the mirror devices |
+| B | body: the substrate tap of an nfet mirror, the n-well tap of a pfet mirror |
+| DUM | every terminal of every dummy |
+
+XA and XB are ports so that a parent can make either a wide-swing mirror (G tied to DA)
+or a plain cascode mirror (G tied to XA). The parameters are the device (`nfet_01v8` or
+`pfet_01v8`), W and L of one finger, the fingers per unit (nf), the cascode length
+(`cascode_l`, L unless given), the units of A (`units`, 2 unless given), the ratio (1
+unless given), the dummy units at each row end and `ring`. The cascode unit has the same
+W and nf as the mirror unit, and both rows use the pitch of the wider one.
+
+The mirror row is drawn with its gate contacts at the bottom (the generator's `botc`),
+and the cascode row with them on top. Gates go down from the mirror row and up from the
+cascode row to their metal 3 tracks. Every contact strip of both rows leaves through one
+via1 column and one via2 to the metal 3 tracks between the rows, where the mirror's drains
+and the cascode's sources meet on one XA and one XB track. The mirror row lands in the
+lower half of those tracks and the cascode row in the upper half, so each unit of A and of
+B has exactly the same cuts. Without a ring, tap strips above and below the rows are
+joined by metal 1 at both ends. A single strip on top left the mirror row more than 15 um
+from its tap in the long-L cells (LU.2, LU.3). A `ring = true` mirror is enclosed like the
+pair.
+
+Sizes that the library refuses, besides those of the pair's devices: any device other
+than `nfet_01v8` and `pfet_01v8`, a ratio, units or dummies count that is not a whole
+number of at least 1, a units and ratio pair with no palindrome, and a `cascode_l` off
+the 10 nm grid, below 0.15 um or above 20 um.
+
 ## Guard rings
 
 `GuardRing` draws one closed ring of tap, contacts and metal 1 around a clear inner
@@ -115,15 +169,18 @@ those follow the layout when the generator is wrong. KLayout extracts every gate
 | Proof | Holds when |
 |---|---|
 | labels | every port of the cell is labelled in the top cell |
-| nets | every finger is an A finger (GA, DA, S), a B finger (GB, DB, S) or a dummy (all on DUM) |
+| nets | every finger is an A finger (GA, DA, S), a B finger (GB, DB, S) or a dummy (all on DUM); in a mirror, a mirror finger (G, S, XA or XB), a cascode finger (GC, XA and DA, or XB and DB) or a dummy |
 | device | every finger has the polarity and threshold implant of the requested device |
-| fingers | A and B each have units times nf fingers |
-| size | every A and B finger is exactly the requested W and L, and all have one shape |
-| centroid | the area-weighted gate centroids of A and B are equal, in exact rational arithmetic |
+| fingers | A and B each have units times nf fingers; in a mirror, B has ratio times the fingers of A, in both rows |
+| size | every A and B finger is exactly the requested W and L, and all have one shape; in a mirror, L for the mirror row and `cascode_l` for the cascode row |
+| centroid | the area-weighted gate centroids of A and B are equal, in exact rational arithmetic; in a mirror, for each row |
 | dummies | every row starts and ends with the requested number of dummy units |
-| order | the row read from the GDS is the requested pattern (DABBAD for two units per half) |
-| vias | DA and DB, and GA and GB, have the same number of via1 cuts and of via2 cuts |
+| order | the row read from the GDS is the requested pattern (DABBAD for two units per half); a mirror's lower row is its mirror row and both rows read the requested palindrome |
+| vias | DA and DB, and GA and GB, have the same number of via1 cuts and of via2 cuts; in a mirror, DA and DB, and XA and XB, have the same number per unit of their branch |
 | ring | the tap is one closed loop with metal 1 over it all round, on net B, around every finger; a lone ring's opening is exactly the requested size |
+
+The proofs work out a mirror's requested row again from the sweep, apart from the
+generator's own rule, so a generator that draws another order fails.
 
 Each proof prints one line, `PASS` or `FAIL`, with the proof, the cell and the figures
 it compared. The command exits non-zero on any failure, and on a missing or unreadable
