@@ -124,7 +124,9 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    text = TEMPLATE.format(table=table(results, rows),
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    text = TEMPLATE.format(table=table(results, rows), commit=commit,
                            commands="\n".join(f"    {command}" for command in commands))
     Path(args.doc).write_text(text)
     print(f"wrote {args.doc}")
@@ -148,7 +150,8 @@ contain; their rows show that the figures do not change.
 
 The worst cell is the one furthest toward the limit at that crossing. The runs are
 `signoff sim` on the extracted netlists with the study configuration
-`signoff/crossings.toml`, which adds the two passive corners to the signed-off ones:
+`signoff/crossings.toml`, which adds the two passive corners to the signed-off ones,
+run at commit {commit} (uncommitted changes are not recorded):
 
 {commands}
 """
