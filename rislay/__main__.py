@@ -88,7 +88,7 @@ def timing(args):
         magic.run(cell.bare(), out / "bare" / cell.name, name=name, expect=[f"{name}.gds"])
     bare = time.monotonic() - start
 
-    units = sum(len(cell.row) for cell in cells if kind_name(cell) == "pair")
+    units = sum(len(row) for cell in cells if kind_name(cell) == "pair" for row in cell.rows)
     rings = sum(kind_name(cell) == "ring" for cell in cells)
     print(f"sweep build: {len(cells)} cells, {units} units and {rings} rings in {built:.2f} s")
     print(f"bare generator calls: the same units and rings in {bare:.2f} s")

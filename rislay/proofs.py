@@ -18,7 +18,7 @@ SWEEP = "cells/sweep.toml"
 BUILD = "build/cells"
 
 PAIR_DEFAULTS = {"nf": 1, "units": 2, "dummies": 1, "pattern": "ABBA", "ring": False}
-PATTERN_ROWS = {"ABBA": "ABBA"}
+PATTERN_ROWS = {"ABBA": ("ABBA",), "ABBA/BAAB": ("ABBA", "BAAB")}
 LABEL_LAYERS = ("li_label", "met1_label", "met2_label", "met3_label")
 MATCHED_NETS = (("DA", "DB"), ("GA", "GB"), ("SA", "SB"))
 CUT_LAYERS = ("via1", "via2")
@@ -262,7 +262,8 @@ def classify(gates, split):
 
 
 def rows_of(gates):
-    """Gates grouped into rows by overlapping vertical extent, each sorted left to right."""
+    """Gates grouped into rows by overlapping vertical extent, the highest row first, each
+    sorted left to right."""
     rows = []
     for gate in sorted(gates, key=lambda gate: (gate.box.bottom, gate.box.left)):
         for row in rows:
@@ -273,6 +274,7 @@ def rows_of(gates):
                 break
         else:
             rows.append({"gates": [gate], "top": gate.box.top, "bottom": gate.box.bottom})
+    rows.sort(key=lambda row: row["top"], reverse=True)
     return [sorted(row["gates"], key=lambda gate: gate.box.left) for row in rows]
 
 
@@ -344,7 +346,9 @@ def prove_pair(name, entry, extraction):
 
     rows = rows_of(gates)
     ends = "D" * entry["dummies"]
-    wanted = ends + PATTERN_ROWS[entry["pattern"]] * (entry["units"] // 2) + ends
+    patterns = PATTERN_ROWS[entry["pattern"]]
+    repeats = entry["units"] // (2 * len(patterns))
+    wanted = [ends + pattern * repeats + ends for pattern in patterns]
     read = []
     for row in rows:
         units = [row[start:start + entry["nf"]] for start in range(0, len(row), entry["nf"])]
@@ -353,7 +357,7 @@ def prove_pair(name, entry, extraction):
     dummies_ok = all(row.startswith(ends) and row.endswith(ends) for row in read)
     report("dummies", dummies_ok and bool(read),
            f"rows {' '.join(read)}, dummy units wanted at each end: {entry['dummies']}")
-    report("order", read == [wanted], f"rows {' '.join(read)}, requested {wanted}")
+    report("order", read == wanted, f"rows {' '.join(read)}, requested {' '.join(wanted)}")
 
     for net_a, net_b in MATCHED_NETS:
         if net_a not in extraction.cuts:

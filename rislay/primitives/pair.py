@@ -10,7 +10,12 @@ from ..tech import RULES, SizeError, check_keys, check_name, to_grid
 from .ring import GuardRing
 
 PORTS = ("DA", "DB", "GA", "GB", "S", "B", "DUM")
-PATTERNS = ("ABBA",)
+PATTERNS = ("ABBA", "ABBA/BAAB")
+GRID = "ABBA/BAAB"
+
+# the lower row of the grid is the upper one with A and B exchanged
+SWAP_HALVES = str.maketrans("AB", "BA")
+SWAP_NETS = {"DA": "DB", "DB": "DA", "GA": "GB", "GB": "GA"}
 
 # spacings of the routing, in grid steps
 UNIT_GAP = to_grid("0.5", "gap")          # diffusion to diffusion between units
@@ -31,6 +36,65 @@ RING_CLEARANCE = to_grid("0.4", "ring")
 def sequence(units):
     """Order of the halves along the row, without dummies."""
     return "ABBA" * (units // 2)
+
+
+def sequences(units, pattern):
+    """Order of the halves along each row, upper row first, without dummies."""
+    if pattern != GRID:
+        return [sequence(units)]
+    upper = sequence(units // 2)
+    return [upper, upper.translate(SWAP_HALVES)]
+
+
+@dataclass(frozen=True)
+class Frame:
+    """Where the units of a row go, in grid steps, the row's lower edge at y 0."""
+
+    pitch: int
+    origin_x: int
+    left_pad: int
+    needs_joiner: bool
+    pad_bottom: int
+    bar_top: int
+
+    @classmethod
+    def of(cls, unit):
+        needs_joiner = bool(unit.bottom_pads)
+        left_pad = (JOINER_WIDTH + 2 * JOINER_SPACE) if needs_joiner else 0
+        pad_top = max(box[3] for box in unit.top_pads)
+        pad_bottom = min(box[1] for box in unit.top_pads)
+        return cls(pitch=unit.diff[2] - unit.diff[0] + UNIT_GAP,
+                   origin_x=left_pad - unit.diff[0] + UNIT_GAP,
+                   left_pad=left_pad, needs_joiner=needs_joiner, pad_bottom=pad_bottom,
+                   bar_top=max(pad_top, pad_bottom + RULES["via1_size"]))
+
+    def extent(self, unit, length):
+        """Left, right, top and bottom of a row of length units."""
+        left = self.origin_x + unit.diff[0] - self.left_pad
+        right = self.origin_x + (length - 1) * self.pitch + unit.diff[2]
+        bottom = min([box[1] for box in unit.bottom_pads] + [unit.diff[1]])
+        return left, right, self.bar_top, bottom
+
+
+def stack(below, above, row_bottom, row_top):
+    """Horizontal tracks as {(side, net): (y1, y2)}, nearest the row first, and the top
+    of the highest."""
+    tracks = {}
+    y = row_bottom - ROW_CLEARANCE
+    for net, width in below:
+        tracks[("below", net)] = (y - width, y)
+        y -= width + TRACK_SPACE
+    y = row_top + ROW_CLEARANCE
+    for net, width in above:
+        tracks[("above", net)] = (y, y + width)
+        y += width + TRACK_SPACE
+    return tracks, y - TRACK_SPACE
+
+
+def mirrored(box, axis):
+    """A box mirrored about the line y = axis / 2."""
+    x1, y1, x2, y2 = box
+    return x1, axis - y2, x2, axis - y1
 
 
 @dataclass
@@ -56,6 +120,9 @@ class Pair:
         if self.units % 2:
             raise SizeError(f"units = {self.units} per half is odd: the {self.pattern} "
                             "common centroid needs an even count")
+        if self.pattern == GRID and self.units % 4:
+            raise SizeError(f"units = {self.units} per half is no multiple of 4: the {self.pattern} "
+                            "common centroid puts half of each half's units in each of its two rows")
         if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 1:
             raise SizeError(f"dummies = {self.dummies!r} per row end: at least 1 is needed")
         check_name(self.name)
@@ -77,34 +144,33 @@ class Pair:
         return "ptap" if self.unit.kind.polarity == "n" else "nwell"
 
     @property
-    def row(self):
+    def rows(self):
+        """Units of each row from left to right, upper row first, dummies included."""
         ends = "D" * self.dummies
-        return ends + sequence(self.units) + ends
+        return [ends + order + ends for order in sequences(self.units, self.pattern)]
+
+    @property
+    def row(self):
+        return "/".join(self.rows)
 
     # layout
 
-    def plan(self, geometry):
-        """Every shape of the cell as (layer, box), every label, and the guard ring with the
-        lower left of its inner area, in grid steps."""
-        unit = geometry
-        shapes = []
-        labels = []
-        diff_width = unit.diff[2] - unit.diff[0]
-        pitch = diff_width + UNIT_GAP
-        needs_joiner = bool(unit.bottom_pads)
-        left_pad = (JOINER_WIDTH + 2 * JOINER_SPACE) if needs_joiner else 0
-        origin_x = left_pad - unit.diff[0] + UNIT_GAP
+    def lay_row(self, unit, row, first, placements, shapes):
+        """Units of one row with their gate bars and contact strips, the row's lower edge at
+        y 0, numbered from first. Returns the gate and strip stubs as (net, x, y)."""
+        frame = Frame.of(unit)
+        pitch = frame.pitch
+        needs_joiner = frame.needs_joiner
+        origin_x = frame.origin_x
         origin_y = 0
 
         gate_stubs = []     # (net, x) at the top of each unit
         strip_stubs = []    # (net, x) at each contact strip
-        pad_top = max(box[3] for box in unit.top_pads)
-        pad_bottom = min(box[1] for box in unit.top_pads)
+        pad_bottom = frame.pad_bottom
         via = RULES["via1_size"]
-        bar_top = max(pad_top, pad_bottom + via)
-        placements = []
-        for index, half in enumerate(self.row):
-            x = origin_x + index * pitch
+        bar_top = frame.bar_top
+        for index, half in enumerate(row, start=first):
+            x = origin_x + (index - first) * pitch
             placements.append((f"u{index}_{half}", x, origin_y))
             gate_net = {"A": "GA", "B": "GB", "D": "DUM"}[half]
             drain_net = {"A": "DA", "B": "DB", "D": "DUM"}[half]
@@ -138,33 +204,28 @@ class Pair:
                 shapes.append(("via1", (middle - via // 2, strip[1] + RULES["via1_m1_end"],
                                         middle + via // 2, strip[3] - RULES["via1_m1_end"])))
                 strip_stubs.append((net, middle, strip[3]))
+        return gate_stubs, strip_stubs
 
-        row_left = origin_x + unit.diff[0] - left_pad
-        row_right = origin_x + (len(self.row) - 1) * pitch + unit.diff[2]
-        row_top = bar_top
-        row_bottom = min([box[1] for box in unit.bottom_pads] + [unit.diff[1]])
+    def plan(self, geometry):
+        """Every shape of the cell as (layer, box), every label, and the guard ring with the
+        lower left of its inner area, in grid steps. Units are placed as (instance, x, y,
+        flipped), a flipped unit being turned upside down in its own bounding box."""
+        if self.pattern == GRID:
+            return self.plan_grid(geometry)
+        unit = geometry
+        shapes = []
+        labels = []
+        placements = []
+        gate_stubs, strip_stubs = self.lay_row(unit, self.rows[0], 0, placements, shapes)
+        placements = [(instance, x, y, False) for instance, x, y in placements]
+        row_left, row_right, row_top, row_bottom = Frame.of(unit).extent(unit, len(self.rows[0]))
 
         # horizontal tracks on metal3, nearest the row first
         below = [("DA", TRACK_WIDTH), ("DB", TRACK_WIDTH), ("S", SOURCE_WIDTH), ("DUM", TRACK_WIDTH)]
         above = [("GA", TRACK_WIDTH), ("GB", TRACK_WIDTH), ("DUM", TRACK_WIDTH)]
-        tracks = {}
-        y = row_bottom - ROW_CLEARANCE
-        for net, width in below:
-            tracks[("below", net)] = (y - width, y)
-            y -= width + TRACK_SPACE
-        lowest = y + TRACK_SPACE
-        y = row_top + ROW_CLEARANCE
-        for net, width in above:
-            tracks[("above", net)] = (y, y + width)
-            y += width + TRACK_SPACE
-        highest = y - TRACK_SPACE
+        tracks, highest = stack(below, above, row_bottom, row_top)
 
-        matched = [x for net, x, _ in strip_stubs + gate_stubs if net != "DUM"]
-        dummy = [x for net, x, _ in strip_stubs + gate_stubs if net == "DUM"]
-        half_stub = STUB_WIDTH // 2
-        inner = (min(matched) - half_stub - TRACK_MARGIN, max(matched) + half_stub + TRACK_MARGIN)
-        outer_left = min(dummy + [inner[0]]) - half_stub - TRACK_MARGIN
-        outer_right = max(dummy + [inner[1]]) + half_stub + TRACK_MARGIN
+        inner, outer_left, outer_right = spans(gate_stubs, strip_stubs)
         join_left = (min(outer_left, row_left) - TRACK_MARGIN - TRACK_WIDTH, min(outer_left, row_left) - TRACK_MARGIN)
         join_right = (max(outer_right, row_right) + TRACK_MARGIN, max(outer_right, row_right) + TRACK_MARGIN + TRACK_WIDTH)
 
@@ -179,60 +240,163 @@ class Pair:
         dum_track = tracks[("above", "DUM")]
         labels.append(("DUM", "metal3", ((join_left[0] + join_right[1]) // 2, (dum_track[0] + dum_track[1]) // 2)))
 
-        # stubs on metal2, with via2 at the track of their own net
-        via2 = RULES["via2_size"]
-        for net, x, start in strip_stubs:
-            y1, y2 = tracks[("below", net)]
-            shapes.append(("metal2", (x - half_stub, y1, x + half_stub, start)))
-            middle = (y1 + y2) // 2
-            shapes.append(("via2", (x - via2 // 2, middle - via2 // 2, x + via2 // 2, middle + via2 // 2)))
-        half_gate = GATE_STUB_WIDTH // 2
-        for net, x, start in gate_stubs:
-            y1, y2 = tracks[("above", net)]
-            shapes.append(("metal2", (x - half_gate, start, x + half_gate, y2)))
-            middle = (y1 + y2) // 2
-            shapes.append(("via2", (x - via2 // 2, middle - via2 // 2, x + via2 // 2, middle + via2 // 2)))
+        shapes += stubs(gate_stubs, strip_stubs, tracks)
 
-        # the guard ring is the body tap, around everything drawn so far
         if self.ring:
-            boxes = [box for _, box in shapes]
-            boxes += [(x, y, x + unit.width, y + unit.height) for _, x, y in placements]
-            x1 = min(box[0] for box in boxes) - RING_CLEARANCE
-            y1 = min(box[1] for box in boxes) - RING_CLEARANCE
-            x2 = max(box[2] for box in boxes) + RING_CLEARANCE
-            y2 = max(box[3] for box in boxes) + RING_CLEARANCE
-            ring = GuardRing.around(f"{self.name}_ring", self.ring_kind, x2 - x1, y2 - y1)
-            labels.append(("B", "metal1", ring.label_point(x1, y1, side="top")))
-            return placements, shapes, labels, (ring, x1, y1)
+            return placements, shapes, labels, self.ring_around(unit, placements, shapes, labels)
 
         # body tap along the top
         tap_x1, tap_x2 = join_left[0], join_right[1]
         tap_y1 = highest + ROW_CLEARANCE
-        tap_y2 = tap_y1 + TAP_HEIGHT
-        inset = to_grid("0.12", "tap")
-        contact = "psc" if self.unit.kind.polarity == "n" else "nsc"
-        diffusion = "psd" if self.unit.kind.polarity == "n" else "nsd"
-        shapes.append((diffusion, (tap_x1, tap_y1, tap_x2, tap_y2)))
-        shapes.append((contact, (tap_x1 + inset, tap_y1 + inset, tap_x2 - inset, tap_y2 - inset)))
-        shapes.append(("locali", (tap_x1 + to_grid("0.04", "tap"), tap_y1 + inset,
-                                  tap_x2 - to_grid("0.04", "tap"), tap_y2 - inset)))
-        shapes.append(("mcon", (tap_x1 + to_grid("0.2", "tap"), tap_y1 + inset,
-                                tap_x2 - to_grid("0.2", "tap"), tap_y2 - inset)))
-        shapes.append(("metal1", (tap_x1 + to_grid("0.14", "tap"), tap_y1 + to_grid("0.09", "tap"),
-                                  tap_x2 - to_grid("0.14", "tap"), tap_y2 - to_grid("0.09", "tap"))))
-        labels.append(("B", "metal1", ((tap_x1 + tap_x2) // 2, (tap_y1 + tap_y2) // 2)))
+        shapes += self.tap(tap_x1, tap_x2, tap_y1)
+        labels.append(("B", "metal1", ((tap_x1 + tap_x2) // 2, (tap_y1 + tap_y1 + TAP_HEIGHT) // 2)))
 
         if self.unit.kind.polarity == "p":
             shapes.insert(0, ("nwell", (tap_x1 - NWELL_MARGIN, row_bottom - NWELL_MARGIN,
-                                        tap_x2 + NWELL_MARGIN, tap_y2 + NWELL_MARGIN)))
+                                        tap_x2 + NWELL_MARGIN, tap_y1 + TAP_HEIGHT + NWELL_MARGIN)))
         return placements, shapes, labels, None
+
+    def plan_grid(self, geometry):
+        """The ABBA/BAAB pair: the upper row as in the one-row pair without its lower
+        dummy track, and the lower row its mirror image about the shared source track,
+        with A and B exchanged. The tracks of A join on the left, those of B on the right."""
+        unit = geometry
+        frame = Frame.of(unit)
+        shapes = []
+        labels = []
+        placements = []
+        row_left, row_right, row_top, row_bottom = frame.extent(unit, len(self.rows[0]))
+
+        below = [("DA", TRACK_WIDTH), ("DB", TRACK_WIDTH), ("S", SOURCE_WIDTH)]
+        above = [("GA", TRACK_WIDTH), ("GB", TRACK_WIDTH), ("DUM", TRACK_WIDTH)]
+        tracks, highest = stack(below, above, row_bottom, row_top)
+        source = tracks[("below", "S")]
+        axis = source[0] + source[1]
+
+        # both rows, the lower one drawn as the upper and then mirrored
+        first = 0
+        for number, row in enumerate(self.rows):
+            row_shapes = []
+            row_placements = []
+            gate_stubs, strip_stubs = self.lay_row(unit, row, first, row_placements, row_shapes)
+            first += len(row)
+            names = SWAP_NETS if number else {}
+            matched = [(names.get(net, net), x, start) for net, x, start in strip_stubs if net != "DUM"]
+            gates = [(names.get(net, net), x, start) for net, x, start in gate_stubs]
+            row_shapes += stubs(gates, matched, tracks)
+
+            # dummy strips run to the source track, where the other row's meet them
+            half_stub = STUB_WIDTH // 2
+            for net, x, start in strip_stubs:
+                if net == "DUM":
+                    row_shapes.append(("metal2", (x - half_stub, source[0], x + half_stub, start)))
+            if number:
+                row_shapes = [(layer, mirrored(box, axis)) for layer, box in row_shapes]
+                row_placements = [(instance, x, axis - unit.height, True)
+                                  for instance, x, _ in row_placements]
+            else:
+                row_placements = [(instance, x, y, False) for instance, x, y in row_placements]
+            shapes += row_shapes
+            placements += row_placements
+
+        # columns on metal3: A on the left, B on the right, the dummies outermost
+        inner, outer_left, outer_right = spans(gate_stubs, strip_stubs)
+        left_edge = min(outer_left, row_left) - TRACK_MARGIN
+        right_edge = max(outer_right, row_right) + TRACK_MARGIN
+        step = TRACK_WIDTH + TRACK_SPACE
+        columns = []
+        for order, (left_net, right_net) in enumerate((("DA", "DB"), ("GA", "GB"), ("DUM", "DUM"))):
+            columns.append((left_net, (left_edge - order * step - TRACK_WIDTH, left_edge - order * step)))
+            columns.append((right_net, (right_edge + order * step, right_edge + order * step + TRACK_WIDTH)))
+        dummy_left, dummy_right = columns[-2][1], columns[-1][1]
+        reach = {"S": inner, "DUM": (dummy_left[0], dummy_right[1])}
+        for net, (x1, x2) in columns[:4]:
+            reach[net] = (x1, inner[1]) if net in ("DA", "GA") else (inner[0], x2)
+
+        # tracks of both rows, each lower track the mirror of the upper one of the other half
+        runs = []
+        for (side, net), (y1, y2) in tracks.items():
+            runs.append((net, y1, y2))
+            if net != "S":
+                runs.append((SWAP_NETS.get(net, net), axis - y2, axis - y1))
+        for net, y1, y2 in runs:
+            shapes.append(("metal3", (reach[net][0], y1, reach[net][1], y2)))
+        for net, (x1, x2) in columns:
+            y1 = min(y1 for name, y1, _ in runs if name == net)
+            y2 = max(y2 for name, _, y2 in runs if name == net)
+            shapes.append(("metal3", (x1, y1, x2, y2)))
+        for (side, net), (y1, y2) in tracks.items():
+            x1, x2 = inner if net != "DUM" else reach["DUM"]
+            labels.append((net, "metal3", ((x1 + x2) // 2, (y1 + y2) // 2)))
+
+        # dummy strips reach their columns on metal2, under the columns of A and B
+        via2 = RULES["via2_size"]
+        middle = axis // 2
+        dummies = [x for net, x, _ in strip_stubs if net == "DUM"]
+        left_end = max(x for x in dummies if x < inner[0]) + STUB_WIDTH // 2
+        right_end = min(x for x in dummies if x > inner[1]) - STUB_WIDTH // 2
+        for x1, x2, column in ((dummy_left[0], left_end, dummy_left), (right_end, dummy_right[1], dummy_right)):
+            shapes.append(("metal2", (x1, source[0], x2, source[1])))
+            centre = (column[0] + column[1]) // 2
+            shapes.append(("via2", (centre - via2 // 2, middle - via2 // 2, centre + via2 // 2, middle + via2 // 2)))
+
+        if self.ring:
+            return placements, shapes, labels, self.ring_around(unit, placements, shapes, labels)
+
+        # body taps along the top and the bottom, joined on metal1 at both sides
+        tap_x1, tap_x2 = dummy_left[0], dummy_right[1]
+        tap_y1 = highest + ROW_CLEARANCE
+        top = self.tap(tap_x1, tap_x2, tap_y1)
+        shapes += top + [(layer, mirrored(box, axis)) for layer, box in top]
+        metal = next(box for layer, box in top if layer == "metal1")
+        for x1 in (metal[0], metal[2] - TRACK_WIDTH):
+            shapes.append(("metal1", (x1, axis - metal[3], x1 + TRACK_WIDTH, metal[3])))
+        labels.append(("B", "metal1", ((tap_x1 + tap_x2) // 2, (tap_y1 + tap_y1 + TAP_HEIGHT) // 2)))
+
+        if self.unit.kind.polarity == "p":
+            tap_y2 = tap_y1 + TAP_HEIGHT + NWELL_MARGIN
+            shapes.insert(0, ("nwell", (tap_x1 - NWELL_MARGIN, axis - tap_y2, tap_x2 + NWELL_MARGIN, tap_y2)))
+        return placements, shapes, labels, None
+
+    def tap(self, x1, x2, y1):
+        """A body tap strip from x1 to x2 with its lower edge at y1, as (layer, box)."""
+        y2 = y1 + TAP_HEIGHT
+        inset = to_grid("0.12", "tap")
+        contact = "psc" if self.unit.kind.polarity == "n" else "nsc"
+        diffusion = "psd" if self.unit.kind.polarity == "n" else "nsd"
+        return [
+            (diffusion, (x1, y1, x2, y2)),
+            (contact, (x1 + inset, y1 + inset, x2 - inset, y2 - inset)),
+            ("locali", (x1 + to_grid("0.04", "tap"), y1 + inset, x2 - to_grid("0.04", "tap"), y2 - inset)),
+            ("mcon", (x1 + to_grid("0.2", "tap"), y1 + inset, x2 - to_grid("0.2", "tap"), y2 - inset)),
+            ("metal1", (x1 + to_grid("0.14", "tap"), y1 + to_grid("0.09", "tap"),
+                        x2 - to_grid("0.14", "tap"), y2 - to_grid("0.09", "tap"))),
+        ]
+
+    def ring_around(self, unit, placements, shapes, labels):
+        """The guard ring as body tap around everything drawn so far, labelled B."""
+        boxes = [box for _, box in shapes]
+        boxes += [(x, y, x + unit.width, y + unit.height) for _, x, y, _ in placements]
+        x1 = min(box[0] for box in boxes) - RING_CLEARANCE
+        y1 = min(box[1] for box in boxes) - RING_CLEARANCE
+        x2 = max(box[2] for box in boxes) + RING_CLEARANCE
+        y2 = max(box[3] for box in boxes) + RING_CLEARANCE
+        ring = GuardRing.around(f"{self.name}_ring", self.ring_kind, x2 - x1, y2 - y1)
+        labels.append(("B", "metal1", ring.label_point(x1, y1, side="top")))
+        return ring, x1, y1
 
     def script(self, geometry):
         placements, shapes, labels, ring = self.plan(geometry)
         tcl = magic.Tcl(self.name)
-        for instance, x, y in placements:
+        for instance, x, y, flipped in placements:
             for line in self.unit.gencell(instance, x, y):
                 tcl.add(line)
+            if flipped:
+                # Magic turns a selected cell upside down about the middle of its bounding
+                # box, which is the unit's height as the probe measured it
+                tcl.add(f"select cell {instance}")
+                tcl.add("upsidedown")
+                tcl.add("select clear")
         if ring:
             cell, x, y = ring
             cell.draw(tcl, x, y)
@@ -247,7 +411,7 @@ class Pair:
         """The same units from the generator alone, spread along a row, for timing."""
         tcl = magic.Tcl(f"bare_{self.name}")
         pitch = self.unit.w * self.nf + 4000
-        for index in range(len(self.row)):
+        for index in range(sum(len(row) for row in self.rows)):
             for line in self.unit.gencell(f"u{index}", index * pitch, 0):
                 tcl.add(line)
         return tcl.text()
@@ -257,7 +421,7 @@ class Pair:
     def devices(self):
         model = self.unit.kind.model
         found = []
-        for index, half in enumerate(self.row):
+        for index, half in enumerate("".join(self.rows)):
             gate, drain, source = {"A": ("GA", "DA", "S"), "B": ("GB", "DB", "S"),
                                    "D": ("DUM", "DUM", "DUM")}[half]
             for finger in range(self.nf):
@@ -280,3 +444,34 @@ class Pair:
         magic.run(text, run_dir, name=self.name, expect=[f"{self.name}.gds"])
         (run_dir / f"{self.name}.spice").write_text(self.netlist())
         return run_dir / f"{self.name}.gds"
+
+
+def spans(gate_stubs, strip_stubs):
+    """The x span of the matched tracks, and the outer edges of the dummy stubs."""
+    matched = [x for net, x, _ in strip_stubs + gate_stubs if net != "DUM"]
+    dummy = [x for net, x, _ in strip_stubs + gate_stubs if net == "DUM"]
+    half_stub = STUB_WIDTH // 2
+    inner = (min(matched) - half_stub - TRACK_MARGIN, max(matched) + half_stub + TRACK_MARGIN)
+    outer_left = min(dummy + [inner[0]]) - half_stub - TRACK_MARGIN
+    outer_right = max(dummy + [inner[1]]) + half_stub + TRACK_MARGIN
+    return inner, outer_left, outer_right
+
+
+def stubs(gate_stubs, strip_stubs, tracks):
+    """Metal2 stubs from the strips down and from the gate bars up to the track of their own
+    net, with a via2 there."""
+    shapes = []
+    half_stub = STUB_WIDTH // 2
+    via2 = RULES["via2_size"]
+    for net, x, start in strip_stubs:
+        y1, y2 = tracks[("below", net)]
+        shapes.append(("metal2", (x - half_stub, y1, x + half_stub, start)))
+        middle = (y1 + y2) // 2
+        shapes.append(("via2", (x - via2 // 2, middle - via2 // 2, x + via2 // 2, middle + via2 // 2)))
+    half_gate = GATE_STUB_WIDTH // 2
+    for net, x, start in gate_stubs:
+        y1, y2 = tracks[("above", net)]
+        shapes.append(("metal2", (x - half_gate, start, x + half_gate, y2)))
+        middle = (y1 + y2) // 2
+        shapes.append(("via2", (x - via2 // 2, middle - via2 // 2, x + via2 // 2, middle + via2 // 2)))
+    return shapes
