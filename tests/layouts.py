@@ -1,8 +1,10 @@
 """Small hand-drawn layouts for the proof tests, written straight to GDS with klayout.db.
 
 A row is a string of units (A, B or D for a dummy), one finger each, read left to
-right. Nets reach metal 1 tracks through li stripes: sources and drains below the
-row, gates above, each track labelled with its net. Lengths are in nm (dbu 1 nm).
+right, and rows are separated by "/", the upper row first. Nets reach metal 1 tracks
+through li stripes: sources and drains below each row, gates above, the tracks of the
+upper row labelled with their net. The tracks of one net in different rows are joined
+by a metal 2 column on the right. Lengths are in nm (dbu 1 nm).
 """
 
 import klayout.db as db
@@ -19,22 +21,27 @@ TRACK_SPACE = 400
 BELOW = ("S", "DA", "DB", "DUM")
 ABOVE = ("GA", "GB", "DUM")
 NETS = {"A": ("GA", "DA"), "B": ("GB", "DB"), "D": ("DUM", "DUM")}
+ROW_PITCH = 6400
+COLUMN_PITCH = 800
 
 
 def draw(path, row="DABBAD", shift=None, widths=None, ring=None, ring_gap=None, metal_gap=None,
-         labels=None, polarity="n", length=L, extra_cuts=None):
-    """Write a pair layout; shift moves unit i by dx, widths gives unit i another W."""
+         labels=None, polarity="n", length=L, extra_cuts=None, lift=None):
+    """Write a pair layout; shift moves unit i by dx and lift by dy, widths gives unit i
+    another W. Units are numbered along the rows, the upper row first."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("case")
     layer = {name: layout.layer(*LAYERS[name]) for name in LAYERS}
     shift = shift or {}
+    lift = lift or {}
     widths = widths or {}
 
     def box(name, x1, y1, x2, y2):
         top.shapes(layer[name]).insert(db.Box(x1, y1, x2, y2))
 
     pitch = 2 * SD + length + 600
+    lines = row.split("/")
     track_y = {}
     y = -TRACK_SPACE
     for net in BELOW:
@@ -46,21 +53,26 @@ def draw(path, row="DABBAD", shift=None, widths=None, ring=None, ring_gap=None, 
         y += TRACK + TRACK_SPACE
     stubs = []
 
-    for index, half in enumerate(row):
-        x = index * pitch + shift.get(index, 0)
-        width = widths.get(index, W)
-        gate_net, drain_net = NETS[half]
-        source_net = "S" if half != "D" else "DUM"
-        box("diff", x, 0, x + 2 * SD + length, width)
-        box("poly", x + SD, -130, x + SD + length, W + 400)
-        box("licon", x + SD + length // 2 - 85, W + 200, x + SD + length // 2 + 85, W + 370)
-        stubs.append(("above", gate_net, x + SD + length // 2, W + 180))
-        for net, middle in ((source_net, x + SD // 2), (drain_net, x + SD + length + SD // 2)):
-            box("licon", middle - 85, 60, middle + 85, 230)
-            stubs.append(("below", net, middle, 250))
+    index = 0
+    for number, line in enumerate(lines):
+        base = -number * ROW_PITCH
+        for column, half in enumerate(line):
+            x = column * pitch + shift.get(index, 0)
+            y = base + lift.get(index, 0)
+            width = widths.get(index, W)
+            gate_net, drain_net = NETS[half]
+            source_net = "S" if half != "D" else "DUM"
+            box("diff", x, y, x + 2 * SD + length, y + width)
+            box("poly", x + SD, y - 130, x + SD + length, y + W + 400)
+            box("licon", x + SD + length // 2 - 85, y + W + 200, x + SD + length // 2 + 85, y + W + 370)
+            stubs.append(("above", gate_net, x + SD + length // 2, y + W + 180, base))
+            for net, middle in ((source_net, x + SD // 2), (drain_net, x + SD + length + SD // 2)):
+                box("licon", middle - 85, y + 60, middle + 85, y + 230)
+                stubs.append(("below", net, middle, y + 250, base))
+            index += 1
 
-    for side, net, middle, start in stubs:
-        y1, y2 = track_y[(side, net)]
+    for side, net, middle, start, base in stubs:
+        y1, y2 = (base + value for value in track_y[(side, net)])
         if side == "below":
             box("li", middle - STRIPE // 2, y1, middle + STRIPE // 2, start)
         else:
@@ -68,16 +80,30 @@ def draw(path, row="DABBAD", shift=None, widths=None, ring=None, ring_gap=None, 
         box("mcon", middle - 85, y1 + 65, middle + 85, y1 + 235)
 
     left = -1000
-    right = len(row) * pitch + 1000
-    for (side, net), (y1, y2) in track_y.items():
-        start = left if net == "DUM" else left + TRACK + TRACK_SPACE
-        box("met1", start, y1, right, y2)
+    right = max(len(line) for line in lines) * pitch + 1000
+    joined = ("S", "DA", "DB", "GA", "GB", "DUM") if len(lines) > 1 else ()
+    reach = right + COLUMN_PITCH * len(joined)
+    for number in range(len(lines)):
+        base = -number * ROW_PITCH
+        for (side, net), (y1, y2) in track_y.items():
+            start = left if net == "DUM" else left + TRACK + TRACK_SPACE
+            box("met1", start, base + y1, reach, base + y2)
     text_layer = layer["met1_label"]
     for (side, net), (y1, y2) in track_y.items():
         if side == "above" and net == "DUM":
             continue
         if labels is None or net in labels:
             top.shapes(text_layer).insert(db.Text(net, db.Trans(db.Point(right - 200, (y1 + y2) // 2))))
+
+    # one metal 2 column for each net, with a via1 on its track in every row
+    for order, net in enumerate(joined):
+        side = "above" if net.startswith("G") else "below"
+        y1, y2 = track_y[(side, net)]
+        x = right + COLUMN_PITCH * order + COLUMN_PITCH // 2
+        box("met2", x - 150, y1 - (len(lines) - 1) * ROW_PITCH, x + 150, y2)
+        for number in range(len(lines)):
+            base = -number * ROW_PITCH
+            box("via1", x - 75, base + y1 + 75, x + 75, base + y1 + 225)
     # spare via1 cuts on a track, with metal 2 over them
     for net, count in (extra_cuts or {}).items():
         side = "above" if net.startswith("G") else "below"
@@ -87,8 +113,10 @@ def draw(path, row="DABBAD", shift=None, widths=None, ring=None, ring_gap=None, 
             box("via1", x - 75, y1 + 75, x + 75, y1 + 225)
             box("met2", x - 130, y1 + 20, x + 130, y1 + 280)
 
-    # both DUM tracks are one net: join them at the left
-    box("met1", left, track_y[("below", "DUM")][0], left + TRACK, track_y[("above", "DUM")][1])
+    # both DUM tracks of a row are one net: join them at the left
+    for number in range(len(lines)):
+        base = -number * ROW_PITCH
+        box("met1", left, base + track_y[("below", "DUM")][0], left + TRACK, base + track_y[("above", "DUM")][1])
 
     body_y = track_y[("above", "DUM")][1] + 600
     box("tap", left, body_y, right, body_y + 400)
@@ -99,12 +127,15 @@ def draw(path, row="DABBAD", shift=None, widths=None, ring=None, ring_gap=None, 
     if labels is None or "B" in labels:
         top.shapes(text_layer).insert(db.Text("B", db.Trans(db.Point(left + 300, body_y + 200))))
 
+    lowest = track_y[("below", "DUM")][0] - (len(lines) - 1) * ROW_PITCH
     if polarity == "p":
-        box("nwell", left - 2000, track_y[("below", "DUM")][0] - 2000, right + 2000, body_y + 2000)
-        box("lvtn", 0, -500, len(row) * pitch, W + 500)
+        box("nwell", left - 2000, lowest - 2000, reach + 2000, body_y + 2000)
+        for number, line in enumerate(lines):
+            base = -number * ROW_PITCH
+            box("lvtn", 0, base - 500, len(line) * pitch, base + W + 500)
 
     if ring is not None:
-        inner = (left - 1500, track_y[("below", "DUM")][0] - 1500, right + 1500, body_y + 1500)
+        inner = (left - 1500, lowest - 1500, reach + 1500, body_y + 1500)
         draw_ring(top, layer, inner, ring_gap, metal_gap)
         # the loop joins the body tap's metal at its left end
         box("met1", inner[0] - 10, body_y + 50, left + 110, body_y + 350)

@@ -95,3 +95,31 @@ def test_sweep_holds_ring_pairs_of_both_polarities():
 def test_ring_must_be_true_or_false(value):
     with pytest.raises(SizeError, match="ring = "):
         Pair("pair_case", "nfet_01v8", "1", "0.5", ring=value)
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_grid_pair_ring_encloses_both_rows(polarity, tmp_path):
+    need("magic")
+    cell = Pair(f"pair_grid_{polarity}", DEVICES[polarity], "1", "0.5", nf=2, units=4,
+                pattern="ABBA/BAAB", ring=True)
+    layout, top = read(cell.build(tmp_path))
+    tap = region(layout, top, "tap")
+    assert tap.count() == 1
+    hole = db.Region(db.Polygon(list(next(tap.each()).each_point_hole(0))))
+    assert (region(layout, top, "diff") - hole).is_empty()
+    assert len(loops(region(layout, top, "met1"))) == 1
+
+
+def test_grid_pair_taps_above_and_below_share_their_metal(tmp_path):
+    need("magic")
+    cell = Pair("pair_grid_taps", "nfet_01v8", "1", "0.5", nf=2, units=4, pattern="ABBA/BAAB")
+    layout, top = read(cell.build(tmp_path))
+    taps = list(region(layout, top, "tap").each())
+    assert len(taps) == 2
+    diff = region(layout, top, "diff").bbox()
+    assert sorted(tap.bbox().bottom > diff.top for tap in taps) == [False, True]
+    # both taps lie under one piece of metal 1
+    metal = region(layout, top, "met1")
+    pieces = [piece for piece in metal.each()
+              if all(not (db.Region(piece) & db.Region(tap)).is_empty() for tap in taps)]
+    assert len(pieces) == 1

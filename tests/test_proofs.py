@@ -8,19 +8,21 @@ from layouts import draw
 from rislay import proofs
 
 LAYOUTS = tomllib.loads((CASES / "proofs" / "layouts.toml").read_text())["case"]
-DRAW_KEYS = {"row", "shift", "widths", "ring", "ring_gap", "metal_gap", "polarity", "length",
+DRAW_KEYS = {"row", "shift", "lift", "widths", "ring", "ring_gap", "metal_gap", "polarity", "length",
              "extra_cuts"}
+ENTRY_KEYS = {"pattern", "units"}
 
 
 def entry_for(case):
     entry = {"device": case.get("device", "nfet_01v8"), "w": "0.42", "l": case.get("l", "0.15"),
              "ring": bool(case.get("ring", False))}
+    entry.update({key: value for key, value in case.items() if key in ENTRY_KEYS})
     return entry
 
 
 def drawn(case, path):
     options = {key: value for key, value in case.items() if key in DRAW_KEYS}
-    for key in ("shift", "widths"):
+    for key in ("shift", "lift", "widths"):
         if key in options:
             options[key] = {int(index): value for index, value in options[key].items()}
     return draw(path, **options)
@@ -51,6 +53,24 @@ def test_centroid_one_step_is_exact(tmp_path):
     centre_a = proofs.centroid(gate.polygon for gate in extraction.gates if gate.role == "A")
     centre_b = proofs.centroid(gate.polygon for gate in extraction.gates if gate.role == "B")
     assert centre_a[0] - centre_b[0] == Fraction(5, 2)
+
+
+def test_centroid_one_step_up_is_exact(tmp_path):
+    # one of the four A fingers 5 nm higher moves the centroid of A up by 5/4 nm
+    extraction = proofs.extract(draw(tmp_path / "case.gds", row="DABBAD/DBAABD", lift={8: 5}))
+    proofs.classify(extraction.gates, split=False)
+    centre_a = proofs.centroid(gate.polygon for gate in extraction.gates if gate.role == "A")
+    centre_b = proofs.centroid(gate.polygon for gate in extraction.gates if gate.role == "B")
+    assert centre_a[0] == centre_b[0]
+    assert centre_a[1] - centre_b[1] == Fraction(5, 4)
+
+
+def test_rows_are_read_from_the_top(tmp_path):
+    extraction = proofs.extract(draw(tmp_path / "case.gds", row="DBAABD/DABBAD"))
+    proofs.classify(extraction.gates, split=False)
+    rows = proofs.rows_of(extraction.gates)
+    assert ["".join(gate.role for gate in row) for row in rows] == ["DBAABD", "DABBAD"]
+    assert rows[0][0].box.bottom > rows[1][0].box.top
 
 
 def test_missing_gds_fails(tmp_path):

@@ -24,6 +24,10 @@ def pair(**changes):
     (dict(l="20.005"), ["l = 20.005", "models"]),
     (dict(units=3), ["units = 3", "odd"]),
     (dict(units=1), ["units = 1", "at least 2"]),
+    (dict(units=2, pattern="ABBA/BAAB"), ["units = 2", "ABBA/BAAB", "multiple of 4"]),
+    (dict(units=6, pattern="ABBA/BAAB"), ["units = 6", "ABBA/BAAB", "multiple of 4"]),
+    (dict(units=3, pattern="ABBA/BAAB"), ["units = 3", "ABBA/BAAB", "odd"]),
+    (dict(pattern="ABAB"), ["pattern = 'ABAB'", "ABBA/BAAB"]),
     (dict(device="nokit"), ["device = 'nokit'", "unknown"]),
     (dict(nf=0), ["nf = 0"]),
     (dict(w="wide"), ["w = 'wide'", "not a number"]),
@@ -38,6 +42,7 @@ def test_refused(changes, words, tmp_path):
     dict(w="5", nf=20),
     dict(device="pfet_01v8_lvt", l="0.35"),
     dict(units=2),
+    dict(units=4, pattern="ABBA/BAAB"),
     dict(l="20"),
 ])
 def test_just_inside_builds(changes, tmp_path):

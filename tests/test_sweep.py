@@ -32,6 +32,11 @@ def test_one_unit_per_half_is_refused():
         sweep.load(CASES / "one_unit_per_half.toml")
 
 
+def test_six_units_in_two_rows_are_refused():
+    with pytest.raises(SizeError, match="units = 6 per half is no multiple of 4: the ABBA/BAAB"):
+        sweep.load(CASES / "grid_six_units.toml")
+
+
 @pytest.mark.parametrize("case, words", [
     ("duplicate_name.toml", "appears twice"),
     ("garbled.toml", "garbled.toml"),
@@ -96,3 +101,14 @@ def test_unknown_cell_name_fails_the_build(tmp_path):
     assert result.returncode == 1
     assert "no cell named 'pair_nokit'" in result.stderr
     assert not any(tmp_path.iterdir())
+
+
+def test_sweep_holds_two_row_pairs():
+    grids = [cell for cell in sweep.load(ROOT / "cells" / "sweep.toml")
+             if isinstance(cell, Pair) and cell.pattern == "ABBA/BAAB"]
+    assert any(cell.device == "nfet_01v8" and cell.units == 4 and cell.unit.w == cell.unit.kind.w_min
+               and cell.unit.l == cell.unit.kind.l_min for cell in grids)
+    # gate area of one half in grid steps squared; 200 um2 is 200 * 200 * 200
+    assert any(cell.device == "pfet_01v8_lvt" and cell.unit.w * cell.unit.l * cell.nf * cell.units
+               >= 200 * 200 * 200 for cell in grids)
+    assert any(cell.ring for cell in grids)

@@ -98,3 +98,55 @@ fails = ["vias"]
 name = "vias_equal"
 extra_cuts = { DA = 1, DB = 1 }
 fails = []
+
+# two rows, ABBA over BAAB; units are numbered along the rows, the upper row first
+
+[[case]]
+name = "grid_equal_centroids"
+row = "DABBAD/DBAABD"
+pattern = "ABBA/BAAB"
+units = 4
+fails = []
+
+[[case]]
+name = "grid_rows_swapped"       # BAAB over ABBA keeps both centroids together
+row = "DBAABD/DABBAD"
+pattern = "ABBA/BAAB"
+units = 4
+fails = ["order"]
+
+[[case]]
+name = "grid_unit_one_step_up"   # the first A of the lower row 5 nm higher
+row = "DABBAD/DBAABD"
+pattern = "ABBA/BAAB"
+units = 4
+lift = { 8 = 5 }
+fails = ["centroid"]
+
+[[case]]
+name = "grid_dummy_missing_lower_left"
+row = "DABBAD/BAABD"
+pattern = "ABBA/BAAB"
+units = 4
+fails = ["dummies", "order"]
+
+[[case]]
+name = "grid_drawn_as_one_row"
+row = "DABBAABBAD"
+pattern = "ABBA/BAAB"
+units = 4
+fails = ["order"]
+
+[[case]]
+name = "one_row_drawn_as_grid"
+row = "DABBAD/DBAABD"
+units = 4
+fails = ["order"]
+
+[[case]]
+name = "grid_via_extra_on_a_drain"
+row = "DABBAD/DBAABD"
+pattern = "ABBA/BAAB"
+units = 4
+extra_cuts = { DA = 1 }
+fails = ["vias"]
