@@ -333,9 +333,12 @@ class Pair:
         via2 = RULES["via2_size"]
         middle = axis // 2
         dummies = [x for net, x, _ in strip_stubs if net == "DUM"]
-        left_end = max(x for x in dummies if x < inner[0]) + STUB_WIDTH // 2
-        right_end = min(x for x in dummies if x > inner[1]) - STUB_WIDTH // 2
-        for x1, x2, column in ((dummy_left[0], left_end, dummy_left), (right_end, dummy_right[1], dummy_right)):
+        jumpers = []
+        if any(x < inner[0] for x in dummies):
+            jumpers.append((dummy_left[0], max(x for x in dummies if x < inner[0]) + STUB_WIDTH // 2, dummy_left))
+        if any(x > inner[1] for x in dummies):
+            jumpers.append((min(x for x in dummies if x > inner[1]) - STUB_WIDTH // 2, dummy_right[1], dummy_right))
+        for x1, x2, column in jumpers:
             shapes.append(("metal2", (x1, source[0], x2, source[1])))
             centre = (column[0] + column[1]) // 2
             shapes.append(("via2", (centre - via2 // 2, middle - via2 // 2, centre + via2 // 2, middle + via2 // 2)))
