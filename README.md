@@ -43,10 +43,10 @@ sign-off. No release is cut while that list holds a row.
 ## Common-centroid pair
 
 `Pair` takes the device, the width W and length L of one finger, the fingers per unit
-(nf), the units per half, the dummy units at each row end and whether a guard ring
-encloses it (`ring`, off by default). The units sit in one row
-in the order ABBA, repeated for larger unit counts, with dummies at both ends. Dummy
-gates, sources and drains are all on the `DUM` net.
+(nf), the units per half, the dummy units at each row end, the pattern and whether a
+guard ring encloses it (`ring`, off by default). With `pattern = "ABBA"` (the default)
+the units sit in one row in the order ABBA, repeated for larger unit counts, with
+dummies at both ends. Dummy gates, sources and drains are all on the `DUM` net.
 
 | Port | Net |
 |---|---|
@@ -60,11 +60,43 @@ Gates are joined on metal 1 per unit and carried on metal 2 to metal 3 tracks ab
 the row. Drains and the source leave every contact strip through one via1 and one
 via2 to metal 3 tracks below the row, so both halves see the same via count.
 
+### Two rows
+
+`pattern = "ABBA/BAAB"` is the two-dimensional common centroid that we use for large
+input pairs. The upper row holds ABBA repeated and the lower row BAAB repeated, each
+with half of the units of each half and dummies at both ends, so A and B share one
+centroid in x and in y. For units = 4 the rows are DABBAD over DBAABD.
+
+The upper row is routed as the one-row pair, except that its dummy strips have no track
+of their own. The lower row is its mirror image about the source track, with A and B
+exchanged, and its units are the same generator cells turned upside down, so the two
+rows share one source track between them. From the upper row down, the metal 3 tracks
+are:
+
+| Place | Tracks |
+|---|---|
+| above the upper row | GA, GB, DUM |
+| between the rows | DA, DB, S, DA, DB |
+| below the lower row | GB, GA, DUM |
+
+The tracks of A are joined by metal 3 columns on the left, those of B by columns on the
+right, and the two DUM tracks by the outermost column on each side. The columns nest
+(the dummy column outside, then the gate, then the drain), so no track crosses a
+column of another net. The dummy strips of both rows meet at the source track and
+reach the dummy columns on metal 2, under the columns of A and B. Each net is labelled
+once, on the upper row's track. Every via1 and via2 of A has its mirror image on B, so
+the via counts stay equal.
+
+Without a ring, a body tap runs along the top and its mirror image along the bottom,
+joined by metal 1 at both sides. With `ring = true` one ring encloses both rows.
+
+Units per half must be a multiple of 4 for two rows, so 2 and 6 are refused.
+
 Sizes that the library refuses, before Magic runs and without writing anything: a W or
 L off the 10 nm grid, W below 0.42 um, L below 0.15 um (0.35 um for `pfet_01v8_lvt`),
 L above 20 um where the models end, more than 100 um of gate (W times nf) in one unit,
-where the binned 1.8 V models end, an odd or single unit count per half, and an unknown
-device. The kit's generators draw a W or L on an odd 5 nm step 5 nm larger (W 0.425 um
+where the binned 1.8 V models end, an odd or single unit count per half (or one that is
+no multiple of 4 in two rows), and an unknown pattern or device. The kit's generators draw a W or L on an odd 5 nm step 5 nm larger (W 0.425 um
 becomes 0.43 um, see `doc/generator_rounding.md`), and the probe of each unit refuses
 any gate drawn at another size than requested. Coordinates stay on the 5 nm grid.
 
@@ -86,7 +118,7 @@ meet at the corners, where they break mcon.2 and m1.1 at any size.
 |---|---|
 | B | the ring, labelled on metal 1 |
 
-A pair with `ring = true` gets a ring in place of its top tap, 0.4 um clear of
+A pair with `ring = true` gets a ring in place of its body taps, 0.4 um clear of
 everything else: a p-tap ring around an nfet pair, an n-well ring around a pfet pair.
 The ring is on `B`, the n-well ring's well replaces the pair's own, and the ports and
 devices are the same as without it.
@@ -121,7 +153,7 @@ those follow the layout when the generator is wrong. KLayout extracts every gate
 | size | every A and B finger is exactly the requested W and L, and all have one shape |
 | centroid | the area-weighted gate centroids of A and B are equal, in exact rational arithmetic |
 | dummies | every row starts and ends with the requested number of dummy units |
-| order | the row read from the GDS is the requested pattern (DABBAD for two units per half) |
+| order | the rows read from the GDS, the upper first, are the requested pattern (DABBAD for two units per half in one row, DABBAD over DBAABD for four units per half in two rows) |
 | vias | DA and DB, and GA and GB, have the same number of via1 cuts and of via2 cuts |
 | ring | the tap is one closed loop with metal 1 over it all round, on net B, around every finger; a lone ring's opening is exactly the requested size |
 
