@@ -271,6 +271,7 @@ class Pair:
         above = [("GA", TRACK_WIDTH), ("GB", TRACK_WIDTH), ("DUM", TRACK_WIDTH)]
         tracks, highest = stack(below, above, row_bottom, row_top)
         source = tracks[("below", "S")]
+        # twice the height of the mirror line, so that y mirrors to axis - y on the grid
         axis = source[0] + source[1]
 
         # both rows, the lower one drawn as the upper and then mirrored
@@ -357,8 +358,8 @@ class Pair:
         labels.append(("B", "metal1", ((tap_x1 + tap_x2) // 2, (tap_y1 + tap_y1 + TAP_HEIGHT) // 2)))
 
         if self.unit.kind.polarity == "p":
-            tap_y2 = tap_y1 + TAP_HEIGHT + NWELL_MARGIN
-            shapes.insert(0, ("nwell", (tap_x1 - NWELL_MARGIN, axis - tap_y2, tap_x2 + NWELL_MARGIN, tap_y2)))
+            well_top = tap_y1 + TAP_HEIGHT + NWELL_MARGIN
+            shapes.insert(0, ("nwell", (tap_x1 - NWELL_MARGIN, axis - well_top, tap_x2 + NWELL_MARGIN, well_top)))
         return placements, shapes, labels, None
 
     def tap(self, x1, x2, y1):
