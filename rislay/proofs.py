@@ -18,7 +18,7 @@ SWEEP = "cells/sweep.toml"
 BUILD = "build/cells"
 
 PAIR_DEFAULTS = {"nf": 1, "units": 2, "dummies": 1, "pattern": "ABBA", "ring": False}
-PATTERN_ROWS = {"ABBA": "ABBA"}
+PATTERN_ROWS = {"ABBA": ("ABBA",), "ABBA/BAAB": ("ABBA", "BAAB")}
 MIRROR_DEFAULTS = {"nf": 1, "units": 2, "ratio": 1, "dummies": 1, "ring": False}
 MIRROR_PORTS = ("DA", "DB", "XA", "XB", "G", "GC", "S", "B", "DUM")
 LABEL_LAYERS = ("li_label", "met1_label", "met2_label", "met3_label")
@@ -309,7 +309,8 @@ def centroid_detail(group_a, group_b, dbu_nm, words=("A", "B")):
 
 
 def rows_of(gates):
-    """Gates grouped into rows by overlapping vertical extent, each sorted left to right."""
+    """Gates grouped into rows by overlapping vertical extent, the highest row first, each
+    sorted left to right."""
     rows = []
     for gate in sorted(gates, key=lambda gate: (gate.box.bottom, gate.box.left)):
         for row in rows:
@@ -320,6 +321,7 @@ def rows_of(gates):
                 break
         else:
             rows.append({"gates": [gate], "top": gate.box.top, "bottom": gate.box.bottom})
+    rows.sort(key=lambda row: row["top"], reverse=True)
     return [sorted(row["gates"], key=lambda gate: gate.box.left) for row in rows]
 
 
@@ -371,12 +373,14 @@ def prove_pair(name, entry, extraction):
     report("centroid", *centroid_detail(halves["A"], halves["B"], extraction.dbu_nm))
 
     ends = "D" * entry["dummies"]
-    wanted = ends + PATTERN_ROWS[entry["pattern"]] * (entry["units"] // 2) + ends
+    patterns = PATTERN_ROWS[entry["pattern"]]
+    repeats = entry["units"] // (2 * len(patterns))
+    wanted = [ends + pattern * repeats + ends for pattern in patterns]
     read = [read_row(row, entry["nf"], {"A": "A", "B": "B", "D": "D"}) for row in rows_of(gates)]
     dummies_ok = all(row.startswith(ends) and row.endswith(ends) for row in read)
     report("dummies", dummies_ok and bool(read),
            f"rows {' '.join(read)}, dummy units wanted at each end: {entry['dummies']}")
-    report("order", read == [wanted], f"rows {' '.join(read)}, requested {wanted}")
+    report("order", read == wanted, f"rows {' '.join(read)}, requested {' '.join(wanted)}")
 
     for net_a, net_b in MATCHED_NETS:
         if net_a not in extraction.cuts:
@@ -463,7 +467,7 @@ def prove_mirror(name, entry, extraction):
     ends = "D" * entry["dummies"]
     wanted = ends + mirror_order(entry["units"], entry["ratio"]) + ends
     letters = ({"MA": "A", "MB": "B", "D": "D"}, {"CA": "A", "CB": "B", "D": "D"})
-    rows = rows_of(gates)
+    rows = rows_of(gates)[::-1]
     read = [read_row(row, entry["nf"], letters[min(number, 1)]) for number, row in enumerate(rows)]
     dummies_ok = all(row.startswith(ends) and row.endswith(ends) for row in read)
     report("dummies", dummies_ok and bool(read),
