@@ -5,9 +5,10 @@ from pathlib import Path
 
 from .primitives.pair import Pair
 from .primitives.ring import GuardRing
+from .primitives.shield import ShieldedRoute
 from .tech import SizeError
 
-KINDS = {"pair": Pair, "ring": GuardRing}
+KINDS = {"pair": Pair, "ring": GuardRing, "route": ShieldedRoute}
 
 
 def load(path):
