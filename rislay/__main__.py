@@ -71,9 +71,15 @@ def check(args):
     print(f"{args.sweep}: {len(cells)} cells ({counts}), every size legal")
 
 
+# kinds that call no kit generator, so a bare build of them would time the same script
+UNTIMED = ("route",)
+
+
 def timing(args):
     """Sweep build against bare generator calls for the same cells, one Magic run per cell each."""
     cells = sweep.load(args.sweep)
+    skipped = [cell for cell in cells if kind_name(cell) in UNTIMED]
+    cells = [cell for cell in cells if kind_name(cell) not in UNTIMED]
     out = Path(args.out)
     if out.exists():
         shutil.rmtree(out)
@@ -93,6 +99,8 @@ def timing(args):
     print(f"sweep build: {len(cells)} cells, {units} units and {rings} rings in {built:.2f} s")
     print(f"bare generator calls: the same units and rings in {bare:.2f} s")
     print(f"ratio: {built / bare:.2f}")
+    if skipped:
+        print(f"not timed: {len(skipped)} routes, which call no generator")
 
 
 def main(argv=None):

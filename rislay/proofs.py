@@ -1,4 +1,4 @@
-"""Layout proofs: matched gates, centroids, dummies, via counts and guard rings, from the GDS.
+"""Layout proofs: matched gates, centroids, dummies, via counts, guard rings and shielded routes.
 
 The proofs read a cell's GDS, its top-level labels and the requested sizes in
 cells/sweep.toml. They never read the generated netlist or the generator's objects,
@@ -22,6 +22,10 @@ PATTERN_ROWS = {"ABBA": "ABBA"}
 LABEL_LAYERS = ("li_label", "met1_label", "met2_label", "met3_label")
 MATCHED_NETS = (("DA", "DB"), ("GA", "GB"), ("SA", "SB"))
 CUT_LAYERS = ("via1", "via2")
+
+# signal metal of a route: (plate, via, signal) layers
+ROUTE_LAYERS = {2: ("met1", "via1", "met2"), 3: ("met2", "via2", "met3"), 4: ("met3", "via3", "met4")}
+ROUTE_PORTS = ("SIG", "SHIELD")
 
 
 class ProofError(RuntimeError):
@@ -94,14 +98,7 @@ def extract(gds_path):
     layout, top = read_layout(gds_path)
     dbu_nm = Fraction(str(layout.dbu)) * 1000
 
-    labels = {}
-    for name in LABEL_LAYERS:
-        index = layout.find_layer(*LAYERS[name])
-        if index is None:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                labels.setdefault(shape.text.string, []).append((name.replace("_label", ""), shape.text.trans.disp))
+    labels = read_labels(layout, top, LABEL_LAYERS)
 
     layout.flatten(top.cell_index(), -1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -162,6 +159,19 @@ def extract(gds_path):
     cuts = {text: {name: count_cuts(l2n, net, region[name]) for name in CUT_LAYERS}
             for text, net in nets.items()}
     return Extraction(top.name, dbu_nm, labels, nets, gates, cuts, region, l2n)
+
+
+def read_labels(layout, top, names):
+    """Texts of the top cell on the given label layers, as {text: [(metal, point)]}."""
+    labels = {}
+    for name in names:
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels.setdefault(shape.text.string, []).append((name.replace("_label", ""), shape.text.trans.disp))
+    return labels
 
 
 def count_cuts(l2n, net, layer):
@@ -432,13 +442,239 @@ def prove_ring_cell(name, entry, extraction, port):
                                 nwell=entry["kind"] == "nwell", inner=inner)
 
 
+# the proofs of a shielded route
+
+@dataclass
+class RouteExtraction:
+    dbu_nm: Fraction
+    labels: dict
+    nets: dict
+    region: dict = field(repr=False)
+    l2n: object = field(repr=False)
+
+    def shapes(self, port, layer):
+        """Merged shapes of a labelled net on one layer."""
+        return self.l2n.polygons_of_net(self.nets[port], self.l2n.layer_of(self.region[layer]), True).merged()
+
+
+def extract_route(gds_path, layer):
+    """The route's plate, stitches and signal metal, joined into nets named by its labels."""
+    import klayout.db as db
+
+    if layer not in ROUTE_LAYERS:
+        raise ProofError(f"{gds_path}: layer {layer!r} is no route metal")
+    layout, top = read_layout(gds_path)
+    dbu_nm = Fraction(str(layout.dbu)) * 1000
+    metal = ROUTE_LAYERS[layer][2]
+    labels = read_labels(layout, top, (f"{metal}_label",))
+
+    layout.flatten(top.cell_index(), -1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    region = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in ROUTE_LAYERS[layer]}
+    plate, via, metal = ROUTE_LAYERS[layer]
+    for name in (plate, via, metal):
+        l2n.connect(region[name])
+    l2n.connect(region[plate], region[via])
+    l2n.connect(region[via], region[metal])
+    l2n.extract_netlist()
+
+    nets = {}
+    for port in ROUTE_PORTS:
+        if port not in labels:
+            raise ProofError(f"{gds_path}: label {port} is missing from the top cell on {metal}")
+        _, point = labels[port][0]
+        net = l2n.probe_net(region[metal], point)
+        if net is None:
+            raise ProofError(f"{gds_path}: label {port} on {metal} sits on no {metal} shape")
+        nets[port] = net
+    return RouteExtraction(dbu_nm, labels, nets, region, l2n)
+
+
+def route_request(entry, dbu_nm):
+    """Widths in database units and the path as points, from a sweep entry."""
+    def length(key):
+        return steps_to_dbu(to_grid(entry[key], key), dbu_nm, key)
+
+    path = entry["path"]
+    if (not isinstance(path, list) or len(path) not in (2, 3)
+            or any(not isinstance(point, list) or len(point) != 2 for point in path)):
+        raise SizeError(f"path = {path!r} is neither two nor three [x, y] points")
+    points = [tuple(steps_to_dbu(to_grid(value, "path"), dbu_nm, "path") for value in point)
+              for point in path]
+    return {"width": length("width"), "space": length("space"), "shield": length("shield_width"),
+            "pitch": length("pitch"), "points": points}
+
+
+def band(points, width):
+    """The strip of a given width centred on the path, square at the bend, flush at the ends."""
+    import klayout.db as db
+
+    return db.Region(db.Path([db.Point(*point) for point in points], width).polygon())
+
+
+def centre_line(points, offset):
+    """Points of the line at an offset to the left of the path."""
+    legs = []
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        length = abs(x1 - x0) + abs(y1 - y0)
+        legs.append(((x1 - x0) // length, (y1 - y0) // length))
+    normals = [(-dy, dx) for dx, dy in legs]
+    line = [(points[0][0] + offset * normals[0][0], points[0][1] + offset * normals[0][1])]
+    for corner, before, after in zip(points[1:-1], normals, normals[1:]):
+        # offset lines of two perpendicular legs meet at the sum of both offsets
+        line.append((corner[0] + offset * (before[0] + after[0]), corner[1] + offset * (before[1] + after[1])))
+    line.append((points[-1][0] + offset * normals[-1][0], points[-1][1] + offset * normals[-1][1]))
+    return line
+
+
+def arc_position(line, point):
+    """Distance along the line to a point on it, or None when the point is off the line."""
+    travelled = 0
+    for (x0, y0), (x1, y1) in zip(line, line[1:]):
+        inside_x = min(x0, x1) <= point[0] <= max(x0, x1)
+        inside_y = min(y0, y1) <= point[1] <= max(y0, y1)
+        if inside_x and inside_y and (x0 == x1 == point[0] or y0 == y1 == point[1]):
+            return travelled + abs(point[0] - x0) + abs(point[1] - y0)
+        travelled += abs(x1 - x0) + abs(y1 - y0)
+    return None
+
+
+def prove_route(name, entry, extraction):
+    import klayout.db as db
+
+    results = []
+
+    def report(proof, passed, detail):
+        results.append(Result(name, proof, passed, detail))
+
+    def area(shapes):
+        return nm(Fraction(shapes.area()) * extraction.dbu_nm ** 2, 1) + " nm2"
+
+    plate, via, metal = ROUTE_LAYERS[entry["layer"]]
+    request = route_request(entry, extraction.dbu_nm)
+    width, space, shield = request["width"], request["space"], request["shield"]
+    points = request["points"]
+    signal = band(points, width)
+    inner = band(points, width + 2 * space)
+    outer = band(points, width + 2 * space + 2 * shield)
+    wires = list((outer - inner).each())
+    dbu = extraction.dbu_nm
+
+    # the SIG label sits on the signal, within one signal width of an end of the path
+    _, where = extraction.labels["SIG"][0]
+    point = db.Point(where.x, where.y)
+    ends = [db.Point(*points[0]), db.Point(*points[-1])]
+    near = min(point.distance(end) for end in ends)
+    at_end = signal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1 and near <= width
+    report("labels", at_end, f"SIG and SHIELD labelled on {metal}, SIG {nm(round(near), dbu)} nm from "
+           f"an end of the path")
+
+    # SIG is exactly the requested strip, and on no other layer
+    sig_metal = extraction.shapes("SIG", metal)
+    stray = extraction.shapes("SIG", plate) + extraction.shapes("SIG", via)
+    difference = sig_metal ^ signal
+    if difference.is_empty() and stray.is_empty():
+        length = sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:]))
+        report("signal", True, f"SIG is one net on {metal}, {nm(width, dbu)} nm wide along the "
+               f"{nm(length, dbu)} nm path")
+    else:
+        missing = signal - sig_metal
+        extra = sig_metal - signal
+        details = []
+        if not missing.is_empty():
+            box = missing.bbox()
+            details.append(f"{area(missing)} of the requested signal is not on SIG, first at "
+                           f"({nm(box.left, dbu)}, {nm(box.bottom, dbu)}) nm")
+        if not extra.is_empty():
+            details.append(f"{area(extra)} of {metal} on SIG lies outside the requested signal")
+        if not stray.is_empty():
+            details.append(f"SIG reaches {plate} or {via}")
+        report("signal", False, "; ".join(details))
+
+    shorted = extraction.nets["SIG"].cluster_id == extraction.nets["SHIELD"].cluster_id
+    report("isolation", not shorted, "SIG and SHIELD are one net" if shorted else "SIG and SHIELD never touch")
+
+    # every other shape of the route's layers is on SHIELD, shield wires where requested;
+    # a broken piece of the signal is the signal proof's to report
+    everything = {layer: extraction.region[layer].merged() for layer in (plate, via, metal)}
+    on_shield = {layer: extraction.shapes("SHIELD", layer) for layer in (plate, via, metal)}
+    others = {layer: everything[layer] - on_shield[layer] for layer in (plate, via)}
+    others[metal] = everything[metal] - on_shield[metal] - sig_metal - signal
+    loose = [f"{area(shapes)} of {layer}" for layer, shapes in others.items() if not shapes.is_empty()]
+    absent = [wire for wire in wires if not (db.Region(wire) - on_shield[metal]).is_empty()]
+    problems = []
+    if loose:
+        problems.append(f"{', '.join(loose)} on neither SIG nor SHIELD")
+    if absent:
+        problems.append(f"{len(absent)} of {len(wires)} shield wires not wholly on SHIELD")
+    report("shield", not problems, "; ".join(problems) if problems else
+           f"SHIELD is one net: {len(wires)} shield wires on {metal} and the {plate} plate")
+
+    # the plate lies under the signal and both shield wires along the whole path
+    gap = outer - on_shield[plate]
+    if gap.is_empty():
+        report("plate", True, f"{plate} on SHIELD covers the signal and shield wires, "
+               f"{nm(width + 2 * space + 2 * shield, dbu)} nm wide")
+    else:
+        box = gap.bbox()
+        report("plate", False, f"{area(gap)} under the route has no {plate} on SHIELD, first at "
+               f"({nm(box.left, dbu)}, {nm(box.bottom, dbu)}) nm")
+
+    # stitches on each shield wire's centre line, exactly a pitch apart
+    pitch = request["pitch"]
+    offset = Fraction(width, 2) + space + Fraction(shield, 2)
+    lines = [centre_line(points, offset), centre_line(points, -offset)]
+    positions = [[] for _ in lines]
+    stray_cuts = 0
+    for cut in everything[via].each():
+        box = cut.bbox()
+        centre = (Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2))
+        found = [arc_position(line, centre) for line in lines]
+        if found[0] is not None:
+            positions[0].append(found[0])
+        elif found[1] is not None:
+            positions[1].append(found[1])
+        else:
+            stray_cuts += 1
+    problems = []
+    if stray_cuts:
+        problems.append(f"{stray_cuts} {via} cuts lie off both shield wires' centre lines")
+    counts = []
+    for side, line, found in zip(("left", "right"), lines, positions):
+        length = sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(line, line[1:]))
+        found.sort()
+        counts.append(str(len(found)))
+        if not found:
+            problems.append(f"the {side} shield wire has no stitch")
+            continue
+        gaps = [after - before for before, after in zip(found, found[1:])]
+        wrong = [gap for gap in gaps if gap != pitch]
+        if wrong:
+            problems.append(f"{side} stitches {nm(wrong[0], dbu)} nm apart where the pitch is {nm(pitch, dbu)} nm")
+        for end, stretch in (("start", found[0]), ("end", length - found[-1])):
+            if stretch >= pitch:
+                problems.append(f"{side} shield wire has no stitch within a pitch of its {end} "
+                                f"({nm(stretch, dbu)} nm)")
+    report("stitches", not problems, "; ".join(problems) if problems else
+           f"{' and '.join(counts)} {via} stitches on the left and right shield wires, "
+           f"{nm(pitch, dbu)} nm apart")
+    return results
+
+
 # command line
 
 def prove(name, entries, build):
     if name not in entries:
         raise ProofError(f"{name}: no entry in the sweep")
     kind, entry = entries[name]
-    extraction = extract(Path(build) / name / f"{name}.gds")
+    gds = Path(build) / name / f"{name}.gds"
+    if kind == "route":
+        try:
+            extraction = extract_route(gds, entry.get("layer"))
+            return prove_route(name, entry, extraction)
+        except (SizeError, KeyError) as error:
+            raise ProofError(f"{name}: sweep entry unusable ({error})")
+    extraction = extract(gds)
     try:
         if kind == "pair":
             return prove_pair(name, entry, extraction)

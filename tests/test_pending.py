@@ -14,7 +14,6 @@ def test_locked_rows_are_kept_or_narrowed():
     keys = [key for key, _ in rows(ROOT / "signoff" / "pending")]
     assert "ota:*" in keys and "preamp:*" in keys
     assert "primitives:spec:mirror_copy_error" in keys
-    assert "primitives:spec:route_shielding" in keys
     assert "primitives:spec:resistor_ratio" in keys
 
 

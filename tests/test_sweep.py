@@ -8,6 +8,7 @@ from conftest import CASES, ROOT
 from rislay import generate, sweep
 from rislay.primitives.pair import Pair
 from rislay.primitives.ring import GuardRing
+from rislay.primitives.shield import ShieldedRoute
 from rislay.tech import SizeError, to_grid
 
 
@@ -63,7 +64,7 @@ def test_configuration_lists_every_cell_with_its_parasitics():
     assert configuration["library"]["cells"] == [cell.name for cell in cells]
     parasitics = {entry["name"]: entry["parasitics"] for entry in configuration["cell"]}
     for cell in cells:
-        assert parasitics[cell.name] == ("c" if isinstance(cell, GuardRing) else "rc")
+        assert parasitics[cell.name] == ("c" if isinstance(cell, (GuardRing, ShieldedRoute)) else "rc")
 
 
 def test_bench_drives_pairs_only():
@@ -71,6 +72,13 @@ def test_bench_drives_pairs_only():
     deck = (ROOT / "benches" / "pair.sp").read_text()
     for cell in cells:
         assert (f"echo cell {cell.name}\n" in deck) == isinstance(cell, Pair)
+
+
+def test_route_bench_drives_routes_only():
+    cells = sweep.load(ROOT / "cells" / "sweep.toml")
+    deck = (ROOT / "benches" / "route.sp").read_text()
+    for cell in cells:
+        assert (f"echo cell {cell.name}\n" in deck) == isinstance(cell, ShieldedRoute)
 
 
 def test_names_of_one_kind():
