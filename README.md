@@ -6,8 +6,8 @@ generators, places the units on the 5 nm grid, routes them and labels the ports.
 layout gets a SPICE netlist written beside it from the same Python objects, and both
 are judged by the `signoff` command.
 
-The primitives so far are the common-centroid differential pair with dummies and the
-guard ring. Their sizes are listed in `cells/sweep.toml`, and every entry is built and
+The primitives so far are the common-centroid differential pair with dummies, the
+guard ring and the shielded route. Their sizes are listed in `cells/sweep.toml`, and every entry is built and
 signed off.
 
 ## Set-up
@@ -103,6 +103,55 @@ of a cell whose schematic holds no device, so a ring on its own fails its `lvs` 
 which stands in `signoff/pending` as a `tool:` row. The pairs with rings are compared in
 full, and for a lone ring the ring proof below and `tests/test_ring.py` stand in.
 
+## Shielded route
+
+`ShieldedRoute` carries one signal on metal N between two shield wires on the same
+metal, over a plate on metal N-1 that spans the signal, both gaps and both shield wires.
+Vias stitch each shield wire to the plate along its whole length, so the wires and the
+plate are one net, `SHIELD`. The route is painted straight from Python, without a kit
+generator.
+
+| Parameter | Meaning |
+|---|---|
+| `layer` | signal metal: 2, 3 or 4 (plate on metal 1, 2 or 3) |
+| `width` | signal width, on the 10 nm grid because it is centred on the path |
+| `space` | signal edge to shield wire edge |
+| `shield_width` | width of each shield wire, on the 10 nm grid |
+| `pitch` | stitch to stitch along each shield wire |
+| `path` | the signal's centre line: two points, or three with one right-angle bend |
+
+| Port | Net |
+|---|---|
+| SIG | the signal, labelled a label's width in from the first path point |
+| SHIELD | shield wires and plate, labelled on the left shield wire at the first path point |
+
+The wires end flush with the path, so SIG can be reached along the path at either end.
+At a bend every strip is square on the outside, and the inner shield wire stops short of
+the signal by `space`. The stitches of each shield wire sit on its centre line exactly
+`pitch` apart, with the left-over length split between the two ends, and follow the
+wire round a bend.
+
+Sizes that the library refuses, before Magic runs and without writing anything:
+
+| Limit | Metal 2 | Metal 3 | Metal 4 |
+|---|---|---|---|
+| width at least (met2.1, met3.1, met4.1) | 0.14 um | 0.3 um | 0.3 um |
+| space at least (met2.2, met3.2, met4.2) | 0.14 um | 0.3 um | 0.3 um |
+| space next to a wire wider than 3 um (met2.3ab, met3.3d, met4.5b) | 0.28 um | 0.4 um | 0.4 um |
+| shield width at least, the via contact with its metal round it | 0.26 um | 0.33 um | 0.33 um |
+| pitch at least | 0.64 um | 0.8 um | 0.8 um |
+| shortest shield wire, one stitch with its end enclosure | 0.32 um | 0.37 um | 0.38 um |
+
+The pitch holds two contacts and two cut spacings, because two stitches either side of a
+bend can each sit half a pitch from its corner. The path is also refused when a wire falls
+below its metal's minimum area, when a leg of a bend is shorter than half the route's
+width (the inner shield wire would reach past the path's end), when a leg runs at an
+angle or repeats a point, when three points do not make one right-angle bend, and for any
+other layer or a number off the 5 nm grid.
+
+Routes are extracted with capacitance only (`parasitics = "c"`), and their LVS is a
+`tool:` row like a lone ring's, with the route proof below standing in.
+
 ## Layout proofs
 
 LVS matches sizes within 1% and says nothing of placement, so `make proofs`
@@ -125,6 +174,17 @@ those follow the layout when the generator is wrong. KLayout extracts every gate
 | vias | DA and DB, and GA and GB, have the same number of via1 cuts and of via2 cuts |
 | ring | the tap is one closed loop with metal 1 over it all round, on net B, around every finger; a lone ring's opening is exactly the requested size |
 
+A route has proofs of its own, read against the requested path and widths.
+
+| Proof | Holds when |
+|---|---|
+| labels | SIG sits on the signal within one signal width of an end of the path |
+| signal | the SIG net on the signal metal is exactly the requested strip along the whole path, and reaches no other layer |
+| isolation | SIG and SHIELD are different nets |
+| shield | every other shape of the plate, via and signal layers is on SHIELD, and both shield wires are wholly on it |
+| plate | the plate metal on SHIELD covers the signal, both gaps and both shield wires along the whole path |
+| stitches | every via cut lies on a shield wire's centre line, cuts on each wire are exactly a pitch apart, and neither end of a wire is a pitch or more from its nearest cut |
+
 Each proof prints one line, `PASS` or `FAIL`, with the proof, the cell and the figures
 it compared. The command exits non-zero on any failure, and on a missing or unreadable
 GDS, a missing label, a sweep entry that is missing or unusable, or a sweep that does not
@@ -138,8 +198,8 @@ fail the proofs.
 
 ## Generated files
 
-`signoff/primitives.toml` and `benches/pair.sp` are generated from `cells/sweep.toml`
-by `python -m rislay config` and `python -m rislay bench`. `make test` fails when
+`signoff/primitives.toml`, `benches/pair.sp` and `benches/route.sp` are generated from
+`cells/sweep.toml` by `python -m rislay config` and `python -m rislay bench`. `make test` fails when
 either is out of date. `signoff/primitives.limits.toml` is the locked specification,
 copied with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 
@@ -154,3 +214,45 @@ its source as in the OTA. A pfet dummy held at VDD while the well sits at the so
 would forward-bias its diffusion into the well. The offset is the differential voltage at which both drain
 currents are equal, found from the two points 0 and 100 uV, and printed as `offset_uv`
 after a line naming the cell.
+
+## Route shielding bench
+
+`benches/route.sp` drives the SIG of every route with ac 1 V at 1 MHz (on a DC level of
+VDD/2, which the capacitances ignore) and holds SHIELD at ground through a 0 V source.
+`shield_fraction` is the magnitude of the SHIELD current over that of the SIG current,
+which is the share of SIG's capacitance that ends on SHIELD. The row `route_shielding`
+asks for at least 0.90 at tt.
+
+The capacitance to substrate must count as unshielded. Magic names the substrate
+`VSUBS`, and the netlist that `signoff extract signoff/primitives.toml CELL` writes
+renames it `untied_substrate` and ties it to ground through 1 mohm inside the cell. That
+current reaches ground without passing the SHIELD source, so no substrate port is needed.
+The tests extract with Magic themselves and tie `VSUBS` to ground in the same way.
+
+| Cell | Path | shield_fraction |
+|---|---|---|
+| route_m3_straight | metal 3, 20 um straight | 0.9956 |
+| route_m3_bend | metal 3, 12 um and 8 um, left turn | 0.9910 |
+| route_m3_long | metal 3, 100 um straight | 0.9991 |
+| route_m4_bend | metal 4, 10 um and 15 um, right turn | 0.9947 |
+
+The figures are from `signoff sim signoff/primitives.toml route --corner tt`. Nearly
+all of what is left unshielded is the fringe of the signal's two open ends, so a longer
+route scores higher.
+
+For route_m3_straight (0.3 um at 0.3 um, 20 um) a hand calculation from the capacitance
+tables of the kit's Magic tech file gives 5849 aF from SIG to SHIELD against 5595 aF
+extracted, and 24.6 aF to substrate both ways. By hand each um of route has 25.9 aF of
+plate area under the signal, 2 x 105.7 aF of sidewall coupling to the shield wires
+(74.0 aF/um over the 0.3 um spacing plus 0.40 um) and 2 x 27.6 aF of fringe onto the
+plate in the gaps. The fringe is 69.85 aF/um times the share of a quarter plane that the
+gap spans, seen from the 0.42 um between metal 2 and metal 3. The ends add 2 x 0.3 um x
+40.99 aF/um to substrate. `tests/test_route_bench.py` holds the extraction to the hand
+figure within 30% and the fraction within 0.01, on its own Magic extraction, which gives
+the same capacitances as signoff's for this cell.
+
+Note that the row does not need the plate. A copy whose plate lies only under the shield
+wires reads 0.964 (test_route_without_plate_reads_clearly_lower in the same file), because the shield wires alone take most of the
+field in Magic's model. The plate cuts the unshielded share from 3.6% to 0.44%, and the
+test asks for at least a factor of 4 there.
+
