@@ -6,9 +6,10 @@ from pathlib import Path
 from .primitives.mirror import CascodeMirror
 from .primitives.pair import Pair
 from .primitives.ring import GuardRing
+from .primitives.shield import ShieldedRoute
 from .tech import SizeError
 
-KINDS = {"pair": Pair, "ring": GuardRing, "mirror": CascodeMirror}
+KINDS = {"pair": Pair, "ring": GuardRing, "mirror": CascodeMirror, "route": ShieldedRoute}
 
 
 def load(path):
