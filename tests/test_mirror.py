@@ -113,7 +113,7 @@ def test_every_port_is_labelled_on_metal(built):
 def test_cascode_units_sit_exactly_above_the_mirror_units(built):
     for cell, gds in built.values():
         gates = proofs.extract(gds).gates
-        rows = proofs.rows_of(gates)
+        rows = proofs.rows_of(gates)[::-1]  # mirror row first
         assert len(rows) == 2, cell.name
         centres = []
         for row in rows:
