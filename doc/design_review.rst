@@ -11,7 +11,8 @@ whose test does not exist yet says "Not built yet", and from row 10 on it names 
 issue that will build it.
 
 The four cases of *Cases from a second review of the plan* held for the plan and are
-rows 10 to 13.
+rows 10 to 13. Rows 19 and 20 came up while the shielded route was built and
+signed off.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +39,9 @@ rows 10 to 13.
      - Headroom table at sf and ss (-20 C, 1.6 V) and at ff and fs (85 C, 1.98 V), input
        pair well tied to its source, gm/ID tables with VSB, margins asserted by the
        sizing script, matched diodes on the CMFB load and the output-side drains.
-     - Not built yet: the operating-point bench at sf, -20 C, 1.6 V and the crossings
-       study.
+     - Not built yet: the operating-point bench at sf, -20 C, 1.6 V. The crossings
+       study has run for the pair and mirror benches only (``make crossings``, results in
+       ``doc/crossings.md``).
    * - 3
      - A wildcard pending row such as ``ota:*`` stands until the last item of a design
        passes, so a met row could regress with CI green.
@@ -49,7 +51,9 @@ rows 10 to 13.
        ``primitives:spec:route_shielding``.
      - ``tests/test_pending.py`` fails on a wildcard row for an existing configuration
        (``tests/cases/wildcard_pending``) and runs on ``signoff/pending`` in every
-       ``make test``. The tail-shrunk copy that must turn CI red is not built yet.
+       ``make test``. ``mirror_copy_error`` and ``route_shielding`` are met at every
+       point and off the list, so ``signoff run`` in CI fails if either is missed. The
+       tail-shrunk copy that must turn CI red is not built yet.
    * - 4
      - The layout proof held each finger to the netlist written from the same objects as
        the layout, so a B unit 5 nm wider moved both, and a centroid tolerance of one
@@ -206,3 +210,26 @@ rows 10 to 13.
        refuses more than 100 um in one instance.
      - A refused-size case in the size tests (W times nf above 100 um in one generator
        call)
+   * - 19
+     - The ``route_shielding`` row (at least 0.90 of the signal's capacitance on the
+       shield) does not need the plate under the signal. A copy of route_m3_straight
+       whose plate lies only under the shield wires reads 0.9638 against 0.9956, because
+       the shield wires take most of the field in Magic's model.
+     - low
+     - The route proof holds the plate to cover the signal, both gaps and both shield
+       wires along the whole path, and every stitch to its pitch. The locked row stays
+       as it is.
+     - ``make proofs`` on every route cell, with the plate-gap cases of
+       ``tests/cases/proofs/routes.toml``. ``tests/test_route_bench.py`` asks that the
+       copy without the plate leaves at least four times the unshielded share
+       (``pytest -s tests/test_route_bench.py -k without_plate`` prints both figures).
+   * - 20
+     - signoff 1.6c refuses LVS of a cell whose schematic holds no device, so the lone
+       guard rings and the shielded routes have no LVS at all, and their ``lvs`` items
+       stay open.
+     - low
+     - ``tool:`` rows in ``signoff/pending`` for each ring and route cell. The ring and
+       route proofs read connectivity from the GDS in their place.
+     - ``make proofs`` (ring, signal, isolation, shield, plate and stitches proofs), with
+       the ring-gap cases of ``tests/cases/proofs/layouts.toml`` and the broken-signal
+       and short cases of ``tests/cases/proofs/routes.toml``.

@@ -12,7 +12,8 @@ HEADER = """\
 * pfet), dummies and body on the rail. DB is held at the voltage of DA by a follower, so
 * the copy error is the deviation of I(DB) from ratio times I(DA) with equal drains, in %.
 * The input current is 1 uA per square of branch A for nfet and 0.3 uA for pfet, which
-* puts both in moderate inversion at tt.
+* puts both in moderate inversion at tt. The headroom line gives the drain-source voltage
+* of the input branch's mirror and cascode devices, for the crossings study.
 """
 
 # input current per square (W/L) of branch A
@@ -65,8 +66,12 @@ def bench_text(cells):
     lines += [".control", "set num_threads=1", "op"]
     for index, mirror in enumerate(mirrors):
         tag = f"m{index}"
+        source = "" if mirror.polarity == "n" else " - v(vdd)"
         lines += [f"let err_{tag} = 100 * abs(i(voutb_{tag}) / ({mirror.ratio} * i(vina_{tag})) - 1)",
+                  f"let vm_{tag} = abs(v(xa_{tag}){source})",
+                  f"let vc_{tag} = abs(v(da_{tag}) - v(xa_{tag}))",
                   f"echo cell {mirror.name}",
-                  f"echo copy_error_pct = $&err_{tag}"]
+                  f"echo copy_error_pct = $&err_{tag}",
+                  f"echo headroom vds_mirror $&vm_{tag} vds_cascode $&vc_{tag}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

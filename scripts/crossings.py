@@ -55,6 +55,34 @@ def parse_log(text, figure):
     return found
 
 
+def parse_headroom(text):
+    """{cell: (mirror VDS, cascode VDS)} from the mirror bench's headroom lines."""
+    found = {}
+    cell = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("cell "):
+            cell = line.split(maxsplit=1)[1]
+        elif line.startswith("headroom"):
+            match = re.fullmatch(r"headroom vds_mirror (\S+) vds_cascode (\S+)", line)
+            if not match or cell is None:
+                raise StudyError(f"unparsed line {line!r}")
+            try:
+                found[cell] = (float(match.group(1)), float(match.group(2)))
+            except ValueError:
+                raise StudyError(f"unparsed line {line!r}")
+    if not found:
+        raise StudyError("no headroom line in the log")
+    return found
+
+
+def least(values, position):
+    """The (cell, volts) with the least value at position of each cell's tuple."""
+    if not values:
+        raise StudyError("no headroom values")
+    return min(sorted(values.items()), key=lambda item: item[1][position])
+
+
 def limits(path="signoff/primitives.limits.toml"):
     rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
     return rows
@@ -88,7 +116,20 @@ def run(bench, corner, vdd, temp, out):
     logs = sorted(folder.glob(f"spec/{bench}/*/run.log"))
     if len(logs) != 1:
         raise StudyError(f"{folder}: expected one run log, found {len(logs)}")
-    return " ".join(command), parse_log(logs[0].read_text(), FIGURES[bench][0])
+    text = logs[0].read_text()
+    headroom = parse_headroom(text) if bench == "mirror" else None
+    return " ".join(command), parse_log(text, FIGURES[bench][0]), headroom
+
+
+def headroom_table(headrooms):
+    lines = ["| Corner | Supply | Temperature | Least mirror VDS | Cell | Least cascode VDS | Cell |",
+             "|---|---|---|---|---|---|---|"]
+    for (corner, vdd, temp), values in headrooms:
+        mirror_cell, mirror = least(values, 0)
+        cascode_cell, cascode = least(values, 1)
+        lines.append(f"| {corner} | {vdd} V | {temp} C | {mirror[0]:.3f} V | {mirror_cell} | "
+                     f"{cascode[1]:.3f} V | {cascode_cell} |")
+    return "\n".join(lines)
 
 
 def table(results, rows):
@@ -113,20 +154,23 @@ def main(argv=None):
     rows = limits()
     results = []
     commands = []
+    headrooms = []
     try:
         for crossing in CROSSINGS:
             _, corner, vdd, temp = crossing
             for bench in FIGURES:
-                command, values = run(bench, corner, vdd, temp, args.out)
+                command, values, headroom = run(bench, corner, vdd, temp, args.out)
                 commands.append(command)
                 results.append((crossing, bench, values))
+                if headroom:
+                    headrooms.append(((corner, vdd, temp), headroom))
     except StudyError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    text = TEMPLATE.format(table=table(results, rows), commit=commit,
+    text = TEMPLATE.format(table=table(results, rows), headroom=headroom_table(headrooms), commit=commit,
                            commands="\n".join(f"    {command}" for command in commands))
     Path(args.doc).write_text(text)
     print(f"wrote {args.doc}")
@@ -147,6 +191,13 @@ capacitor device, so the passive corners move only the models of devices they do
 contain; their rows show that the figures do not change.
 
 {table}
+
+A mirror copies exactly with equal drains even when its devices leave saturation, so the
+copy error alone cannot show a mirror that stops working. The mirror bench also prints
+the drain-source voltage of the input branch's mirror and cascode devices (magnitudes,
+for pfet too), and the least of each over all mirrors is:
+
+{headroom}
 
 The worst cell is the one furthest toward the limit at that crossing. The runs are
 `signoff sim` on the extracted netlists with the study configuration

@@ -55,3 +55,23 @@ def test_study_configuration_adds_the_passive_corners():
     assert corners["ff_passives_high"]["res"] == corners["ff_passives_high"]["cap"] == "high"
     used = {corner for _, corner, _, _ in crossings.CROSSINGS}
     assert {"ss_passives_low", "ff_passives_high"} <= used
+
+
+def test_headroom_is_read_cell_by_cell():
+    text = "cell a\nheadroom vds_mirror 0.25 vds_cascode 0.6\ncell b\nheadroom vds_mirror 0.3 vds_cascode 0.5\n"
+    assert crossings.parse_headroom(text) == {"a": (0.25, 0.6), "b": (0.3, 0.5)}
+
+
+@pytest.mark.parametrize("text", ["cell a\nheadroom vds_mirror 0.25\n",
+                                  "cell a\nheadroom vds_mirror x vds_cascode 0.5\n",
+                                  "headroom vds_mirror 0.2 vds_cascode 0.5\n", "cell a\n"])
+def test_garbled_or_missing_headroom_fails(text):
+    with pytest.raises(crossings.StudyError):
+        crossings.parse_headroom(text)
+
+
+@pytest.mark.parametrize("values", [{"a": (0.2, 0.6), "b": (0.3, 0.5)},
+                                    {"b": (0.2, 0.6), "a": (0.3, 0.5)}])
+def test_least_headroom_in_either_order(values):
+    assert crossings.least(values, 0)[1][0] == 0.2
+    assert crossings.least(values, 1)[1][1] == 0.5

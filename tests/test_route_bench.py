@@ -168,6 +168,8 @@ def test_route_without_plate_reads_clearly_lower(extracted, tmp_path, monkeypatc
     copy = extract(cell, tmp_path / "copy")
     _, plated = run_bench(tmp_path, extracted)
     _, bare = run_bench(tmp_path, {**extracted, cell.name: copy})
+    print(f"{cell.name}: shield_fraction {plated[cell.name]:.4f} with the plate, "
+          f"{bare[cell.name]:.4f} without")
     assert bare[cell.name] < plated[cell.name] - 0.02
     assert 1 - bare[cell.name] > 4 * (1 - plated[cell.name])
 

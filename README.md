@@ -285,9 +285,17 @@ each fail in a copy of the project: `spacing_cut` fails DRC, and `gate_width_ste
 `gate_width_step_drawing`, `dummy_removed`, `ring_broken`, `unit_shift` and `via_cut`
 fail the proofs.
 
+## Crossings study
+
+`make crossings` runs the pair and mirror benches on the extracted netlists at the
+crossings of the specification's ranges and writes `doc/crossings.md`. It is not part of
+`make test`. The study configuration `signoff/crossings.toml` includes the signed-off one
+and adds two corners with the passives set against the transistors (ss with res and cap
+low, ff with res and cap high).
+
 ## Generated files
 
-`signoff/primitives.toml`, `benches/pair.sp` and `benches/route.sp` are generated from
+`signoff/primitives.toml`, `benches/pair.sp`, `benches/mirror.sp` and `benches/route.sp` are generated from
 `cells/sweep.toml` by `python -m rislay config` and `python -m rislay bench`. `make test` fails when
 either is out of date. `signoff/primitives.limits.toml` is the locked specification,
 copied with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
@@ -303,6 +311,28 @@ its source as in the OTA. A pfet dummy held at VDD while the well sits at the so
 would forward-bias its diffusion into the well. The offset is the differential voltage at which both drain
 currents are equal, found from the two points 0 and 100 uV, and printed as `offset_uv`
 after a line naming the cell.
+
+## Mirror copy-error bench
+
+`benches/mirror.sp` wires every mirror of the sweep as a wide-swing cascode mirror. G is
+tied to DA, an ideal source forces the input current into DA (1 uA per square of branch
+A for nfet mirrors and 0.3 uA for pfet mirrors, moderate inversion at tt), and GC sits
+0.3 V beyond DA, above it for nfet and below it for pfet. DB is held at the voltage of DA
+by a follower through an ammeter, so `copy_error_pct` is the magnitude of I(DB) over
+ratio times I(DA), less one, in percent, with equal drains. With equal drains the
+schematic copies exactly, so the figure comes from the extracted wiring.
+
+At the 45 points of the row (`signoff sim signoff/primitives.toml mirror`), the worst
+figure is 0.0025%, from mirror_n_w5_l8_nf2 at ff, -20 C, 1.6 V, against the limit of
+1%.
+
+`tests/test_mirror_bench.py` holds the measurement to a hand calculation. It raises DB of
+the 1:2 nfet mirror 50 mV above DA and reads gm, gmbs and gds of every finger of branch B
+from the same run. By hand the output resistance is
+r = 1/g4 + 1/g2 + (gm4 + gmb4)/(g4 g2), with g2 and g4 the summed gds of the mirror and
+cascode fingers, and the copy error is 50 mV/r over twice the input current. At tt,
+1.8 V, 27 C the bench gave 0.01317% and the hand figure 0.01272%, and the test asks for
+20%. It also checks that the raised drain draws more current than twice the input.
 
 ## Route shielding bench
 
@@ -341,7 +371,8 @@ figure within 30% and the fraction within 0.01, on its own Magic extraction, whi
 the same capacitances as signoff's for this cell.
 
 Note that the row does not need the plate. A copy whose plate lies only under the shield
-wires reads 0.964 (test_route_without_plate_reads_clearly_lower in the same file), because the shield wires alone take most of the
-field in Magic's model. The plate cuts the unshielded share from 3.6% to 0.44%, and the
+wires reads 0.9638 against 0.9956 with it, as printed by
+`.venv/bin/python -m pytest -s tests/test_route_bench.py -k without_plate`, because the
+shield wires alone take most of the field in Magic's model. The plate cuts the unshielded share from 3.6% to 0.44%, and the
 test asks for at least a factor of 4 there.
 

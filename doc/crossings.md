@@ -14,20 +14,21 @@ contain; their rows show that the figures do not change.
 |---|---|---|---|---|---|---|---|---|
 | slow n, fast p, cold | sf | 1.6 V | -20 C | pair | pair_p_w5_l1_nf5_u4 | 5.549 uV | at most 50 | met |
 | slow n, fast p, cold | sf | 1.6 V | -20 C | mirror | mirror_n_w5_l8_nf2 | 0.002451 % | at most 1.0 | met |
-| slow, cold | ss | 1.6 V | -20 C | pair | pair_p_w5_l1_nf5_u4 | 5.529 uV | at most 50 | met |
+| slow, cold | ss | 1.6 V | -20 C | pair | pair_p_w5_l1_nf5_u4_ring | 5.529 uV | at most 50 | met |
 | slow, cold | ss | 1.6 V | -20 C | mirror | mirror_n_w5_l8_nf2 | 0.00244 % | at most 1.0 | met |
 | fast, hot, low supply | ff | 1.6 V | 85 C | pair | pair_p_w5_l1_nf5_u4 | 5.526 uV | at most 50 | met |
 | fast, hot, low supply | ff | 1.6 V | 85 C | mirror | mirror_n_w5_l8_nf2 | 0.00193 % | at most 1.0 | met |
 | fast n, slow p, hot, low supply | fs | 1.6 V | 85 C | pair | pair_p_w5_l1_nf5_u4_ring | 5.52 uV | at most 50 | met |
 | fast n, slow p, hot, low supply | fs | 1.6 V | 85 C | mirror | mirror_n_w5_l8_nf2 | 0.001923 % | at most 1.0 | met |
-| slow transistors, low passives, cold | ss_passives_low | 1.6 V | -20 C | pair | pair_p_w5_l1_nf5_u4 | 5.529 uV | at most 50 | met |
+| slow transistors, low passives, cold | ss_passives_low | 1.6 V | -20 C | pair | pair_p_w5_l1_nf5_u4_ring | 5.529 uV | at most 50 | met |
 | slow transistors, low passives, cold | ss_passives_low | 1.6 V | -20 C | mirror | mirror_n_w5_l8_nf2 | 0.00244 % | at most 1.0 | met |
 | fast transistors, high passives, hot, low supply | ff_passives_high | 1.6 V | 85 C | pair | pair_p_w5_l1_nf5_u4 | 5.526 uV | at most 50 | met |
 | fast transistors, high passives, hot, low supply | ff_passives_high | 1.6 V | 85 C | mirror | mirror_n_w5_l8_nf2 | 0.00193 % | at most 1.0 | met |
 
 The worst cell is the one furthest toward the limit at that crossing. The runs are
 `signoff sim` on the extracted netlists with the study configuration
-`signoff/crossings.toml`, which adds the two passive corners to the signed-off ones:
+`signoff/crossings.toml`, which adds the two passive corners to the signed-off ones,
+run at commit 5c30db6 (uncommitted changes are not recorded):
 
     signoff sim signoff/crossings.toml pair --corner sf --at vdd=1.6 --at temp=-20 -j 1 --out build/crossings/pair_sf
     signoff sim signoff/crossings.toml mirror --corner sf --at vdd=1.6 --at temp=-20 -j 1 --out build/crossings/mirror_sf
