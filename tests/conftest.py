@@ -1,10 +1,13 @@
 import os
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from rislay import sweep
 from rislay.tech import GRID_NM, LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -70,3 +73,41 @@ def assert_refused(make, words, out):
     for word in words:
         assert word in str(refused.value)
     assert not out.exists()
+
+
+# plain ngspice runs of a generated bench
+
+def run_schematic_bench(folder, bench, figure, plants=(), extra=(), drop=None):
+    """A bench of benches/ in plain ngspice on the generated schematic netlists, tt, 1.8 V,
+    27 C, with text replacements and extra control lines; returns the run and {cell: value}."""
+    need("ngspice")
+    cells = sweep.load(ROOT / "cells" / "sweep.toml")
+    (folder / "cells.spice").write_text("".join(cell.netlist() for cell in cells if cell.name != drop))
+    deck = (ROOT / "benches" / bench).read_text()
+    for old, new in plants:
+        assert old in deck
+        deck = deck.replace(old, new)
+    deck = deck.replace(".endc", "\n".join(list(extra) + [".endc"]))
+    library = kit_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    header = f".lib {library} tt\n.param vdd=1.8\n.temp 27\n.include cells.spice\n"
+    title, body = deck.split("\n", 1)
+    (folder / "run.sp").write_text(f"{title}\n{header}{body}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=600)
+    return result, parse_figures(result.stdout, figure)
+
+
+def parse_figures(output, figure):
+    """{cell: value} from 'cell NAME' lines each followed by 'FIGURE = number'."""
+    found = {}
+    cell = None
+    for line in output.splitlines():
+        if line.startswith("cell "):
+            cell = line.split()[1]
+        elif line.startswith(figure):
+            match = re.fullmatch(rf"{figure} = (\S+)", line.strip())
+            if not match or cell is None:
+                raise ValueError(f"unparsed line {line!r}")
+            found[cell] = float(match.group(1))
+            cell = None
+    return found

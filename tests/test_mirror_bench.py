@@ -1,9 +1,8 @@
 import re
-import subprocess
 
 import pytest
 
-from conftest import ROOT, kit_root, need
+from conftest import ROOT, parse_figures, run_schematic_bench
 from rislay import sweep
 from rislay.mirror_bench import input_current
 from rislay.primitives.mirror import CascodeMirror
@@ -14,37 +13,11 @@ def mirrors():
 
 
 def run_bench(folder, plants=(), extra=(), drop=None):
-    """The mirror bench in plain ngspice on the generated schematic netlists, tt, 1.8 V, 27 C."""
-    need("ngspice")
-    cells = sweep.load(ROOT / "cells" / "sweep.toml")
-    (folder / "cells.spice").write_text("".join(cell.netlist() for cell in cells if cell.name != drop))
-    deck = (ROOT / "benches" / "mirror.sp").read_text()
-    for old, new in plants:
-        assert old in deck
-        deck = deck.replace(old, new)
-    deck = deck.replace(".endc", "\n".join(list(extra) + [".endc"]))
-    library = kit_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    header = f".lib {library} tt\n.param vdd=1.8\n.temp 27\n.include cells.spice\n"
-    title, body = deck.split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n{header}{body}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
-    return result, parse(result.stdout)
+    return run_schematic_bench(folder, "mirror.sp", "copy_error_pct", plants=plants, extra=extra, drop=drop)
 
 
 def parse(output):
-    found = {}
-    cell = None
-    for line in output.splitlines():
-        if line.startswith("cell "):
-            cell = line.split()[1]
-        elif line.startswith("copy_error_pct"):
-            match = re.fullmatch(r"copy_error_pct = (\S+)", line.strip())
-            if not match or cell is None:
-                raise ValueError(f"unparsed line {line!r}")
-            found[cell] = float(match.group(1))
-            cell = None
-    return found
+    return parse_figures(output, "copy_error_pct")
 
 
 def values(output, names):

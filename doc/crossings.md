@@ -25,10 +25,24 @@ contain; their rows show that the figures do not change.
 | fast transistors, high passives, hot, low supply | ff_passives_high | 1.6 V | 85 C | pair | pair_p_w5_l1_nf5_u4 | 5.526 uV | at most 50 | met |
 | fast transistors, high passives, hot, low supply | ff_passives_high | 1.6 V | 85 C | mirror | mirror_n_w5_l8_nf2 | 0.00193 % | at most 1.0 | met |
 
+A mirror copies exactly with equal drains even when its devices leave saturation, so the
+copy error alone cannot show a mirror that stops working. The mirror bench also prints
+the drain-source voltage of the input branch's mirror and cascode devices (magnitudes,
+for pfet too), and the least of each over all mirrors is:
+
+| Corner | Supply | Temperature | Least mirror VDS | Cell | Least cascode VDS | Cell |
+|---|---|---|---|---|---|---|
+| sf | 1.6 V | -20 C | 0.244 V | mirror_p_w2_l1_nf2 | 0.297 V | mirror_n_w5_l20 |
+| ss | 1.6 V | -20 C | 0.245 V | mirror_p_w2_l1_nf2 | 0.342 V | mirror_n_w5_l20 |
+| ff | 1.6 V | 85 C | 0.241 V | mirror_p_w2_l1_nf2 | 0.225 V | mirror_n_w5_l20 |
+| fs | 1.6 V | 85 C | 0.241 V | mirror_p_w2_l1_nf2 | 0.256 V | mirror_p_min |
+| ss_passives_low | 1.6 V | -20 C | 0.245 V | mirror_p_w2_l1_nf2 | 0.342 V | mirror_n_w5_l20 |
+| ff_passives_high | 1.6 V | 85 C | 0.241 V | mirror_p_w2_l1_nf2 | 0.225 V | mirror_n_w5_l20 |
+
 The worst cell is the one furthest toward the limit at that crossing. The runs are
 `signoff sim` on the extracted netlists with the study configuration
 `signoff/crossings.toml`, which adds the two passive corners to the signed-off ones,
-run at commit 5c30db6 (uncommitted changes are not recorded):
+run at commit d8da63b (uncommitted changes are not recorded):
 
     signoff sim signoff/crossings.toml pair --corner sf --at vdd=1.6 --at temp=-20 -j 1 --out build/crossings/pair_sf
     signoff sim signoff/crossings.toml mirror --corner sf --at vdd=1.6 --at temp=-20 -j 1 --out build/crossings/mirror_sf
