@@ -485,6 +485,21 @@ def prove_mirror(name, entry, extraction):
     report("order", read == [wanted, wanted],
            f"rows {' '.join(read)} from the bottom, requested {wanted} for the mirror and the cascode")
 
+    # every cascode unit straight above its mirror unit
+    middles = [[unit[0].box.left + unit[-1].box.right
+                for unit in (row[start:start + entry["nf"]] for start in range(0, len(row), entry["nf"]))]
+               for row in rows]
+    if len(middles) == 2 and middles[0] == middles[1]:
+        report("stack", True, f"{len(middles[0])} cascode units each centred over its mirror unit")
+    elif len(middles) != 2 or len(middles[0]) != len(middles[1]):
+        report("stack", False, f"rows of {' and '.join(str(len(row)) for row in middles)} units, "
+               "two rows of equal length wanted")
+    else:
+        index = next(number for number, (low, high) in enumerate(zip(*middles)) if low != high)
+        offset = Fraction(middles[1][index] - middles[0][index], 2)
+        report("stack", False, f"cascode unit {index} sits {nm(offset, dbu_nm)} nm off the middle of "
+               "its mirror unit")
+
     # B has ratio times the units of A, so the counts are compared per unit
     units_a = entry["units"]
     units_b = entry["units"] * entry["ratio"]

@@ -41,7 +41,7 @@ def test_every_proof_runs_on_a_clean_mirror(tmp_path):
     names = [result.proof for result in results]
     assert names.count("size") == names.count("centroid") == 2
     assert names.count("vias") == 2
-    assert {"labels", "nets", "device", "fingers", "dummies", "order"} <= set(names)
+    assert {"labels", "nets", "device", "fingers", "dummies", "order", "stack"} <= set(names)
 
 
 def test_missing_label_fails(tmp_path):

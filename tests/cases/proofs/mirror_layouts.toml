@@ -22,33 +22,33 @@ fails = []
 [[case]]
 name = "mirror_unit_one_step_right"
 shift = { 1 = 5 }
-fails = ["centroid"]
+fails = ["centroid", "stack"]
 
 [[case]]
 name = "cascode_unit_one_step_left"
 cascode_shift = { 2 = -5 }
-fails = ["centroid"]
+fails = ["centroid", "stack"]
 
 [[case]]
 name = "cascode_finger_one_step_longer"
 cascode_grow = { 1 = [0, 5] }
-fails = ["size", "centroid"]
+fails = ["size", "centroid", "stack"]
 
 [[case]]
 name = "cascode_a_fingers_longer_outward"  # both A fingers 5 nm longer on their outer sides
 cascode_grow = { 1 = [5, 0], 4 = [0, 5] }
-fails = ["size"]
+fails = ["size", "stack"]
 
 [[case]]
 name = "cascode_dummy_removed"
 cascode_row = "DABBA"
-fails = ["dummies", "order"]
+fails = ["dummies", "order", "stack"]
 
 [[case]]
 name = "mirror_dummy_removed"         # each row keeps its own common centroid
 row = "ABBAD"
 cascode_row = "DABBAD"
-fails = ["dummies", "order"]
+fails = ["dummies", "order", "stack"]
 
 [[case]]
 name = "rows_out_of_order"            # BAAB is a common centroid too, but not the requested row
@@ -121,3 +121,8 @@ fails = []
 name = "cascode_l_asked_longer"
 cascode_l = "0.16"
 fails = ["size"]
+
+[[case]]
+name = "cascode_row_one_step_right"      # every cascode unit moved, dummies too
+cascode_shift = { 0 = 5, 1 = 5, 2 = 5, 3 = 5, 4 = 5, 5 = 5 }
+fails = ["stack"]

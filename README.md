@@ -257,6 +257,7 @@ those follow the layout when the generator is wrong. KLayout extracts every gate
 | centroid | the area-weighted gate centroids of A and B are equal, in exact rational arithmetic; in a mirror, for each row |
 | dummies | every row starts and ends with the requested number of dummy units |
 | order | the rows read from the GDS, the upper first, are the requested pattern (DABBAD for two units per half in one row, DABBAD over DBAABD for four units per half in two rows); a mirror's lower row is its mirror row and both rows read the requested palindrome |
+| stack | in a mirror, the middle of every cascode unit lies exactly over the middle of the mirror unit below it |
 | vias | DA and DB, and GA and GB, have the same number of via1 cuts and of via2 cuts; in a mirror, DA and DB, and XA and XB, have the same number per unit of their branch |
 | ring | the tap is one closed loop with metal 1 over it all round, on net B, around every finger; a lone ring's opening is exactly the requested size |
 
