@@ -55,6 +55,11 @@ class Tcl:
         if port is not None:
             self.add(f"port make {port}")
 
+    def ports(self, labels, half):
+        """Each (text, layer, (x, y)) as a port label on a square of side 2 * half, numbered in order."""
+        for number, (text, layer, (x, y)) in enumerate(labels, start=1):
+            self.label(text, layer, x - half, y - half, x + half, y + half, port=number)
+
     def text(self):
         body = "\n".join("    " + line for line in self.lines)
         return (
@@ -107,6 +112,14 @@ def run(script_text, run_dir, name="build", timeout=600, expect=()):
         if not (run_dir / expected).is_file():
             raise MagicError(f"magic wrote no {expected} in {run_dir}\n" + _tail(output))
     return output
+
+
+def build(script_text, netlist_text, out_root, name):
+    """Write NAME.tcl, NAME.gds and NAME.spice in out_root/NAME; return the GDS path."""
+    run_dir = Path(out_root) / name
+    run(script_text, run_dir, name=name, expect=[f"{name}.gds"])
+    (run_dir / f"{name}.spice").write_text(netlist_text)
+    return run_dir / f"{name}.gds"
 
 
 def _tail(output, count=15):

@@ -22,7 +22,7 @@ CENTRE = INNER + SHIELD // 2               # 615
 STRAIGHT = [[0, 0], [LENGTH, 0]]
 BEND = [[0, 0], [10000, 0], [10000, 8000]]
 
-# shield wire centre lines of the bend, worked out by hand: the left one is inside the turn
+# shield wire centre lines of the bend, as numbers: the left one is inside the turn
 BEND_LINES = {"left": [(0, CENTRE), (10000 - CENTRE, CENTRE), (10000 - CENTRE, 8000)],
               "right": [(0, -CENTRE), (10000 + CENTRE, -CENTRE), (10000 + CENTRE, 8000)]}
 

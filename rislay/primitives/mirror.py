@@ -353,9 +353,7 @@ class CascodeMirror:
             cell.draw(tcl, x, y)
         for layer, box in shapes:
             tcl.paint(layer, *box)
-        half = to_grid("0.1", "label")
-        for number, (text, layer, (x, y)) in enumerate(labels, start=1):
-            tcl.label(text, layer, x - half, y - half, x + half, y + half, port=number)
+        tcl.ports(labels, half=to_grid("0.1", "label"))
         return tcl.text()
 
     def bare(self):
@@ -395,7 +393,5 @@ class CascodeMirror:
         run_dir = Path(out_root) / self.name
         mirror_geometry = probe(self.mirror_unit, run_dir / "probe")
         cascode_geometry = probe(self.cascode_unit, run_dir / "probe")
-        text = self.script(mirror_geometry, cascode_geometry)
-        magic.run(text, run_dir, name=self.name, expect=[f"{self.name}.gds"])
-        (run_dir / f"{self.name}.spice").write_text(self.netlist())
-        return run_dir / f"{self.name}.gds"
+        return magic.build(self.script(mirror_geometry, cascode_geometry), self.netlist(),
+                           out_root, self.name)

@@ -406,9 +406,7 @@ class Pair:
             cell.draw(tcl, x, y)
         for layer, box in shapes:
             tcl.paint(layer, *box)
-        half = to_grid("0.1", "label")
-        for number, (text, layer, (x, y)) in enumerate(labels, start=1):
-            tcl.label(text, layer, x - half, y - half, x + half, y + half, port=number)
+        tcl.ports(labels, half=to_grid("0.1", "label"))
         return tcl.text()
 
     def bare(self):
@@ -444,10 +442,7 @@ class Pair:
         """Write NAME.tcl, NAME.gds and NAME.spice in out_root/NAME."""
         run_dir = Path(out_root) / self.name
         geometry = probe(self.unit, run_dir / "probe")
-        text = self.script(geometry)
-        magic.run(text, run_dir, name=self.name, expect=[f"{self.name}.gds"])
-        (run_dir / f"{self.name}.spice").write_text(self.netlist())
-        return run_dir / f"{self.name}.gds"
+        return magic.build(self.script(geometry), self.netlist(), out_root, self.name)
 
 
 def spans(gate_stubs, strip_stubs):

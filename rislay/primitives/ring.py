@@ -1,7 +1,6 @@
 """Guard rings drawn by the kit's sky130::guard_ring procedure."""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 from .. import magic
 from ..netlist import subckt
@@ -196,7 +195,4 @@ class GuardRing:
 
     def build(self, out_root):
         """Write NAME.tcl, NAME.gds and NAME.spice in out_root/NAME."""
-        run_dir = Path(out_root) / self.name
-        magic.run(self.script(), run_dir, name=self.name, expect=[f"{self.name}.gds"])
-        (run_dir / f"{self.name}.spice").write_text(self.netlist())
-        return run_dir / f"{self.name}.gds"
+        return magic.build(self.script(), self.netlist(), out_root, self.name)

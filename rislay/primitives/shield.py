@@ -1,7 +1,6 @@
 """Shielded route: a signal wire between grounded shield wires, over a plate one metal down."""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 from .. import magic
 from ..netlist import subckt
@@ -323,7 +322,4 @@ class ShieldedRoute:
 
     def build(self, out_root):
         """Write NAME.tcl, NAME.gds and NAME.spice in out_root/NAME."""
-        run_dir = Path(out_root) / self.name
-        magic.run(self.script(), run_dir, name=self.name, expect=[f"{self.name}.gds"])
-        (run_dir / f"{self.name}.spice").write_text(self.netlist())
-        return run_dir / f"{self.name}.gds"
+        return magic.build(self.script(), self.netlist(), out_root, self.name)
