@@ -73,6 +73,7 @@ def test_raised_output_against_output_conductance(tmp_path):
     gm4 = sum(found[parameter(finger, "gm")] + found[parameter(finger, "gmbs")] for finger in fingers["C"])
     resistance = 1 / g4 + 1 / g2 + gm4 / (g4 * g2)
     hand = 100 * 0.05 / resistance / (mirror.ratio * float(input_current(mirror)))
+    print(f"{mirror.name}: copy error {errors[mirror.name]:.4g} % measured, {hand:.4g} % by hand")
     assert errors[mirror.name] == pytest.approx(hand, rel=0.2)
     assert errors[mirror.name] > 1e-4
 

@@ -332,8 +332,9 @@ the 1:2 nfet mirror 50 mV above DA and reads gm, gmbs and gds of every finger of
 from the same run. By hand the output resistance is
 r = 1/g4 + 1/g2 + (gm4 + gmb4)/(g4 g2), with g2 and g4 the summed gds of the mirror and
 cascode fingers, and the copy error is 50 mV/r over twice the input current. At tt,
-1.8 V, 27 C the bench gave 0.01317% and the hand figure 0.01272%, and the test asks for
-20%. It also checks that the raised drain draws more current than twice the input.
+1.8 V, 27 C the bench gives 0.01317% and the hand figure is 0.01272%, as printed by
+`.venv/bin/python -m pytest -s tests/test_mirror_bench.py -k raised`, and the test asks
+for 20%. It also checks that the raised drain draws more current than twice the input.
 
 ## Route shielding bench
 
