@@ -6,7 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .tech import um
+from .tech import to_grid, um
 
 DONE_MARK = "RISLAY-DONE"
 ERROR_MARK = "RISLAY-ERROR"
@@ -55,10 +55,18 @@ class Tcl:
         if port is not None:
             self.add(f"port make {port}")
 
-    def ports(self, labels, half):
-        """Each (text, layer, (x, y)) as a port label on a square of side 2 * half, numbered in order."""
+    def finish(self, shapes, labels, ring=None):
+        """The guard ring, the painted shapes and the port labels of a primitive, then the
+        script. Each label (text, layer, (x, y)) is a port on a 0.2 um square, numbered in order."""
+        if ring:
+            cell, x, y = ring
+            cell.draw(self, x, y)
+        for layer, box in shapes:
+            self.paint(layer, *box)
+        half = to_grid("0.1", "label")
         for number, (text, layer, (x, y)) in enumerate(labels, start=1):
             self.label(text, layer, x - half, y - half, x + half, y + half, port=number)
+        return self.text()
 
     def text(self):
         body = "\n".join("    " + line for line in self.lines)

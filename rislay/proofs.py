@@ -401,10 +401,7 @@ def prove_pair(name, entry, extraction):
         detail = ", ".join(f"{layer} {cuts_a[layer]} and {cuts_b.get(layer, 0)}" for layer in CUT_LAYERS)
         report("vias", same, f"{net_a} and {net_b}: {detail}")
 
-    if entry["ring"]:
-        results += prove_ring(name, extraction, enclosed=gates, ring_net="B",
-                              nwell=device_kind(entry["device"]).polarity == "p")
-    return results
+    return results + ring_if_asked(name, entry, extraction, gates)
 
 
 # the proofs of a cascode mirror
@@ -511,13 +508,18 @@ def prove_mirror(name, entry, extraction):
         detail = ", ".join(f"{layer} {cuts_a[layer]} and {cuts_b[layer]}" for layer in CUT_LAYERS)
         report("vias", same, f"{net_a} and {net_b}, {units_a} and {units_b} units: {detail}")
 
-    if entry["ring"]:
-        results += prove_ring(name, extraction, enclosed=gates, ring_net="B",
-                              nwell=device_kind(entry["device"]).polarity == "p")
-    return results
+    return results + ring_if_asked(name, entry, extraction, gates)
 
 
 # the proof of a ring
+
+def ring_if_asked(name, entry, extraction, gates):
+    """The ring proof of a pair or mirror drawn with ring = true, on its body net B."""
+    if not entry["ring"]:
+        return []
+    return prove_ring(name, extraction, enclosed=gates, ring_net="B",
+                      nwell=device_kind(entry["device"]).polarity == "p")
+
 
 def prove_ring(name, extraction, enclosed, ring_net, nwell, inner=None):
     import klayout.db as db

@@ -33,47 +33,38 @@ class StudyError(RuntimeError):
     """A run that failed or printed what the study cannot read."""
 
 
-def parse_log(text, figure):
-    """{cell: value} from one bench log: 'cell NAME' followed by 'FIGURE = number'."""
+def read_cells(text, start, pattern, what):
+    """{cell: numbers} from the lines that begin with start, each after a 'cell NAME' line
+    and matching pattern, whose groups are the numbers."""
     found = {}
     cell = None
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("cell "):
             cell = line.split(maxsplit=1)[1]
-        elif line.startswith(figure):
-            match = re.fullmatch(rf"{figure} = (\S+)", line)
+        elif line.startswith(start):
+            match = re.fullmatch(pattern, line)
             if not match or cell is None:
                 raise StudyError(f"unparsed line {line!r}")
             try:
-                found[cell] = float(match.group(1))
+                found[cell] = tuple(float(group) for group in match.groups())
             except ValueError:
                 raise StudyError(f"unparsed line {line!r}")
             cell = None
     if not found:
-        raise StudyError(f"no {figure} figure in the log")
+        raise StudyError(f"no {what} in the log")
     return found
+
+
+def parse_log(text, figure):
+    """{cell: value} from one bench log: 'cell NAME' followed by 'FIGURE = number'."""
+    found = read_cells(text, figure, rf"{figure} = (\S+)", f"{figure} figure")
+    return {cell: numbers[0] for cell, numbers in found.items()}
 
 
 def parse_headroom(text):
     """{cell: (mirror VDS, cascode VDS)} from the mirror bench's headroom lines."""
-    found = {}
-    cell = None
-    for line in text.splitlines():
-        line = line.strip()
-        if line.startswith("cell "):
-            cell = line.split(maxsplit=1)[1]
-        elif line.startswith("headroom"):
-            match = re.fullmatch(r"headroom vds_mirror (\S+) vds_cascode (\S+)", line)
-            if not match or cell is None:
-                raise StudyError(f"unparsed line {line!r}")
-            try:
-                found[cell] = (float(match.group(1)), float(match.group(2)))
-            except ValueError:
-                raise StudyError(f"unparsed line {line!r}")
-    if not found:
-        raise StudyError("no headroom line in the log")
-    return found
+    return read_cells(text, "headroom", r"headroom vds_mirror (\S+) vds_cascode (\S+)", "headroom line")
 
 
 def least(values, position):

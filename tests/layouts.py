@@ -119,13 +119,7 @@ def draw(path, row="DABBAD", shift=None, widths=None, ring=None, ring_gap=None, 
         box("met1", left, base + track_y[("below", "DUM")][0], left + TRACK, base + track_y[("above", "DUM")][1])
 
     body_y = track_y[("above", "DUM")][1] + 600
-    box("tap", left, body_y, right, body_y + 400)
-    box("licon", left + 200, body_y + 115, left + 370, body_y + 285)
-    box("li", left + 100, body_y + 50, right - 100, body_y + 350)
-    box("mcon", left + 200, body_y + 115, left + 370, body_y + 285)
-    box("met1", left + 100, body_y + 50, right - 100, body_y + 350)
-    if labels is None or "B" in labels:
-        top.shapes(text_layer).insert(db.Text("B", db.Trans(db.Point(left + 300, body_y + 200))))
+    body_tap(box, top, text_layer, left, right, body_y, labels)
 
     lowest = track_y[("below", "DUM")][0] - (len(lines) - 1) * ROW_PITCH
     if polarity == "p":
@@ -185,6 +179,17 @@ MIRROR_NETS = {
 MIRROR_BELOW = ("G", "DUM")
 MIRROR_BETWEEN = ("DUM", "S", "XA", "XB", "DA", "DB", "DUM")
 MIRROR_ABOVE = ("GC", "DUM")
+
+
+def body_tap(box, top, text_layer, left, right, body_y, labels):
+    """A tap strip labelled B, contacted at its left end, from body_y up."""
+    box("tap", left, body_y, right, body_y + 400)
+    box("licon", left + 200, body_y + 115, left + 370, body_y + 285)
+    box("li", left + 100, body_y + 50, right - 100, body_y + 350)
+    box("mcon", left + 200, body_y + 115, left + 370, body_y + 285)
+    box("met1", left + 100, body_y + 50, right - 100, body_y + 350)
+    if labels is None or "B" in labels:
+        top.shapes(text_layer).insert(db.Text("B", db.Trans(db.Point(left + 300, body_y + 200))))
 
 
 def draw_mirror(path, row="DABBAD", cascode_row=None, shift=None, cascode_shift=None,
@@ -282,13 +287,7 @@ def draw_mirror(path, row="DABBAD", cascode_row=None, shift=None, cascode_shift=
             box("met2", x - 130, y1 + 20, x + 130, y1 + 280)
 
     body_y = max(y2 for _, _, _, y2 in tracks) + 600
-    box("tap", left, body_y, right, body_y + 400)
-    box("licon", left + 200, body_y + 115, left + 370, body_y + 285)
-    box("li", left + 100, body_y + 50, right - 100, body_y + 350)
-    box("mcon", left + 200, body_y + 115, left + 370, body_y + 285)
-    box("met1", left + 100, body_y + 50, right - 100, body_y + 350)
-    if labels is None or "B" in labels:
-        top.shapes(text_layer).insert(db.Text("B", db.Trans(db.Point(left + 300, body_y + 200))))
+    body_tap(box, top, text_layer, left, right, body_y, labels)
 
     lowest = min(y1 for _, _, y1, _ in tracks)
     if polarity == "p":

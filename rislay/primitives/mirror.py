@@ -10,7 +10,7 @@ from ..netlist import Mos, subckt
 from ..tech import RULES, SizeError, check_keys, check_name, to_grid
 from .pair import (GATE_STUB_WIDTH, JOINER_SPACE, JOINER_WIDTH, NWELL_MARGIN, RING_CLEARANCE,
                    ROW_CLEARANCE, SOURCE_WIDTH, STUB_WIDTH, TAP_HEIGHT, TRACK_MARGIN, TRACK_SPACE,
-                   TRACK_WIDTH, UNIT_GAP)
+                   TRACK_WIDTH, UNIT_GAP, tap_strip)
 from .ring import GuardRing
 
 PORTS = ("DA", "DB", "XA", "XB", "G", "GC", "S", "B", "DUM")
@@ -318,19 +318,9 @@ class CascodeMirror:
         tap_x1, tap_x2 = join_left[0], join_right[1]
         taps = [(highest + ROW_CLEARANCE, highest + ROW_CLEARANCE + TAP_HEIGHT),
                 (lowest - ROW_CLEARANCE - TAP_HEIGHT, lowest - ROW_CLEARANCE)]
-        inset = to_grid("0.12", "tap")
         metal_inset = to_grid("0.09", "tap")
-        contact = "psc" if self.polarity == "n" else "nsc"
-        diffusion = "psd" if self.polarity == "n" else "nsd"
-        for tap_y1, tap_y2 in taps:
-            shapes.append((diffusion, (tap_x1, tap_y1, tap_x2, tap_y2)))
-            shapes.append((contact, (tap_x1 + inset, tap_y1 + inset, tap_x2 - inset, tap_y2 - inset)))
-            shapes.append(("locali", (tap_x1 + to_grid("0.04", "tap"), tap_y1 + inset,
-                                      tap_x2 - to_grid("0.04", "tap"), tap_y2 - inset)))
-            shapes.append(("mcon", (tap_x1 + to_grid("0.2", "tap"), tap_y1 + inset,
-                                    tap_x2 - to_grid("0.2", "tap"), tap_y2 - inset)))
-            shapes.append(("metal1", (tap_x1 + to_grid("0.14", "tap"), tap_y1 + metal_inset,
-                                      tap_x2 - to_grid("0.14", "tap"), tap_y2 - metal_inset)))
+        for tap_y1, _ in taps:
+            shapes += tap_strip(self.polarity, tap_x1, tap_x2, tap_y1)
         metal_bottom = taps[1][0] + metal_inset
         metal_top = taps[0][1] - metal_inset
         for x1 in (tap_x1 + to_grid("0.14", "tap"), tap_x2 - to_grid("0.14", "tap") - TRACK_WIDTH):
@@ -348,13 +338,7 @@ class CascodeMirror:
         for instance, unit, x, y in placements:
             for line in unit.gencell(instance, x, y):
                 tcl.add(line)
-        if ring:
-            cell, x, y = ring
-            cell.draw(tcl, x, y)
-        for layer, box in shapes:
-            tcl.paint(layer, *box)
-        tcl.ports(labels, half=to_grid("0.1", "label"))
-        return tcl.text()
+        return tcl.finish(shapes, labels, ring)
 
     def bare(self):
         """The same units from the generator alone, in two spread rows, for timing."""

@@ -363,19 +363,7 @@ class Pair:
         return placements, shapes, labels, None
 
     def tap(self, x1, x2, y1):
-        """A body tap strip from x1 to x2 with its lower edge at y1, as (layer, box)."""
-        y2 = y1 + TAP_HEIGHT
-        inset = to_grid("0.12", "tap")
-        contact = "psc" if self.unit.kind.polarity == "n" else "nsc"
-        diffusion = "psd" if self.unit.kind.polarity == "n" else "nsd"
-        return [
-            (diffusion, (x1, y1, x2, y2)),
-            (contact, (x1 + inset, y1 + inset, x2 - inset, y2 - inset)),
-            ("locali", (x1 + to_grid("0.04", "tap"), y1 + inset, x2 - to_grid("0.04", "tap"), y2 - inset)),
-            ("mcon", (x1 + to_grid("0.2", "tap"), y1 + inset, x2 - to_grid("0.2", "tap"), y2 - inset)),
-            ("metal1", (x1 + to_grid("0.14", "tap"), y1 + to_grid("0.09", "tap"),
-                        x2 - to_grid("0.14", "tap"), y2 - to_grid("0.09", "tap"))),
-        ]
+        return tap_strip(self.unit.kind.polarity, x1, x2, y1)
 
     def ring_around(self, unit, placements, shapes, labels):
         """The guard ring as body tap around everything drawn so far, labelled B."""
@@ -401,13 +389,7 @@ class Pair:
                 tcl.add(f"select cell {instance}")
                 tcl.add("upsidedown")
                 tcl.add("select clear")
-        if ring:
-            cell, x, y = ring
-            cell.draw(tcl, x, y)
-        for layer, box in shapes:
-            tcl.paint(layer, *box)
-        tcl.ports(labels, half=to_grid("0.1", "label"))
-        return tcl.text()
+        return tcl.finish(shapes, labels, ring)
 
     def bare(self):
         """The same units from the generator alone, spread along a row, for timing."""
@@ -474,3 +456,19 @@ def stubs(gate_stubs, strip_stubs, tracks):
         middle = (y1 + y2) // 2
         shapes.append(("via2", (x - via2 // 2, middle - via2 // 2, x + via2 // 2, middle + via2 // 2)))
     return shapes
+
+
+def tap_strip(polarity, x1, x2, y1):
+    """A body tap strip from x1 to x2 with its lower edge at y1, as (layer, box)."""
+    y2 = y1 + TAP_HEIGHT
+    inset = to_grid("0.12", "tap")
+    contact = "psc" if polarity == "n" else "nsc"
+    diffusion = "psd" if polarity == "n" else "nsd"
+    return [
+        (diffusion, (x1, y1, x2, y2)),
+        (contact, (x1 + inset, y1 + inset, x2 - inset, y2 - inset)),
+        ("locali", (x1 + to_grid("0.04", "tap"), y1 + inset, x2 - to_grid("0.04", "tap"), y2 - inset)),
+        ("mcon", (x1 + to_grid("0.2", "tap"), y1 + inset, x2 - to_grid("0.2", "tap"), y2 - inset)),
+        ("metal1", (x1 + to_grid("0.14", "tap"), y1 + to_grid("0.09", "tap"),
+                    x2 - to_grid("0.14", "tap"), y2 - to_grid("0.09", "tap"))),
+    ]
