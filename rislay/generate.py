@@ -34,6 +34,9 @@ FAULTS = [
 CURRENT_PER_UM = Decimal("0.5e-6")
 STEP_V = "1e-4"
 
+# the resistor that joins the sources of a split pair, as in the OTA's CMFB
+SPLIT_RESISTOR = "0.8e6"
+
 
 def config_text(cells):
     lines = [CONFIG_HEADER,
@@ -77,21 +80,30 @@ def pair_lines(index, pair):
     """Bias and drive of one pair; every pair shares the differential source vdiff."""
     n = pair.unit.kind.polarity == "n"
     tag = f"p{index}"
-    tail = f"{tail_current(pair):.4e}"
-    lines = [f"* {pair.name}: {pair.device}, tail {tail} A"]
-    # body and dummies on one net: ground for nfet, the source for pfet (its n-well)
-    body = "0" if n else f"s_{tag}"
-    lines.append(f"x{tag} da_{tag} db_{tag} ga_{tag} gb_{tag} s_{tag} {body} {body} {pair.name}")
-    drain_level = "0.8" if n else "0.2"
-    lines.append(f"vdr_{tag} dr_{tag} 0 {{{drain_level}*vdd}}")
-    lines.append(f"vda_{tag} dr_{tag} da_{tag} 0")
-    lines.append(f"vdb_{tag} dr_{tag} db_{tag} 0")
-    lines.append(f"ega_{tag} ga_{tag} cm vd 0 0.5")
-    lines.append(f"egb_{tag} gb_{tag} cm vd 0 -0.5")
-    if n:
-        lines.append(f"it_{tag} s_{tag} 0 {tail}")
+    tail = tail_current(pair)
+    if pair.split:
+        # a tail of half the current on each source and the resistor between them; body
+        # and dummies on ground for nfet and on vdd for pfet
+        body = "0" if n else "vdd"
+        lines = [f"* {pair.name}: {pair.device}, split sources, half tails {tail / 2:.4e} A, "
+                 f"{SPLIT_RESISTOR} ohm between them",
+                 f"x{tag} da_{tag} db_{tag} ga_{tag} gb_{tag} sa_{tag} sb_{tag} {body} {body} {pair.name}",
+                 f"rs_{tag} sa_{tag} sb_{tag} {SPLIT_RESISTOR}"]
+        tails = [(f"it{side}_{tag}", f"s{side}_{tag}", tail / 2) for side in "ab"]
     else:
-        lines.append(f"it_{tag} vdd s_{tag} {tail}")
+        # body and dummies on one net: ground for nfet, the source for pfet (its n-well)
+        body = "0" if n else f"s_{tag}"
+        lines = [f"* {pair.name}: {pair.device}, tail {tail:.4e} A",
+                 f"x{tag} da_{tag} db_{tag} ga_{tag} gb_{tag} s_{tag} {body} {body} {pair.name}"]
+        tails = [(f"it_{tag}", f"s_{tag}", tail)]
+    drain_level = "0.8" if n else "0.2"
+    lines += [f"vdr_{tag} dr_{tag} 0 {{{drain_level}*vdd}}",
+              f"vda_{tag} dr_{tag} da_{tag} 0",
+              f"vdb_{tag} dr_{tag} db_{tag} 0",
+              f"ega_{tag} ga_{tag} cm vd 0 0.5",
+              f"egb_{tag} gb_{tag} cm vd 0 -0.5"]
+    for name, source, current in tails:
+        lines.append(f"{name} {source} 0 {current:.4e}" if n else f"{name} vdd {source} {current:.4e}")
     return lines
 
 
@@ -99,8 +111,10 @@ def bench_text(cells):
     pairs = [cell for cell in cells if isinstance(cell, Pair)]
     lines = [BENCH_HEADER.rstrip("\n"),
              "* Each pair: both drains held at one voltage, gates at vdd/2 plus and minus vd/2,",
-             "* tail current 0.5 uA per um of gate width of one half. The offset is the vd",
-             "* at which both drain currents are equal, from the two points vd = 0 and 100 uV.",
+             "* tail current 0.5 uA per um of gate width of one half. A split pair has half of",
+             "* that current in a tail on each source and 0.8 Mohm between the sources, as in",
+             "* the OTA's common-mode feedback. The offset is the vd at which both drain",
+             "* currents are equal, from the two points vd = 0 and 100 uV.",
              "* offset_uv is printed in uV exactly as computed, and the configuration lists it",
              "* as_printed. A well-matched pair really sits at a few hundredths of a uV, which",
              "* signoff would otherwise take for a figure missing its prefix. The scale is held",

@@ -10,12 +10,14 @@ from ..tech import RULES, SizeError, check_keys, check_name, to_grid
 from .ring import GuardRing
 
 PORTS = ("DA", "DB", "GA", "GB", "S", "B", "DUM")
+SPLIT_PORTS = ("DA", "DB", "GA", "GB", "SA", "SB", "B", "DUM")
 PATTERNS = ("ABBA", "ABBA/BAAB")
 GRID = "ABBA/BAAB"
+SOURCES = ("shared", "split")
 
 # the lower row of the grid is the upper one with A and B exchanged
 SWAP_HALVES = str.maketrans("AB", "BA")
-SWAP_NETS = {"DA": "DB", "DB": "DA", "GA": "GB", "GB": "GA"}
+SWAP_NETS = {"DA": "DB", "DB": "DA", "GA": "GB", "GB": "GA", "SA": "SB", "SB": "SA"}
 
 # spacings of the routing, in grid steps
 UNIT_GAP = to_grid("0.5", "gap")          # diffusion to diffusion between units
@@ -108,6 +110,7 @@ class Pair:
     dummies: int = 1
     pattern: str = "ABBA"
     ring: bool = False
+    sources: str = "shared"
 
     parasitics = "rc"
 
@@ -128,16 +131,31 @@ class Pair:
         check_name(self.name)
         if not isinstance(self.ring, bool):
             raise SizeError(f"ring = {self.ring!r} must be true or false")
+        if self.sources not in SOURCES:
+            raise SizeError(f"sources = {self.sources!r} is not one of {', '.join(SOURCES)}")
 
     @classmethod
     def from_entry(cls, entry):
         required = ("name", "device", "w", "l")
-        check_keys("pair", entry, required + ("nf", "units", "dummies", "pattern", "ring"), required)
+        check_keys("pair", entry, required + ("nf", "units", "dummies", "pattern", "ring", "sources"),
+                   required)
         return cls(**entry)
 
     @property
+    def split(self):
+        return self.sources == "split"
+
+    @property
     def ports(self):
-        return PORTS
+        return SPLIT_PORTS if self.split else PORTS
+
+    @property
+    def source_nets(self):
+        """The source net of each half."""
+        return ("SA", "SB") if self.split else ("S", "S")
+
+    def source_tracks(self):
+        return [(net, SOURCE_WIDTH) for net in dict.fromkeys(self.source_nets)]
 
     @property
     def ring_kind(self):
@@ -174,7 +192,7 @@ class Pair:
             placements.append((f"u{index}_{half}", x, origin_y))
             gate_net = {"A": "GA", "B": "GB", "D": "DUM"}[half]
             drain_net = {"A": "DA", "B": "DB", "D": "DUM"}[half]
-            source_net = "S" if half != "D" else "DUM"
+            source_net = {"A": self.source_nets[0], "B": self.source_nets[1], "D": "DUM"}[half]
 
             # gate bars joining the unit's gate contacts
             centre = x + (unit.diff[0] + unit.diff[2]) // 2
@@ -221,7 +239,7 @@ class Pair:
         row_left, row_right, row_top, row_bottom = Frame.of(unit).extent(unit, len(self.rows[0]))
 
         # horizontal tracks on metal3, nearest the row first
-        below = [("DA", TRACK_WIDTH), ("DB", TRACK_WIDTH), ("S", SOURCE_WIDTH), ("DUM", TRACK_WIDTH)]
+        below = [("DA", TRACK_WIDTH), ("DB", TRACK_WIDTH)] + self.source_tracks() + [("DUM", TRACK_WIDTH)]
         above = [("GA", TRACK_WIDTH), ("GB", TRACK_WIDTH), ("DUM", TRACK_WIDTH)]
         tracks, highest = stack(below, above, row_bottom, row_top)
 
@@ -259,7 +277,9 @@ class Pair:
     def plan_grid(self, geometry):
         """The ABBA/BAAB pair: the upper row as in the one-row pair without its lower
         dummy track, and the lower row its mirror image about the shared source track,
-        with A and B exchanged. The tracks of A join on the left, those of B on the right."""
+        with A and B exchanged. The tracks of A join on the left, those of B on the right.
+        Split sources give each row its own SA and SB tracks, mirrored about the gap
+        between them, because the two rows' source strips meet at the same x."""
         unit = geometry
         frame = Frame.of(unit)
         shapes = []
@@ -267,10 +287,14 @@ class Pair:
         placements = []
         row_left, row_right, row_top, row_bottom = frame.extent(unit, len(self.rows[0]))
 
-        below = [("DA", TRACK_WIDTH), ("DB", TRACK_WIDTH), ("S", SOURCE_WIDTH)]
+        below = [("DA", TRACK_WIDTH), ("DB", TRACK_WIDTH)] + self.source_tracks()
         above = [("GA", TRACK_WIDTH), ("GB", TRACK_WIDTH), ("DUM", TRACK_WIDTH)]
         tracks, highest = stack(below, above, row_bottom, row_top)
-        source = tracks[("below", "S")]
+        if self.split:
+            lowest = tracks[("below", "SB")][0]
+            source = (lowest - TRACK_SPACE, lowest)
+        else:
+            source = tracks[("below", "S")]
         # twice the height of the mirror line, so that y mirrors to axis - y on the grid
         axis = source[0] + source[1]
 
@@ -306,13 +330,16 @@ class Pair:
         right_edge = max(outer_right, row_right) + TRACK_MARGIN
         step = TRACK_WIDTH + TRACK_SPACE
         columns = []
-        for order, (left_net, right_net) in enumerate((("DA", "DB"), ("GA", "GB"), ("DUM", "DUM"))):
+        column_nets = (("DA", "DB"), ("GA", "GB"), ("DUM", "DUM"))
+        if self.split:
+            column_nets = (("SA", "SB"),) + column_nets
+        for order, (left_net, right_net) in enumerate(column_nets):
             columns.append((left_net, (left_edge - order * step - TRACK_WIDTH, left_edge - order * step)))
             columns.append((right_net, (right_edge + order * step, right_edge + order * step + TRACK_WIDTH)))
         dummy_left, dummy_right = columns[-2][1], columns[-1][1]
         reach = {"S": inner, "DUM": (dummy_left[0], dummy_right[1])}
-        for net, (x1, x2) in columns[:4]:
-            reach[net] = (x1, inner[1]) if net in ("DA", "GA") else (inner[0], x2)
+        for net, (x1, x2) in columns[:-2]:
+            reach[net] = (x1, inner[1]) if net in ("DA", "GA", "SA") else (inner[0], x2)
 
         # tracks of both rows, each lower track the mirror of the upper one of the other half
         runs = []
@@ -406,7 +433,8 @@ class Pair:
         model = self.unit.kind.model
         found = []
         for index, half in enumerate("".join(self.rows)):
-            gate, drain, source = {"A": ("GA", "DA", "S"), "B": ("GB", "DB", "S"),
+            source_a, source_b = self.source_nets
+            gate, drain, source = {"A": ("GA", "DA", source_a), "B": ("GB", "DB", source_b),
                                    "D": ("DUM", "DUM", "DUM")}[half]
             for finger in range(self.nf):
                 found.append(Mos(f"{half}{index}_{finger}", drain, gate, source, "B", model,
@@ -415,8 +443,9 @@ class Pair:
 
     def netlist(self):
         ring = f", in a {self.ring_kind} guard ring" if self.ring else ""
+        sources = ", split sources" if self.split else ""
         header = [f"{self.name}: {self.device} pair, w {self.w} l {self.l} nf {self.nf}, "
-                  f"{self.units} units per half, row {self.row}{ring}",
+                  f"{self.units} units per half, row {self.row}{sources}{ring}",
                   "generated by rislay.primitives.pair from cells/sweep.toml"]
         return subckt(self.name, self.ports, self.devices(), header)
 
