@@ -42,9 +42,10 @@ sign-off. No release is cut while that list holds a row.
 
 ## Common-centroid pair
 
-`Pair` takes the device, the width W and length L of one finger, the fingers per unit
-(nf), the units per half, the dummy units at each row end, the pattern and whether a
-guard ring encloses it (`ring`, off by default). With `pattern = "ABBA"` (the default)
+`Pair` takes the device (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` or `pfet_01v8_lvt`),
+the width W and length L of one finger, the fingers per unit (nf), the units per half,
+the dummy units at each row end, the pattern, the sources (`shared` by default, or
+`split`) and whether a guard ring encloses it (`ring`, off by default). With `pattern = "ABBA"` (the default)
 the units sit in one row in the order ABBA, repeated for larger unit counts, with
 dummies at both ends. Dummy gates, sources and drains are all on the `DUM` net.
 
@@ -52,13 +53,29 @@ dummies at both ends. Dummy gates, sources and drains are all on the `DUM` net.
 |---|---|
 | DA, DB | drains of half A and half B |
 | GA, GB | gates of half A and half B |
-| S | the shared source |
+| S | the shared source (SA and SB with split sources) |
 | B | body: the substrate tap of an nfet pair, the n-well tap of a pfet pair |
 | DUM | every terminal of every dummy |
 
 Gates are joined on metal 1 per unit and carried on metal 2 to metal 3 tracks above
 the row. Drains and the source leave every contact strip through one via1 and one
 via2 to metal 3 tracks below the row, so both halves see the same via count.
+
+### Split sources
+
+`sources = "split"` gives each half its own source net and track, SA for A and SB for B,
+in place of S. The common-mode feedback of the OTA needs it, because each of its sensing
+pairs has a tail on each half and about 0.8 Mohm between the two sources, which a shared
+source would short. The tracks below the row are then DA, DB, SA, SB and DUM, both
+source tracks 1 um wide, and every source strip still has one via1 and one via2, so the
+via counts of SA and SB are equal. Dummies and their nets do not change.
+
+In two rows the source strips of the upper and the lower row stand at the same x, one of
+A and one of B, so the rows cannot share their source tracks as they share S. Each row
+gets its own SA and SB tracks, and the lower pair is the mirror image of the upper one
+about the gap between them, with SA and SB exchanged. The SA tracks join in a column on
+the left and the SB tracks on the right, inside the drain columns, and the dummy strips
+meet in the gap.
 
 ### Two rows
 
@@ -76,7 +93,7 @@ are:
 | Place | Tracks |
 |---|---|
 | above the upper row | GA, GB, DUM |
-| between the rows | DA, DB, S, DA, DB |
+| between the rows | DA, DB, S, DA, DB (split: DA, DB, SA, SB, SA, SB, DA, DB) |
 | below the lower row | GB, GA, DUM |
 
 The tracks of A are joined by metal 3 columns on the left, those of B by columns on the
@@ -94,9 +111,10 @@ Units per half must be a multiple of 4 for two rows, so 2 and 6 are refused.
 
 Sizes that the library refuses, before Magic runs and without writing anything: a W or
 L off the 10 nm grid, W below 0.42 um, L below 0.15 um (0.35 um for `pfet_01v8_lvt`),
-L above 20 um where the models end, more than 100 um of gate (W times nf) in one unit,
+L above 20 um where the models end (100 um for `nfet_01v8_lvt`), more than 100 um of gate
+(W times nf) in one unit,
 where the binned 1.8 V models end, an odd or single unit count per half (or one that is
-no multiple of 4 in two rows), and an unknown pattern or device. The kit's generators draw a W or L on an odd 5 nm step 5 nm larger (W 0.425 um
+no multiple of 4 in two rows), and an unknown pattern, source arrangement or device. The kit's generators draw a W or L on an odd 5 nm step 5 nm larger (W 0.425 um
 becomes 0.43 um, see `doc/generator_rounding.md`), and the probe of each unit refuses
 any gate drawn at another size than requested. Coordinates stay on the 5 nm grid.
 
@@ -312,6 +330,14 @@ its source as in the OTA. A pfet dummy held at VDD while the well sits at the so
 would forward-bias its diffusion into the well. The offset is the differential voltage at which both drain
 currents are equal, found from the two points 0 and 100 uV, and printed as `offset_uv`
 after a line naming the cell.
+
+A split pair gets half of that tail current on each source and a 0.8 Mohm bench resistor
+between SA and SB, as in the CMFB. Its body and dummies sit at ground for nfet and at VDD
+for pfet. A step of 50 pA in tail A of `pair_nlvt_cmfb` must move its offset by
+0.8 Mohm times 25 pA, that is 20 uV, times 1 + (gmb + gds) / gm of its devices, because
+the body and the drains stay put while SA moves. The test prints
+`pair_nlvt_cmfb: offset 23.2005 uV measured, 23.2002 uV by hand` (run P:
+`.venv/bin/python -m pytest -s tests/test_pair_bench.py -k tail_step`).
 
 ## Mirror copy-error bench
 
