@@ -1,7 +1,9 @@
+import subprocess
+
 import pytest
 
-from conftest import CASES
-from rislay import proofs
+from conftest import CASES, ROOT, kit_root, need, parse_figures
+from rislay import proofs, sweep
 from rislay.device import Geometry
 from rislay.primitives.pair import PORTS, SOURCE_WIDTH, SPLIT_PORTS, TRACK_SPACE, Pair
 from test_pair_layout import labels
@@ -64,3 +66,36 @@ def test_grid_rows_mirror_about_the_gap_between_the_source_tracks():
     inside = [(layer, box) for layer, box in shapes if layer in ("metal1", "via1", "metal2", "via2")]
     mirrored = {(layer, (box[0], axis - box[3], box[2], axis - box[1])) for layer, box in inside}
     assert mirrored == set(inside)
+
+
+def test_cmfb_pair_source_follows_the_low_output(tmp_path):
+    # At OUT = 0.55 V (1 Vpp at 1.6 V) the design review puts SA of a W/L 50/0.5 sense
+    # half at 0.198 V at tt, 27 C, with 0.5 uA half tails and 0.8 Mohm between the sources.
+    need("ngspice")
+    cell = next(cell for cell in sweep.load(ROOT / "cells" / "sweep.toml") if cell.name == "pair_nlvt_cmfb")
+    (tmp_path / "cells.spice").write_text(cell.netlist())
+    library = kit_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    (tmp_path / "run.sp").write_text(f"""* CMFB sense pair at the low end of the swing
+.lib {library} tt
+.temp 27
+.include cells.spice
+vdd vdd 0 1.6
+vga ga 0 0.55
+vgb gb 0 0.8
+x1 vdd vdd ga gb sa sb 0 0 {cell.name}
+r1 sa sb 0.8e6
+ia sa 0 0.5u
+ib sb 0 0.5u
+.control
+set num_threads=1
+op
+echo source_a = $&v(sa)
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:]
+    source_a = parse_figures("cell pair_nlvt_cmfb\n" + result.stdout, "source_a")[cell.name]
+    print(f"pair_nlvt_cmfb: SA {source_a:.4f} V at OUT = 0.55 V, 0.198 V in the design review")
+    assert source_a == pytest.approx(0.198, abs=0.005)
