@@ -5,11 +5,13 @@ from pathlib import Path
 
 from .primitives.mirror import CascodeMirror
 from .primitives.pair import Pair
+from .primitives.resistor import Resistor
 from .primitives.ring import GuardRing
 from .primitives.shield import ShieldedRoute
 from .tech import SizeError
 
-KINDS = {"pair": Pair, "ring": GuardRing, "mirror": CascodeMirror, "route": ShieldedRoute}
+KINDS = {"pair": Pair, "ring": GuardRing, "mirror": CascodeMirror, "route": ShieldedRoute,
+         "resistor": Resistor}
 
 
 def load(path):
