@@ -96,9 +96,11 @@ def timing(args):
 
     units = sum(len(row) for cell in cells if kind_name(cell) == "pair" for row in cell.rows)
     units += sum(2 * len(cell.row) for cell in cells if kind_name(cell) == "mirror")
+    segments = sum(len(cell.row) for cell in cells if kind_name(cell) == "resistor")
     rings = sum(kind_name(cell) == "ring" for cell in cells)
-    print(f"sweep build: {len(cells)} cells, {units} units and {rings} rings in {built:.2f} s")
-    print(f"bare generator calls: the same units and rings in {bare:.2f} s")
+    print(f"sweep build: {len(cells)} cells, {units} units, {segments} resistor segments and "
+          f"{rings} rings in {built:.2f} s")
+    print(f"bare generator calls: the same units, segments and rings in {bare:.2f} s")
     print(f"ratio: {built / bare:.2f}")
     if skipped:
         print(f"not timed: {len(skipped)} routes, which call no generator")

@@ -7,6 +7,7 @@ import pytest
 from conftest import CASES, ROOT
 from rislay import generate, sweep
 from rislay.primitives.pair import Pair
+from rislay.primitives.resistor import L_MIN, Resistor
 from rislay.primitives.ring import GuardRing
 from rislay.primitives.shield import ShieldedRoute
 from rislay.tech import SizeError, to_grid
@@ -86,12 +87,13 @@ def test_route_bench_drives_routes_only():
         assert (f"echo cell {cell.name}\n" in deck) == isinstance(cell, ShieldedRoute)
 
 
-def test_names_of_one_kind():
-    rings = [cell.name for cell in sweep.load(ROOT / "cells" / "sweep.toml") if isinstance(cell, GuardRing)]
-    result = subprocess.run([sys.executable, "-m", "rislay", "names", "--kind", "ring"],
+@pytest.mark.parametrize("kind, cls", [("ring", GuardRing), ("resistor", Resistor)])
+def test_names_of_one_kind(kind, cls):
+    cells = [cell.name for cell in sweep.load(ROOT / "cells" / "sweep.toml") if isinstance(cell, cls)]
+    result = subprocess.run([sys.executable, "-m", "rislay", "names", "--kind", kind],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0
-    assert result.stdout.split() == rings
+    assert cells and result.stdout.split() == cells
 
 
 def test_stale_generated_file_fails_the_check(tmp_path):
@@ -120,3 +122,13 @@ def test_sweep_holds_two_row_pairs():
     assert any(cell.device == "pfet_01v8_lvt" and cell.unit.w * cell.unit.l * cell.nf * cell.units
                >= 200 * 200 * 200 for cell in grids)
     assert any(cell.ring for cell in grids)
+
+
+def test_sweep_holds_the_resistor_arrays():
+    cells = [cell for cell in sweep.load(ROOT / "cells" / "sweep.toml") if isinstance(cell, Resistor)]
+    assert any(cell.poly == "res_xhigh_po" and cell.w == "0.35" and cell.segment.l == L_MIN
+               and cell.segments == 1 and cell.resistors == 1 for cell in cells)
+    assert any(cell.poly == "res_xhigh_po" and cell.w == "0.35" and cell.l == "17.5"
+               and cell.segments == 8 and cell.resistors == 2 for cell in cells)
+    assert any(cell.poly == "res_high_po" and cell.resistors >= 2 for cell in cells)
+    assert any(cell.resistors == 4 for cell in cells)

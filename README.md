@@ -7,7 +7,7 @@ layout gets a SPICE netlist written beside it from the same Python objects, and 
 are judged by the `signoff` command.
 
 The primitives so far are the common-centroid differential pair with dummies, the
-cascode current mirror, the guard ring and the shielded route. Their sizes are listed in `cells/sweep.toml`, and every entry is built and
+cascode current mirror, the matched poly resistor, the guard ring and the shielded route. Their sizes are listed in `cells/sweep.toml`, and every entry is built and
 signed off.
 
 ## Set-up
@@ -153,6 +153,60 @@ Sizes that the library refuses, besides those of the pair's devices: any device 
 than `nfet_01v8` and `pfet_01v8`, a ratio, units or dummies count that is not a whole
 number of at least 1, a units and ratio pair with no palindrome, and a `cascode_l` off
 the 10 nm grid, below 0.15 um or above 20 um.
+
+## Matched poly resistor
+
+`Resistor` draws one to four matched resistors from equal segments of the kit's
+`res_xhigh_po` (about 2 kohm a square) or `res_high_po` (about 320 ohm a square). Each
+segment is one call of the kit's generator for its width, stands upright, and all
+segments sit side by side in one row. Each resistor is the series chain of its own
+segments, taken from left to right, and dummy segments close both ends of the row with
+both their ends on `DUM`. With two to four resistors the letters of the resistors and
+their mirror image form a group (ABBA, ABCCBA or ABCDDCBA) that is repeated along the
+row, so every resistor has its centroid at the middle of the row.
+
+| resistors | segments | dummies | row |
+|---|---|---|---|
+| 1 | 3 | 1 | D AAA D |
+| 2 | 4 | 1 | D ABBAABBA D |
+| 3 | 2 | 1 | D ABCCBA D |
+| 4 | 2 | 1 | D ABCDDCBA D |
+
+Note that dummies and resistor D share the letter D in the row.
+
+| Port | Net |
+|---|---|
+| PA, NA | the ends of resistor A, up to PD, ND for the resistors that exist |
+| B | the p-tap strip under the row, the body of every segment |
+| DUM | both ends of every dummy segment |
+
+The parameters are `poly`, the segment width `w` (one of the kit's model widths 0.35,
+0.69, 1.41, 2.85 and 5.73 um), the segment length `l`, `segments` per resistor,
+`resistors` and `dummies` per row end. Every resistor starts at the bottom of its first
+segment and turns at the top and the bottom in turn.
+
+A single resistor is joined on metal 1 between neighbouring segments, and its ports
+are labelled on metal 1 at the contacts of its end segments. In an array the joins
+would cross, so every join and every port gets a metal 2 track of its own that spans
+the whole row, and every segment end gets a metal 1 stub that runs through the whole
+stack of tracks on its side, with one via1 on the track of its net. Every resistor
+then has the same contacts, the same via1 count (two for each segment) and the same
+metal, whatever its place in the row. Above the row lie the joins made at the top,
+below it those made at the bottom and then the P and N tracks. The dummies of each row
+end are tied on metal 1 and carried to the `DUM` track above everything else.
+
+Sizes that the library refuses, before Magic runs and without writing anything: an
+unknown poly type, a width that the kit has no model for, L below 0.51 um or off the
+10 nm grid, an odd segment count with two or more resistors, fewer than one segment,
+resistors outside 1 to 4, and no dummy. The generators take L down to 0.5 um, but
+Magic draws its resistor layer 0.16 um shorter than the body, and its P+ poly.1a rule
+(0.35 um) fails on that layer at L = 0.5 um for every width and both poly types. The
+probe of each segment refuses a body drawn at another W or L than requested.
+
+The sweep's `res_xhigh_cmfb` is the CMFB pair: two resistors of eight 17.5 um
+segments of `res_xhigh_po` at 0.35 um, 400 squares each. At the nominal 2 kohm a square
+that is 0.8 Mohm, but the kit's model gives 1.031 Mohm in ngspice at tt, 27 C
+(`.venv/bin/python -m pytest tests/test_resistor.py -k ngspice`).
 
 ## Guard rings
 
