@@ -86,6 +86,13 @@ def test_bad_sweep_entries_are_refused(case, words):
         sweep.load(CASES / case)
 
 
+def test_entry_with_every_key_or_only_the_required_ones_loads():
+    required = dict(name="res_case", poly="res_high_po", w="1.41", l="1")
+    assert Resistor.from_entry(required).row == "DAD"
+    cell = Resistor.from_entry(dict(required, segments=2, resistors=2, dummies=2))
+    assert cell.row == "DDABBADD"
+
+
 # order, ports and netlist
 
 @pytest.mark.parametrize("changes, row", [

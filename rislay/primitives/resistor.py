@@ -173,6 +173,8 @@ class Resistor:
     resistors: int = 1
     dummies: int = 1
 
+    # Magic's resistance extraction, which can fail on a cell without MOS, runs on every
+    # resistor cell of the sweep, so the wiring keeps its resistance.
     parasitics = "rc"
 
     def __post_init__(self):
@@ -286,7 +288,7 @@ class Resistor:
                     (left, side), (right, _) = sorted(places)
                     shapes.append(bar(left, side, pad(left, side)[0], pad(right, side)[2]))
                 else:
-                    (index, side), = places
+                    [(index, side)] = places
                     box = pad(index, side)
                     labels.append((net, "metal1", ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)))
         else:
