@@ -111,6 +111,14 @@ def test_ports_follow_the_resistor_count():
     assert resistor(resistors=3, segments=2).ports == ("PA", "NA", "PB", "NB", "PC", "NC", "B", "DUM")
 
 
+@pytest.mark.parametrize("changes", [dict(segments=3), dict(segments=2, resistors=4)])
+def test_labels_follow_the_port_order(changes, tmp_path):
+    need("magic")
+    cell = resistor(**changes)
+    labels = cell.plan(probe(cell.segment, tmp_path))[2]
+    assert tuple(text for text, _, _ in labels) == cell.ports
+
+
 def test_netlist_text():
     cell = Resistor("res_case", "res_high_po", "0.69", "5", segments=2, resistors=2)
     model = "sky130_fd_pr__res_high_po_0p69"

@@ -362,6 +362,9 @@ class Resistor:
         tap_bottom = tap_top - TAP_HEIGHT
         shapes += tap_strip("n", left, right, tap_bottom)
         labels.append(("B", "metal1", ((left + right) // 2, (tap_bottom + tap_top) // 2)))
+
+        # ports numbered in the order of the subcircuit
+        labels.sort(key=lambda label: self.ports.index(label[0]))
         return placements, shapes, labels
 
     def script(self, geometry):
