@@ -2,7 +2,7 @@
 
 from decimal import Decimal
 
-from . import mirror_bench
+from . import mirror_bench, resistor_bench
 from .primitives.pair import Pair
 from .primitives.shield import ShieldedRoute
 from .tech import um
@@ -178,6 +178,8 @@ BENCHES = [
     ("pair", "benches/pair.sp", ["offset_uv"], bench_text),
     ("mirror", "benches/mirror.sp", [], mirror_bench.bench_text),
     ("route", "benches/route.sp", [], route_text),
+    # a matched array's ratio error sits near 1e-10 %, which would read as a missing prefix
+    ("resistor", "benches/resistor.sp", ["ratio_error_pct"], resistor_bench.bench_text),
 ]
 
 

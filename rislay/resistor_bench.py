@@ -25,7 +25,7 @@ def resistor_lines(index, cell):
     for letter in letters:
         nets[f"P{letter}"] = f"p{letter.lower()}_{tag}"
         nets[f"N{letter}"] = f"n{letter.lower()}_{tag}"
-    lines = [f"* {cell.name}: {cell.resistors} x {cell.segments} segments of {cell.poly} "
+    lines = [f"* {cell.name}: {cell.resistors} of {cell.segments} {cell.poly} segments, "
              f"w {cell.w} l {cell.l}",
              f"x{tag} {' '.join(nets[port] for port in cell.ports)} {cell.name}"]
     for letter in letters:

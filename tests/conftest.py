@@ -77,12 +77,17 @@ def assert_refused(make, words, out):
 
 # plain ngspice runs of a generated bench
 
-def run_schematic_bench(folder, bench, figure, plants=(), extra=(), drop=None):
+def run_schematic_bench(folder, bench, figure, plants=(), extra=(), drop=None, cell_plants=()):
     """A bench of benches/ in plain ngspice on the generated schematic netlists, tt, 1.8 V,
-    27 C, with text replacements and extra control lines; returns the run and {cell: value}."""
+    27 C, with text replacements in the deck and in the netlists and extra control lines;
+    returns the run and {cell: value}, or None for a bench that parses its own figures."""
     need("ngspice")
     cells = sweep.load(ROOT / "cells" / "sweep.toml")
-    (folder / "cells.spice").write_text("".join(cell.netlist() for cell in cells if cell.name != drop))
+    netlists = "".join(cell.netlist() for cell in cells if cell.name != drop)
+    for old, new in cell_plants:
+        assert old in netlists
+        netlists = netlists.replace(old, new, 1)
+    (folder / "cells.spice").write_text(netlists)
     deck = (ROOT / "benches" / bench).read_text()
     for old, new in plants:
         assert old in deck
@@ -94,7 +99,7 @@ def run_schematic_bench(folder, bench, figure, plants=(), extra=(), drop=None):
     (folder / "run.sp").write_text(f"{title}\n{header}{body}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=600)
-    return result, parse_figures(result.stdout, figure)
+    return result, parse_figures(result.stdout, figure) if figure else None
 
 
 def parse_figures(output, figure):

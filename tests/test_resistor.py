@@ -1,0 +1,272 @@
+import json
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from conftest import CASES, ROOT, assert_refused, kit_root, need, parse_figures, read, region
+from rislay import sweep
+from rislay.primitives.resistor import WIDTHS, Resistor, Segment, probe
+from rislay.tech import LAYERS, SizeError, to_grid, um
+
+
+def resistor(**changes):
+    sizes = dict(name="res_case", poly="res_xhigh_po", w="0.35", l="2")
+    sizes.update(changes)
+    return Resistor(**sizes)
+
+
+def sweep_resistors():
+    return [cell for cell in sweep.load(ROOT / "cells" / "sweep.toml") if isinstance(cell, Resistor)]
+
+
+# refused sizes
+
+@pytest.mark.parametrize("changes, words", [
+    (dict(poly="res_nokit_po"), ["poly = 'res_nokit_po'", "unknown"]),
+    (dict(w="0.5"), ["w = 0.5", "no model of res_xhigh_po", "0.35, 0.69, 1.41, 2.85, 5.73"]),
+    (dict(w="0.345"), ["w = 0.345", "no model"]),
+    (dict(w="0.355"), ["w = 0.355", "no model"]),
+    (dict(poly="res_high_po", w="5.74"), ["w = 5.74", "no model of res_high_po"]),
+    (dict(w="0.3501"), ["w = 0.3501", "off the 5 nm grid"]),
+    (dict(l="0.5"), ["l = 0.5", "minimum 0.51", "P+ poly.1a"]),
+    (dict(poly="res_high_po", l="0.505"), ["l = 0.505", "minimum 0.51", "res_high_po"]),
+    (dict(l="2.005"), ["l = 2.005", "10 nm grid", "2.01"]),
+    (dict(l="2.0001"), ["l = 2.0001", "off the 5 nm grid"]),
+    (dict(l="long"), ["l = 'long'", "not a number"]),
+    (dict(segments=3, resistors=2), ["segments = 3", "odd", "ABBA", "2 resistors"]),
+    (dict(segments=1, resistors=4), ["segments = 1", "odd", "ABCDDCBA"]),
+    (dict(segments=0), ["segments = 0", "at least 1"]),
+    (dict(segments=2.0), ["segments = 2.0", "whole number"]),
+    (dict(resistors=0), ["resistors = 0", "from 1 to 4"]),
+    (dict(resistors=5, segments=2), ["resistors = 5", "from 1 to 4"]),
+    (dict(resistors=True), ["resistors = True", "whole number"]),
+    (dict(dummies=0), ["dummies = 0", "at least 1"]),
+    (dict(name="res case"), ["name = 'res case'"]),
+])
+def test_refused(changes, words, tmp_path):
+    assert_refused(lambda: resistor(**changes), words, tmp_path / "out")
+
+
+@pytest.mark.parametrize("changes", [
+    dict(l="0.51"),
+    dict(poly="res_high_po", l="0.51"),
+    dict(l="2.01"),
+    dict(segments=2, resistors=2),
+    dict(segments=1, resistors=1),
+    dict(segments=2, resistors=4),
+    dict(segments=4, resistors=3),
+    dict(dummies=1),
+] + [dict(poly=poly, w=um(width)) for poly in ("res_xhigh_po", "res_high_po") for width in WIDTHS])
+def test_just_inside_passes_the_check(changes):
+    cell = resistor(**changes)
+    assert cell.segment.w == to_grid(cell.w, "w") and cell.segment.l == to_grid(cell.l, "l")
+
+
+@pytest.mark.parametrize("changes", [
+    dict(l="0.51", poly="res_high_po"),
+    dict(l="0.51", segments=3, dummies=2),
+    dict(w="0.69", segments=2, resistors=4),
+])
+def test_just_inside_builds(changes, tmp_path):
+    need("magic")
+    cell = resistor(**changes)
+    gds = cell.build(tmp_path)
+    assert gds.is_file() and gds.stat().st_size > 0
+    assert (tmp_path / cell.name / f"{cell.name}.spice").is_file()
+
+
+@pytest.mark.parametrize("case, words", [
+    ("resistor_odd_segments.toml", "segments = 3 per resistor is odd"),
+    ("resistor_unknown_key.toml", "unknown key 'pattern'"),
+    ("resistor_no_length.toml", "l is missing"),
+])
+def test_bad_sweep_entries_are_refused(case, words):
+    with pytest.raises(SizeError, match=words):
+        sweep.load(CASES / case)
+
+
+def test_entry_with_every_key_or_only_the_required_ones_loads():
+    required = dict(name="res_case", poly="res_high_po", w="1.41", l="1")
+    assert Resistor.from_entry(required).row == "DAD"
+    cell = Resistor.from_entry(dict(required, segments=2, resistors=2, dummies=2))
+    assert cell.row == "DDABBADD"
+
+
+# order, ports and netlist
+
+@pytest.mark.parametrize("changes, row", [
+    (dict(), "DAD"),
+    (dict(segments=3, dummies=2), "DDAAADD"),
+    (dict(segments=4, resistors=2), "DABBAABBAD"),
+    (dict(segments=2, resistors=3), "DABCCBAD"),
+    (dict(segments=4, resistors=4, dummies=2), "DDABCDDCBAABCDDCBADD"),
+])
+def test_row(changes, row):
+    assert resistor(**changes).row == row
+
+
+def test_ports_follow_the_resistor_count():
+    assert resistor().ports == ("PA", "NA", "B", "DUM")
+    assert resistor(resistors=3, segments=2).ports == ("PA", "NA", "PB", "NB", "PC", "NC", "B", "DUM")
+
+
+@pytest.mark.parametrize("changes", [dict(segments=3), dict(segments=2, resistors=4)])
+def test_labels_follow_the_port_order(changes, tmp_path):
+    need("magic")
+    cell = resistor(**changes)
+    labels = cell.plan(probe(cell.segment, tmp_path))[2]
+    assert tuple(text for text, _, _ in labels) == cell.ports
+
+
+def test_netlist_text():
+    cell = Resistor("res_case", "res_high_po", "0.69", "5", segments=2, resistors=2)
+    model = "sky130_fd_pr__res_high_po_0p69"
+    assert cell.netlist() == "\n".join([
+        "* res_case: res_high_po w 0.69 l 5, 2 resistors of 2 segments, row DABBAD",
+        "* generated by rislay.primitives.resistor from cells/sweep.toml",
+        ".subckt res_case PA NA PB NB B DUM",
+        f"XDUM0 DUM DUM B {model} L=5",
+        f"XA1 PA A_1 B {model} L=5",
+        f"XB2 PB B_1 B {model} L=5",
+        f"XB3 B_1 NB B {model} L=5",
+        f"XA4 A_1 NA B {model} L=5",
+        f"XDUM5 DUM DUM B {model} L=5",
+        ".ends res_case",
+    ]) + "\n"
+
+
+@pytest.mark.parametrize("changes", [
+    dict(segments=3),
+    dict(segments=4, resistors=2, dummies=2),
+    dict(segments=6, resistors=4, poly="res_high_po", w="2.85"),
+])
+def test_netlist_chains_each_resistor_from_p_to_n(changes):
+    cell = resistor(**changes)
+    lines = [line.split() for line in cell.netlist().splitlines() if line.startswith("X")]
+    assert len(lines) == len(cell.row)
+    assert {line[4] for line in lines} == {cell.segment.model}
+    assert {line[3] for line in lines} == {"B"} and {line[5] for line in lines} == {f"L={cell.l}"}
+    assert sum(line[1:3] == ["DUM", "DUM"] for line in lines) == 2 * cell.dummies
+    for letter in cell.letters:
+        here, count = f"P{letter}", 0
+        while here != f"N{letter}":
+            step = [line for line in lines if line[1] == here]
+            assert len(step) == 1, (letter, here)
+            here = step[0][2]
+            count += 1
+        assert count == cell.segments
+
+
+# segment probe
+
+def test_probe_measures_the_requested_body(tmp_path):
+    need("magic")
+    segment = resistor(l="17.5").segment
+    geometry = probe(segment, tmp_path)
+    left, bottom, right, top = geometry.body
+    assert (right - left, top - bottom) == (segment.w, segment.l)
+    assert geometry.bottom_pad[3] < geometry.top_pad[1]
+
+
+def test_probe_refuses_a_body_of_another_size(tmp_path):
+    need("magic")
+    # built directly, past the size check, so that the generator draws it about its centre
+    segment = Segment("res_xhigh_po", to_grid("0.35", "w"), to_grid("2.005", "l"))
+    for attempt in ("drawn", "cached"):
+        with pytest.raises(SizeError, match="requested W 0.35 um and L 2.005 um") as refused:
+            probe(segment, tmp_path)
+        assert "L 2.01 um" in str(refused.value), attempt
+
+
+def test_cached_geometry_is_checked(tmp_path):
+    need("magic")
+    segment = resistor().segment
+    probe(segment, tmp_path)
+    cache = tmp_path / f"{segment.key}.json"
+    data = json.loads(cache.read_text())
+    data["body"][2] += 1
+    cache.write_text(json.dumps(data))
+    with pytest.raises(SizeError, match=r"W 0.355 um and L 2 um for the requested W 0.35 um"):
+        probe(segment, tmp_path)
+
+
+# built sweep cells
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    need("magic")
+    out = tmp_path_factory.mktemp("resistors")
+    return [(cell, *read(cell.build(out))) for cell in sweep_resistors()]
+
+
+def port_labels(layout, top):
+    found = {}
+    for name in ("met1_label", "met2_label"):
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.setdefault(shape.text.string, []).append(name)
+    return found
+
+
+def test_every_port_is_labelled_once_on_metal(built):
+    for cell, layout, top in built:
+        found = port_labels(layout, top)
+        assert set(found) == set(cell.ports), cell.name
+        assert all(len(layers) == 1 for layers in found.values()), cell.name
+
+
+def test_gds_holds_every_segment_at_its_size(built):
+    for cell, layout, top in built:
+        bodies = region(layout, top, "poly") & region(layout, top, "poly_res")
+        boxes = sorted((polygon.bbox() for polygon in bodies.each()), key=lambda box: box.left)
+        assert len(boxes) == len(cell.row), cell.name
+        size = (round(to_grid(cell.w, "w") * 5), round(to_grid(cell.l, "l") * 5))
+        assert {(box.width(), box.height()) for box in boxes} == {size}, cell.name
+        assert len({box.bottom for box in boxes}) == 1, cell.name
+        pitches = {right.left - left.left for left, right in zip(boxes, boxes[1:])}
+        assert len(pitches) == 1, cell.name
+
+
+def wiring(layout, top, cell):
+    """Metal 1 and metal 2 area and via1 cuts on the nets of each resistor, from the GDS."""
+    layout.flatten(top.cell_index(), -1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
+              for name in ("li", "mcon", "met1", "via1", "met2")}
+    for name in layers:
+        l2n.connect(layers[name])
+    for lower, upper in zip(("li", "mcon", "met1", "via1"), ("mcon", "met1", "via1", "met2")):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.extract_netlist()
+    bodies = region(layout, top, "poly") & region(layout, top, "poly_res")
+    boxes = sorted((polygon.bbox() for polygon in bodies.each()), key=lambda box: box.left)
+    found = {}
+    for index, box in enumerate(boxes):
+        if index < cell.dummies or index >= len(boxes) - cell.dummies:
+            continue
+        nets = found.setdefault(cell.row[index], {})
+        for y in (box.bottom - 100, box.top + 100):
+            net = l2n.probe_net(layers["met1"], db.Point(box.center().x, y))
+            assert net is not None, (cell.name, letter, box)
+            nets[net.cluster_id] = net
+    totals = {}
+    for letter, nets in found.items():
+        totals[letter] = tuple(
+            sum(l2n.shapes_of_net(net, layers[name], True).merged().area() for net in nets.values())
+            if name != "via1" else
+            sum(l2n.shapes_of_net(net, layers[name], True).merged().count() for net in nets.values())
+            for name in ("met1", "met2", "via1"))
+    return totals
+
+
+def test_every_resistor_has_the_same_wiring(built):
+    for cell, layout, top in built:
+        totals = wiring(layout, top, cell)
+        assert set(totals) == set(cell.letters), cell.name
+        if cell.resistors > 1:
+            assert len(set(totals.values())) == 1, (cell.name, totals)
+            assert totals["A"][2] == 2 * cell.segments, cell.name
