@@ -463,3 +463,35 @@ wires reads 0.9638 against 0.9956 with it, as printed by
 shield wires alone take most of the field in Magic's model. The plate cuts the unshielded share from 3.6% to 0.44%, and the
 test asks for at least a factor of 4 there.
 
+
+## Resistor ratio bench
+
+`benches/resistor.sp` puts 100 mV across every resistor of every array, from
+VDD/2 + 50 mV at P to VDD/2 - 50 mV at N, with `B` and `DUM` at ground, and reads the
+current in the source at N. For every pair of resistors X and Y of an array it prints
+`ratio_error_pct`, |R(X) / R(Y) - 1| in %, because all resistors of an array are drawn
+equal, and a line with each resistor's value. The row `resistor_ratio` asks for at most
+0.1 % at every corner and at -20, 27 and 85 C.
+
+The figures below come from `signoff sim signoff/primitives.toml resistor -j 2` on the
+extracted netlists (run S2, at d58ff40). The worst is 0.0216 % at ff, 85 C.
+
+| Cell | Resistors | Value at tt, 27 C | Worst ratio_error_pct |
+|---|---|---|---|
+| res_xhigh_cmfb | 2 x 8 x 13.6 um, 0.35 um | 0.801 Mohm | 0.00031 % |
+| res_high_w0p69_r2 | 2 x 2 x 5 um, 0.69 um | 5.87 kohm | 0.0155 % |
+| res_xhigh_w0p69_r4 | 4 x 2 x 2 um, 0.69 um | 12.7 kohm | 0.0216 % |
+
+In the four-resistor array the values step by about 0.8 ohm from A to D, because each
+resistor's metal 2 tracks lie at another distance from the row and the port labels sit
+at the track centres. That is 0.007 % a step, a seventh of the limit at its largest.
+The short `res_high_po` array shows the same effect between its two resistors.
+
+`tests/test_resistor_bench.py` runs the same deck on the generated netlists. One segment
+of one CMFB resistor drawn 0.11 um longer must read 0.1016 % (past the limit) and 0.10 um
+longer 0.0923 % (inside it), with the longer segment in A and then in B. The value of
+`res_xhigh_cmfb` is held within 1% of a hand calculation from the kit's continuous
+model: 2000 ohm a square over the effective length and width, a head resistance of
+188.2 / (weff + 1.41) ohm at each end, and the temperature coefficients from 25 C. Run V
+(`.venv/bin/python -m pytest -s tests/test_resistor_bench.py -k hand`) printed
+`res_xhigh_cmfb: 800421 ohm measured, 798449 ohm by hand`.
