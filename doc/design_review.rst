@@ -12,7 +12,7 @@ issue that will build it.
 
 The four cases of *Cases from a second review of the plan* held for the plan and are
 rows 10 to 13. Rows 19 and 20 came up while the shielded route was built and
-signed off.
+signed off, and row 21 while the matched resistor was built.
 
 .. list-table::
    :header-rows: 1
@@ -126,9 +126,11 @@ signed off.
      - ``Pair`` takes split sources (SA and SB), and a matched ``Resistor`` primitive in
        ``res_xhigh_po`` joins Release 1 with its sweep entries, layout proofs and the
        ``resistor_ratio`` row.
-     - Not built yet: split-source pairs and resistor arrays in the sweep, signed off by
-       ``signoff/primitives.toml``, and the layout proofs on every resistor cell, in
-       *Matched poly resistor, split-source pair and nfet_01v8_lvt units*.
+     - Three split-source pairs (``pair_n_min_split``, ``pair_nlvt_cmfb`` and the two-row
+       ``pair_nlvt_split_2d``) and four resistor arrays in the sweep, held by
+       ``signoff/primitives.toml`` to drc, lvs, pex, ``pair_offset`` and
+       ``resistor_ratio``, and by ``make proofs`` (sizes, centroids, dummies, order and
+       cut counts of every resistor cell, SA and SB via counts of every split pair).
    * - 12
      - LVS of the OTA compared the layout with a netlist from its own generator. A
        folding-sink length changed after Release 2 but missed in ``ota_fc.py`` would be
@@ -198,10 +200,14 @@ signed off.
      - Wide sense devices in weak inversion, tails with a low VDSsat, a usable range of
        about +/-0.3 V, and a headroom row for the half tails at OUT = VCM - 0.25 V, tt,
        1.6 V with the budgeted CM error.
-     - Not built yet: the sizing-script assertion at that point, in *gm/ID device tables
-       and the sizing script of the OTA*, the op bench, in *The OTA schematic in xschem,
-       its operating point at the worst corners and CMFB start-up*, and the Monte Carlo
-       swing, in *Monte Carlo yield at 1.6 V and the stretch rows of the OTA*.
+     - The sense pair of W/L 50/0.5 per half in ``nfet_01v8_lvt`` is the sweep's
+       ``pair_nlvt_cmfb``. ``tests/test_pair_split.py`` puts it at OUT = 0.55 V with
+       0.5 uA half tails and 0.8 Mohm at tt, 27 C, 1.6 V and finds SA at 0.1994 V against
+       the 0.198 V above. Not built yet: the sizing-script assertion at that point, in
+       *gm/ID device tables and the sizing script of the OTA*, the op bench, in *The OTA
+       schematic in xschem, its operating point at the worst corners and CMFB start-up*,
+       and the Monte Carlo swing, in *Monte Carlo yield at 1.6 V and the stretch rows of
+       the OTA*.
    * - 18
      - The 1.8 V MOS models have no bin above W = 100 um in one instance, so an input
        device drawn as W 200 um with nf 20 stops every run.
@@ -233,3 +239,17 @@ signed off.
      - ``make proofs`` (ring, signal, isolation, shield, plate and stitches proofs), with
        the ring-gap cases of ``tests/cases/proofs/layouts.toml`` and the broken-signal
        and short cases of ``tests/cases/proofs/routes.toml``.
+   * - 21
+     - The plan's CMFB resistor of eight 17.5 um segments of 0.35 um ``res_xhigh_po``
+       (400 drawn squares) is 1.031 Mohm at tt, 27 C in the kit's continuous models,
+       which signoff simulates, not 0.8 Mohm. Those models take 0.056 um off the width
+       and 0.0672 um more for each um below 0.69 um, so the segment is 0.271 um wide. The
+       older ``libs.tech/ngspice`` models use the drawn width and give 0.806 Mohm, which
+       is where the plan's figure came from.
+     - medium
+     - The CMFB array ``res_xhigh_cmfb`` uses segments of 13.6 um, 0.80 Mohm in the
+       models that sign-off uses. The sizing script of the OTA must take resistor values
+       from those models too.
+     - ``tests/test_resistor_bench.py`` holds the array's value within 1% of a hand
+       calculation from the continuous model (800421 ohm measured, 798449 ohm by hand,
+       ``pytest -s tests/test_resistor_bench.py -k hand``).
