@@ -244,7 +244,7 @@ signed off, and row 21 while the matched resistor was built.
        (400 drawn squares) is 1.031 Mohm at tt, 27 C in the kit's continuous models,
        which signoff simulates, not 0.8 Mohm. Those models take 0.056 um off the width
        and 0.0672 um more for each um below 0.69 um, so the segment is 0.271 um wide. The
-       older ``libs.tech/ngspice`` models use the drawn width and give 0.806 Mohm, which
+       older ``libs.tech/ngspice`` models use the drawn width and give 0.805 Mohm, which
        is where the plan's figure came from.
      - medium
      - The CMFB array ``res_xhigh_cmfb`` uses segments of 13.6 um, 0.80 Mohm in the

@@ -227,7 +227,7 @@ of `res_xhigh_po` at 0.35 um. The kit's continuous models, which signoff simulat
 0.35 um segment has an effective width of 0.271 um and about 7.4 kohm per um of length.
 The eight segments of 17.5 um that the plan gives (400 drawn squares, 0.8 Mohm at the
 nominal 2 kohm a square) come to 1.031 Mohm at tt, 27 C in those models. The older
-models in `libs.tech/ngspice` use the drawn width and give 0.806 Mohm for the same
+models in `libs.tech/ngspice` use the drawn width and give 0.805 Mohm for the same
 segments, so the two model sets of the kit differ by 28% on this device. With 13.6 um
 segments each resistor is 0.80 Mohm in the models that sign-off uses (run V below).
 
