@@ -7,12 +7,14 @@ because those move together with the layout when the generator is wrong.
 
 import argparse
 import sys
+from itertools import combinations
 import tomllib
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
-from .tech import GRID_NM, LAYERS, SizeError, device as device_kind, to_grid
+from .tech import (GRID_NM, LAYERS, SIZE_GRID_NM, SIZE_STEPS, SizeError, device as device_kind,
+                   to_grid)
 
 SWEEP = "cells/sweep.toml"
 BUILD = "build/cells"
@@ -800,6 +802,332 @@ def prove_route(name, entry, extraction):
     return results
 
 
+# the proofs of a resistor array
+
+RESISTOR_DEFAULTS = {"segments": 1, "resistors": 1, "dummies": 1}
+RESISTOR_KEYS = {"name", "poly", "w", "l", "segments", "resistors", "dummies"}
+# implant marker over the body of each poly type
+RESISTOR_MARKERS = {"res_xhigh_po": "urpm", "res_high_po": "rpm"}
+RESISTOR_WIDTHS = ("0.35", "0.69", "1.41", "2.85", "5.73")
+RESISTOR_CUTS = ("licon", "mcon", "via1", "via2")
+RESISTOR_STACK = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3")
+DUMMY = "dummy"
+
+
+@dataclass
+class Segment:
+    """One resistor body: poly under the poly resistor marker, and the nets at its two ends."""
+
+    polygon: object
+    ends: tuple
+    marker: str
+    size: tuple
+    upright: bool
+    tapped: bool
+    role: str = ""
+
+    @property
+    def box(self):
+        return self.polygon.bbox()
+
+
+@dataclass
+class ResistorExtraction:
+    name: str
+    dbu_nm: Fraction
+    labels: dict
+    nets: dict
+    names: dict
+    segments: list
+    region: dict = field(repr=False)
+    l2n: object = field(repr=False)
+
+    def net_name(self, net):
+        if net is None:
+            return "nothing"
+        found = self.names.get(net, set())
+        return "+".join(sorted(found)) if found else f"unlabelled{net}"
+
+    def cuts(self, net, layer):
+        found = self.l2n.netlist().circuit_by_name(self.name).net_by_cluster_id(net)
+        return count_cuts(self.l2n, found, self.region[layer])
+
+
+def resistor_request(entry):
+    """Sizes in grid steps, counts and the requested row of a resistor entry."""
+    unknown = set(entry) - RESISTOR_KEYS
+    if unknown:
+        raise SizeError(f"unknown key {sorted(unknown)[0]!r}")
+    entry = {**RESISTOR_DEFAULTS, **entry}
+    if entry["poly"] not in RESISTOR_MARKERS:
+        raise SizeError(f"poly = {entry['poly']!r} is neither {' nor '.join(RESISTOR_MARKERS)}")
+    widths = {to_grid(width, "w"): width for width in RESISTOR_WIDTHS}
+    w = to_grid(entry["w"], "w")
+    if w not in widths:
+        raise SizeError(f"w = {entry['w']} um is none of the model widths {', '.join(RESISTOR_WIDTHS)}")
+    l = to_grid(entry["l"], "l")
+    if l % SIZE_STEPS or l < to_grid("0.5", "l"):
+        raise SizeError(f"l = {entry['l']} um is off the {SIZE_GRID_NM} nm grid or below 0.5 um")
+    counts = {}
+    for key, least, most in (("segments", 1, None), ("resistors", 1, 4), ("dummies", 0, None)):
+        value = entry[key]
+        if not isinstance(value, int) or isinstance(value, bool) or value < least or (most and value > most):
+            raise SizeError(f"{key} = {value!r} is out of range")
+        counts[key] = value
+    letters = "ABCD"[:counts["resistors"]]
+    ends = "D" * counts["dummies"]
+    if len(letters) == 1:
+        row = ends + "A" * counts["segments"] + ends
+    elif counts["segments"] % 2:
+        raise SizeError(f"segments = {counts['segments']} is odd, and {len(letters)} resistors "
+                        "need an even count for their mirrored groups")
+    else:
+        row = ends + (letters + letters[::-1]) * (counts["segments"] // 2) + ends
+    return {"poly": entry["poly"], "w": w, "l": l, **counts, "letters": letters, "row": row}
+
+
+def resistor_ports(letters):
+    return [f"{end}{letter}" for letter in letters for end in "PN"] + ["B", "DUM"]
+
+
+def extract_resistor(gds_path):
+    """Resistor segments with the nets of both ends, and the top-level labels, of one cell."""
+    import klayout.db as db
+
+    layout, top = read_layout(gds_path)
+    dbu_nm = Fraction(str(layout.dbu)) * 1000
+    labels = read_labels(layout, top, LABEL_LAYERS)
+
+    layout.flatten(top.cell_index(), -1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    region = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
+              for name in ("poly", "poly_res", "urpm", "rpm", "tap") + RESISTOR_STACK}
+    body = (region["poly"] & region["poly_res"]).merged()
+    heads = region["poly"] - body
+    l2n.register(heads, "heads")
+    region["heads"] = heads
+    for name in ("heads", "tap") + RESISTOR_STACK:
+        l2n.connect(region[name])
+    for lower in ("heads", "tap"):
+        l2n.connect(region[lower], region["licon"])
+    for lower, upper in zip(RESISTOR_STACK, RESISTOR_STACK[1:]):
+        l2n.connect(region[lower], region[upper])
+    l2n.extract_netlist()
+
+    names = {}
+    nets = {}
+    for text, places in labels.items():
+        for layer, point in places:
+            net = l2n.probe_net(region[layer], point)
+            if net is None:
+                raise ProofError(f"{gds_path}: label {text} on {layer} sits on no {layer} shape")
+            names.setdefault(net.cluster_id, set()).add(text)
+            nets.setdefault(text, set()).add(net.cluster_id)
+
+    def end_net(strip):
+        """The net of the poly head that touches the body along a strip two units deep."""
+        touching = heads & db.Region(strip)
+        if touching.is_empty():
+            return None
+        point = touching.bbox().center()
+        net = l2n.probe_net(heads, point)
+        return net.cluster_id if net else None
+
+    segments = []
+    for polygon in body.each():
+        box = polygon.bbox()
+        rectangle = polygon.num_points_hull() == 4 and not polygon.holes()
+        sides = {"bottom": db.Box(box.left, box.bottom - 2, box.right, box.bottom),
+                 "top": db.Box(box.left, box.top, box.right, box.top + 2),
+                 "left": db.Box(box.left - 2, box.bottom, box.left, box.top),
+                 "right": db.Box(box.right, box.bottom, box.right + 2, box.top)}
+        found = {side: end_net(strip) for side, strip in sides.items()}
+        touched = {side for side, net in found.items() if net is not None}
+        if touched <= {"bottom", "top"}:
+            ends, upright, size = (found["bottom"], found["top"]), True, (box.width(), box.height())
+        else:
+            ends, upright, size = (found["left"], found["right"]), False, (box.height(), box.width())
+        if not rectangle:
+            size = None
+        covered = db.Region(polygon)
+        marker = "+".join(name for name in ("urpm", "rpm")
+                          if not (covered & region[name]).is_empty()) or "none"
+        if marker in RESISTOR_MARKERS.values() and not (covered - region[marker]).is_empty():
+            marker = f"part {marker}"
+        tapped = not (covered & region["licon"]).is_empty()
+        segments.append(Segment(polygon, ends, marker, size, upright, tapped))
+    segments.sort(key=lambda segment: (segment.box.left, segment.box.bottom))
+    return ResistorExtraction(top.name, dbu_nm, labels, nets, names, segments, region, l2n)
+
+
+def walk_chain(letter, start, stop, ends_by_net, extraction):
+    """Segments of one resistor from its P net to its N net, and what broke the chain."""
+    chain = []
+    here = start
+    previous = None
+    while True:
+        touching = [(segment, side) for segment, side in ends_by_net.get(here, []) if segment is not previous]
+        where = extraction.net_name(here)
+        if not touching:
+            return chain, f"{letter}: open at {where} after {len(chain)} segments"
+        if len(touching) > 1:
+            return chain, f"{letter}: {len(touching)} segments meet at {where} after {len(chain)} segments"
+        segment, side = touching[0]
+        if segment.role:
+            return chain, f"{letter}: reaches a segment of {segment.role} after {len(chain)} segments"
+        segment.role = letter
+        chain.append(segment)
+        here = segment.ends[1 - side]
+        previous = segment
+        if here is None:
+            return chain, f"{letter}: segment {len(chain)} has one end on nothing"
+        if here == stop:
+            others = len(ends_by_net[stop]) - 1
+            return chain, (f"{letter}: {others} more segments meet N{letter}" if others else None)
+        if here in extraction.names:
+            return chain, f"{letter}: reaches {extraction.net_name(here)} after {len(chain)} segments"
+
+
+def prove_resistor(name, entry, extraction):
+    request = resistor_request(entry)
+    dbu_nm = extraction.dbu_nm
+    results = []
+
+    def report(proof, passed, detail):
+        results.append(Result(name, proof, passed, detail))
+
+    def at(segment):
+        return f"x {nm(segment.box.left, dbu_nm)} nm"
+
+    # labels: every port, each on one net of its own
+    letters = request["letters"]
+    ports = resistor_ports(letters)
+    missing = [port for port in ports if port not in extraction.labels]
+    if missing:
+        raise ProofError(f"{name}: label {missing[0]} is missing from the top cell")
+    problems = []
+    foreign = sorted(set(resistor_ports("ABCD")) - set(ports) & set(extraction.labels))
+    if foreign:
+        problems.append(f"{', '.join(foreign)} labelled in an array of {len(letters)} resistors")
+    split = [port for port in ports if len(extraction.nets[port]) > 1]
+    if split:
+        problems.append(f"{split[0]} is labelled on {len(extraction.nets[split[0]])} separate nets")
+    net_of = {port: min(extraction.nets[port]) for port in ports}
+    shorted = [f"{first} and {second}" for first, second in combinations(ports, 2)
+               if net_of[first] == net_of[second]]
+    if shorted:
+        problems.append(f"{', '.join(shorted)} are one net")
+    report("labels", not problems, "; ".join(problems) or f"{len(ports)} port labels, each on a net of its own")
+
+    # device: the requested poly type under every segment
+    segments = extraction.segments
+    marker = RESISTOR_MARKERS[request["poly"]]
+    wrong = [segment for segment in segments if segment.marker != marker]
+    if not segments:
+        report("device", False, "no poly under the poly resistor marker")
+    elif wrong:
+        report("device", False, f"{len(wrong)} of {len(segments)} segments are not {request['poly']} "
+               f"(first at {at(wrong[0])} under {wrong[0].marker})")
+    else:
+        report("device", True, f"every segment is {request['poly']} ({marker} over the body)")
+
+    # chain: each resistor one series chain from P to N, left to right
+    dummy_net = net_of["DUM"]
+    ends_by_net = {}
+    for segment in segments:
+        segment.role = ""
+        if segment.ends[0] == segment.ends[1] == dummy_net:
+            segment.role = DUMMY
+            continue
+        for side, net in enumerate(segment.ends):
+            if net is not None:
+                ends_by_net.setdefault(net, []).append((segment, side))
+    problems = []
+    chains = {}
+    for letter in letters:
+        chain, broken = walk_chain(letter, net_of[f"P{letter}"], net_of[f"N{letter}"], ends_by_net, extraction)
+        chains[letter] = chain
+        if broken:
+            problems.append(broken)
+        backwards = [(before, after) for before, after in zip(chain, chain[1:]) if after.box.left <= before.box.left]
+        if backwards:
+            before, after = backwards[0]
+            problems.append(f"{letter}: runs from {at(before)} back to {at(after)}")
+    stray = [segment for segment in segments if not segment.role]
+    if stray:
+        problems.append(f"{len(stray)} segments on no chain and not dummies, first at {at(stray[0])} "
+                        f"between {' and '.join(extraction.net_name(net) for net in stray[0].ends)}")
+    tapped = [segment for segment in segments if segment.tapped]
+    if tapped:
+        problems.append(f"{len(tapped)} segments have a contact on the body, first at {at(tapped[0])}")
+    lengths = ", ".join(f"{letter} {len(chain)}" for letter, chain in chains.items())
+    report("chain", not problems, "; ".join(problems) or
+           f"each resistor one chain from P to N, left to right, of segments {lengths}")
+
+    # segments: the requested count in every resistor
+    counts = {letter: len(chain) for letter, chain in chains.items()}
+    report("segments", all(count == request["segments"] for count in counts.values()),
+           f"{lengths}, requested {request['segments']} each")
+
+    # size: every segment, dummies too, exactly W by L
+    w = steps_to_dbu(request["w"], dbu_nm, "w")
+    l = steps_to_dbu(request["l"], dbu_nm, "l")
+    wanted = f"W {nm(w, dbu_nm)} L {nm(l, dbu_nm)} nm"
+    off_size = [segment for segment in segments if segment.size != (w, l) or not segment.upright]
+    shapes = {shape_key(segment.polygon) for segment in segments}
+    if not segments:
+        report("size", False, "no segments")
+    elif off_size:
+        segment = off_size[0]
+        size = segment.size or ("not", "a rectangle")
+        lying = "" if segment.upright else ", lying on its side"
+        role = {DUMMY: "dummy", "": "stray segment"}.get(segment.role, segment.role)
+        report("size", False, f"{len(off_size)} segments differ from {wanted} upright, first "
+               f"{role} at {at(segment)} is W {size[0]} L {size[1]} (database units){lying}")
+    elif len(shapes) != 1:
+        report("size", False, f"segments have {len(shapes)} different shapes")
+    else:
+        report("size", True, f"all {len(segments)} segments are {wanted}, upright, one shape")
+
+    # centroid: every resistor's body centred on A's
+    empty = [letter for letter in letters if not chains[letter]]
+    if empty:
+        report("centroid", False, f"{', '.join(empty)} has no segments")
+    elif len(letters) == 1:
+        report("centroid", True, "one resistor, no other centroid to match")
+    else:
+        centres = {letter: centroid(segment.polygon for segment in chains[letter]) for letter in letters}
+        places = {letter: ", ".join(nm(value, dbu_nm) for value in centre) for letter, centre in centres.items()}
+        if len(set(centres.values())) == 1:
+            report("centroid", True, f"{', '.join(letters)} all at ({places['A']}) nm")
+        else:
+            report("centroid", False, ", ".join(f"{letter} at ({place})" for letter, place in places.items()) + " nm")
+
+    # dummies and order, read from the row left to right
+    # a dummy reads D like a segment of resistor D, so the ends are judged by role
+    rows = rows_of(segments)
+    read = ["".join({DUMMY: "D", "": "?"}.get(segment.role, segment.role) for segment in row) for row in rows]
+    count = request["dummies"]
+    dummies_ok = (len(rows) == 1 and len(rows[0]) >= 2 * count
+                  and all(segment.role == DUMMY for segment in rows[0][:count] + rows[0][len(rows[0]) - count:]))
+    report("dummies", dummies_ok, f"rows {' '.join(read) or 'none'}, dummies wanted at each end: "
+           f"{request['dummies']}, both ends on DUM")
+    report("order", read == [request["row"]], f"rows {' '.join(read) or 'none'}, requested {request['row']}")
+
+    # vias: the same cuts on the nets of every resistor
+    found = {}
+    for letter, chain in chains.items():
+        chain_nets = {net for segment in chain for net in segment.ends if net is not None}
+        found[letter] = tuple(sum(extraction.cuts(net, layer) for net in chain_nets) for layer in RESISTOR_CUTS)
+    detail = "; ".join(f"{letter} " + ", ".join(f"{layer} {count}" for layer, count in zip(RESISTOR_CUTS, cuts))
+                       for letter, cuts in found.items())
+    if len(letters) == 1:
+        report("vias", True, f"one resistor, no other to match: {detail}")
+    else:
+        report("vias", len(set(found.values())) == 1, detail)
+    return results
+
+
 # command line
 
 def prove(name, entries, build):
@@ -813,6 +1141,12 @@ def prove(name, entries, build):
             return prove_route(name, entry, extraction)
         except (SizeError, KeyError) as error:
             raise ProofError(f"{name}: sweep entry unusable ({error})")
+    if kind == "resistor":
+        try:
+            resistor_request(entry)
+        except (SizeError, KeyError, TypeError) as error:
+            raise ProofError(f"{name}: sweep entry unusable ({error})")
+        return prove_resistor(name, entry, extract_resistor(gds))
     extraction = extract(gds)
     try:
         if kind == "pair":

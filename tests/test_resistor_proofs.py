@@ -1,0 +1,166 @@
+import tomllib
+from fractions import Fraction
+
+import pytest
+
+from conftest import CASES
+from resistor_layouts import draw_resistor
+from rislay import proofs
+
+CASE_LIST = tomllib.loads((CASES / "proofs" / "resistor_layouts.toml").read_text())["case"]
+DRAW_KEYS = {"row", "wiring", "w", "shift", "lift", "grow", "widths", "marker", "extra_cuts",
+             "reverse", "open_link", "body_contact", "loose", "ports_on", "split_dummies"}
+ENTRY_KEYS = {"poly", "l", "segments", "resistors", "dummies"}
+INDEXED = ("shift", "lift", "grow", "widths")
+
+
+def entry_for(case):
+    entry = {"poly": "res_xhigh_po", "w": f"{case.get('w', 350) / 1000:g}", "l": "2",
+             "segments": 2, "resistors": 2, "dummies": 1}
+    entry.update({key: value for key, value in case.items() if key in ENTRY_KEYS})
+    return entry
+
+
+def drawn(case, path):
+    options = {key: value for key, value in case.items() if key in DRAW_KEYS}
+    for key in INDEXED:
+        if key in options:
+            options[key] = {int(index): value for index, value in options[key].items()}
+    return draw_resistor(path, **options)
+
+
+def failed(results):
+    return sorted({result.proof for result in results if not result.passed})
+
+
+@pytest.mark.parametrize("case", CASE_LIST, ids=[case["name"] for case in CASE_LIST])
+def test_resistor_case(case, tmp_path):
+    gds = drawn(case, tmp_path / "case.gds")
+    results = proofs.prove_resistor("case", entry_for(case), proofs.extract_resistor(gds))
+    assert failed(results) == sorted(case["fails"]), [result.line() for result in results]
+
+
+def test_every_proof_runs_once(tmp_path):
+    results = proofs.prove_resistor("case", entry_for({}), proofs.extract_resistor(draw_resistor(tmp_path / "case.gds")))
+    assert [result.proof for result in results] == ["labels", "device", "chain", "segments", "size",
+                                                    "centroid", "dummies", "order", "vias"]
+
+
+def test_segments_read_from_the_drawing(tmp_path):
+    extraction = proofs.extract_resistor(draw_resistor(tmp_path / "case.gds", grow={2: 10}))
+    sizes = [segment.size for segment in extraction.segments]
+    assert sizes == [(350, 2000)] * 2 + [(350, 2010)] + [(350, 2000)] * 3
+    assert all(segment.upright and segment.marker == "urpm" for segment in extraction.segments)
+    ends = [tuple(extraction.net_name(net) for net in segment.ends) for segment in extraction.segments]
+    assert ends[0] == ends[-1] == ("DUM", "DUM")
+    # bottom end first: each resistor enters and leaves at the bottom, joined at the top
+    assert [end for end, _ in ends[1:5]] == ["PA", "PB", "NB", "NA"]
+    assert ends[1][1] == ends[4][1] != ends[2][1] == ends[3][1]
+    assert ends[1][1].startswith("unlabelled")
+
+
+def test_centroid_one_step_is_exact(tmp_path):
+    # one of the two A segments 5 nm to the right moves A's centroid by 5/2 nm
+    extraction = proofs.extract_resistor(draw_resistor(tmp_path / "case.gds", shift={1: 5}))
+    results = proofs.prove_resistor("case", entry_for({}), extraction)
+    centroid = next(result for result in results if result.proof == "centroid")
+    assert centroid.detail == "A at (3677.500, 1000), B at (3675, 1000) nm"
+    centres = {letter: proofs.centroid(segment.polygon for segment in extraction.segments
+                                       if segment.role == letter) for letter in "AB"}
+    assert centres["A"][0] - centres["B"][0] == Fraction(5, 2)
+
+
+@pytest.mark.parametrize("resistors, segments, dummies, row", [
+    (1, 1, 1, "DAD"),
+    (1, 3, 0, "AAA"),
+    (2, 2, 1, "DABBAD"),
+    (2, 4, 1, "DABBAABBAD"),
+    (3, 2, 2, "DDABCCBADD"),
+    (4, 2, 1, "DABCDDCBAD"),
+])
+def test_requested_rows(resistors, segments, dummies, row):
+    entry = {"poly": "res_xhigh_po", "w": "0.35", "l": "17.5", "segments": segments,
+             "resistors": resistors, "dummies": dummies}
+    assert proofs.resistor_request(entry)["row"] == row
+
+
+@pytest.mark.parametrize("port", proofs.resistor_ports("AB"))
+def test_missing_label_fails(port, tmp_path):
+    others = set(proofs.resistor_ports("AB")) - {port}
+    gds = draw_resistor(tmp_path / "case.gds", labels=others)
+    with pytest.raises(proofs.ProofError, match=f"label {port} is missing"):
+        proofs.prove_resistor("case", entry_for({}), proofs.extract_resistor(gds))
+
+
+def test_no_segment_fails(tmp_path):
+    gds = draw_resistor(tmp_path / "case.gds")
+    extraction = proofs.extract_resistor(gds)
+    extraction.segments = []
+    assert {"device", "chain", "segments", "size", "centroid", "dummies", "order"} <= set(
+        failed(proofs.prove_resistor("case", entry_for({}), extraction)))
+
+
+# the command line
+
+RESISTOR_ENTRY = ('[[resistor]]\nname = "case"\npoly = "res_xhigh_po"\nw = "0.35"\nl = "2"\n'
+                  'segments = 2\nresistors = 2\n')
+
+
+def run_main(tmp_path, sweep_text, draw=True, **options):
+    build = tmp_path / "build"
+    (build / "case").mkdir(parents=True)
+    if draw:
+        draw_resistor(build / "case" / "case.gds", **options)
+    sweep = tmp_path / "sweep.toml"
+    sweep.write_text(sweep_text)
+    return proofs.main(["--sweep", str(sweep), "--build", str(build), "case"])
+
+
+def test_command_passes_on_a_good_array(tmp_path, capsys):
+    assert run_main(tmp_path, RESISTOR_ENTRY) == 0
+    assert "9 proofs run, 0 failed" in capsys.readouterr().out
+
+
+def test_command_fails_on_a_longer_segment(tmp_path, capsys):
+    assert run_main(tmp_path, RESISTOR_ENTRY, grow={4: 10}) == 1
+    assert "FAIL size      case: 1 segments differ from W 350 L 2000 nm" in capsys.readouterr().out
+
+
+def test_command_fails_on_a_missing_label(tmp_path, capsys):
+    assert run_main(tmp_path, RESISTOR_ENTRY, labels={"PA", "NA", "PB", "NB", "B"}) == 1
+    assert "ERROR case: case: label DUM is missing" in capsys.readouterr().out
+
+
+def test_command_fails_on_a_missing_gds(tmp_path, capsys):
+    assert run_main(tmp_path, RESISTOR_ENTRY, draw=False) == 1
+    assert "no GDS" in capsys.readouterr().out
+
+
+def test_command_fails_on_a_cell_without_sweep_entry(tmp_path, capsys):
+    assert run_main(tmp_path, RESISTOR_ENTRY.replace('"case"', '"other"')) == 1
+    assert "no entry in the sweep" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("old, new", [
+    ('w = "0.35"', 'w = "wide"'),
+    ('w = "0.35"', 'w = "0.4"'),
+    ('w = "0.35"\n', ''),
+    ('l = "2"', 'l = "2.005"'),
+    ('l = "2"', 'l = "0.49"'),
+    ('poly = "res_xhigh_po"', 'poly = "nokit_po"'),
+    ('segments = 2', 'segments = 3'),
+    ('segments = 2', 'segments = "2"'),
+    ('resistors = 2', 'resistors = 5'),
+    ('resistors = 2', 'resistors = 0'),
+    ('resistors = 2', 'resistors = 2\ndummies = -1'),
+    ('resistors = 2', 'resistors = 2\nratio = 1'),
+])
+def test_command_fails_on_an_unusable_entry(old, new, tmp_path, capsys):
+    assert old in RESISTOR_ENTRY
+    assert run_main(tmp_path, RESISTOR_ENTRY.replace(old, new)) == 1
+    assert "ERROR case: case: sweep entry unusable" in capsys.readouterr().out
+
+
+def test_command_fails_on_a_garbled_sweep(tmp_path, capsys):
+    assert run_main(tmp_path, RESISTOR_ENTRY.replace("]]", "]", 1)) == 1
+    assert "ERROR" in capsys.readouterr().out
