@@ -1,11 +1,12 @@
 import tomllib
+from decimal import Decimal
 from fractions import Fraction
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, need
 from resistor_layouts import draw_resistor
-from rislay import proofs
+from rislay import magic, proofs
 
 CASE_LIST = tomllib.loads((CASES / "proofs" / "resistor_layouts.toml").read_text())["case"]
 DRAW_KEYS = {"row", "wiring", "w", "shift", "lift", "grow", "widths", "marker", "extra_cuts",
@@ -164,3 +165,53 @@ def test_command_fails_on_an_unusable_entry(old, new, tmp_path, capsys):
 def test_command_fails_on_a_garbled_sweep(tmp_path, capsys):
     assert run_main(tmp_path, RESISTOR_ENTRY.replace("]]", "]", 1)) == 1
     assert "ERROR" in capsys.readouterr().out
+
+
+# the segment as the kit draws it and Magic extracts it
+
+EXTRACT = """\
+drc off
+if {[catch {
+    gds read segment.gds
+    load segment
+    flatten flat
+    load flat
+    extract all
+    ext2spice lvs
+    ext2spice -o flat.spice
+} message]} {
+    puts "RISLAY-ERROR: $message"
+} else {
+    puts "RISLAY-DONE"
+}
+quit -noprompt
+"""
+
+
+@pytest.mark.parametrize("poly, w, l", [
+    ("res_xhigh_po", "0.35", "17.5"),
+    ("res_high_po", "0.69", "3"),
+    ("res_xhigh_po", "2.85", "0.5"),
+])
+def test_segment_matches_magic_extraction(poly, w, l, tmp_path):
+    # Our L is the body between the poly heads, and Magic's extracted l must be the same
+    need("magic")
+    code = w.replace(".", "p")
+    script = magic.Tcl("segment")
+    script.add("box values 0 0 0 0")
+    script.add(f"magic::gencell sky130::sky130_fd_pr__{poly}_{code} r w {w} l {l} m 1 nx 1 guard 0")
+    magic.run(script.text(), tmp_path, name="segment", expect=["segment.gds"])
+    magic.run(EXTRACT, tmp_path, name="extract", expect=["flat.spice"])
+    devices = [line.split() for line in (tmp_path / "flat.spice").read_text().splitlines()
+               if line.startswith("X")]
+    assert len(devices) == 1
+    assert devices[0][4] == f"sky130_fd_pr__{poly}_{code}"
+    assert devices[0][5] == f"l={l}"
+
+    extraction = proofs.extract_resistor(tmp_path / "segment.gds")
+    assert len(extraction.segments) == 1
+    segment = extraction.segments[0]
+    wanted = tuple(int(Decimal(value) * 1000) for value in (w, l))
+    assert segment.size == wanted and segment.upright
+    assert segment.marker == proofs.RESISTOR_MARKERS[poly]
+    assert None not in segment.ends and segment.ends[0] != segment.ends[1]

@@ -275,6 +275,30 @@ A route has proofs of its own, read against the requested path and widths.
 | plate | the plate metal on SHIELD covers the signal, both gaps and both shield wires along the whole path |
 | stitches | every via cut lies on a shield wire's centre line, cuts on each wire are exactly a pitch apart, and neither end of a wire is a pitch or more from its nearest cut |
 
+A resistor array has proofs of its own as well. A segment is the poly (66/20) under the
+poly resistor marker (66/13), and its type is the implant marker over it: urpm (79/20)
+for `res_xhigh_po` and rpm (86/20) for `res_high_po`. The poly beyond the marker at each
+end is the segment's head, and the nets of both heads are traced through licon, li,
+mcon, metal 1, via1, metal 2, via2 and metal 3 and named by the port labels. L is the
+body's extent between its heads and W its extent across, which is what Magic extracts.
+For the kit's `res_xhigh_po_0p35` segment of l 17.5 um, Magic reports l=17.5 and the proofs
+read W 350 nm by L 17500 nm (`.venv/bin/python -m pytest tests/test_resistor_proofs.py -k magic`,
+which also covers `res_high_po` and two other sizes).
+
+| Proof | Holds when |
+|---|---|
+| labels | every port (PA and NA up to PD and ND for the resistors that exist, B, DUM) is labelled, each on one net of its own, and no port of a missing resistor is labelled |
+| device | every segment lies wholly under the implant marker of the requested poly type |
+| chain | each resistor is one series chain of segments from its P port to its N port, through unlabelled joints where exactly two segments meet, taken left to right; every other segment has both ends on DUM, and no body carries a contact |
+| segments | every resistor has the requested number of segments |
+| size | every segment, dummies too, stands upright and is exactly the requested W and L, and all have one shape |
+| centroid | the area-weighted body centroids of all resistors are equal, in exact rational arithmetic |
+| dummies | the row starts and ends with the requested number of dummy segments, both ends of each on DUM |
+| order | the row read left to right is the requested one, for example DABBAABBAD for two resistors of four segments |
+| vias | the nets of every resistor (its ports and joints) carry the same number of licon, mcon, via1 and via2 cuts |
+
+With one resistor there is nothing to match, so its centroid and vias lines pass and say so.
+
 Each proof prints one line, `PASS` or `FAIL`, with the proof, the cell and the figures
 it compared. The command exits non-zero on any failure, and on a missing or unreadable
 GDS, a missing label, a sweep entry that is missing or unusable, or a sweep that does not
