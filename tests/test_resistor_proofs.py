@@ -7,6 +7,8 @@ import pytest
 from conftest import CASES, need
 from resistor_layouts import draw_resistor
 from rislay import magic, proofs
+from rislay.primitives import resistor
+from rislay.primitives.resistor import Resistor
 
 CASE_LIST = tomllib.loads((CASES / "proofs" / "resistor_layouts.toml").read_text())["case"]
 DRAW_KEYS = {"row", "wiring", "w", "shift", "lift", "grow", "widths", "marker", "extra_cuts",
@@ -215,3 +217,61 @@ def test_segment_matches_magic_extraction(poly, w, l, tmp_path):
     assert segment.size == wanted and segment.upright
     assert segment.marker == proofs.RESISTOR_MARKERS[poly]
     assert None not in segment.ends and segment.ends[0] != segment.ends[1]
+
+
+# built arrays, and copies of their Magic script with one deliberate test bug each
+
+SMALL = {"name": "case", "poly": "res_high_po", "w": "0.69", "l": "5", "segments": 2, "resistors": 2}
+CMFB = {"name": "case", "poly": "res_xhigh_po", "w": "0.35", "l": "17.5", "segments": 8, "resistors": 2}
+A_VIA = "    box values 1.385um 9.58um 1.645um 9.84um\n    paint via1\n"
+B_VIA = "    box values 2.555um 10.08um 2.815um 10.34um\n    paint via1\n"
+
+
+def built(tmp_path, entry, bugs=()):
+    """The cell's own script with each (old, new) replaced once, run in Magic; the results."""
+    need("magic")
+    cell = Resistor.from_entry(entry)
+    text = cell.script(resistor.probe(cell.segment, tmp_path / "probe"))
+    for old, new in bugs:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    magic.run(text, tmp_path / "case", name="case", expect=["case.gds"])
+    return proofs.prove_resistor("case", entry, proofs.extract_resistor(tmp_path / "case" / "case.gds"))
+
+
+@pytest.mark.parametrize("entry", [SMALL, CMFB], ids=["small", "cmfb"])
+def test_built_array_passes(entry, tmp_path):
+    results = built(tmp_path, entry)
+    assert failed(results) == [], [result.line() for result in results]
+
+
+@pytest.mark.parametrize("entry, bugs, fails", [
+    # deliberate test bug: one A segment of the CMFB array 10 nm longer
+    (CMFB, [("r1 w 0.35 l 17.5 ", "r1 w 0.35 l 17.51 ")], ["size", "centroid"]),
+    # deliberate test bug: one B segment 10 nm longer
+    (SMALL, [("r2 w 0.69 l 5 ", "r2 w 0.69 l 5.01 ")], ["size", "centroid"]),
+    # deliberate test bug: the left dummy 10 nm longer
+    (SMALL, [("r0 w 0.69 l 5 ", "r0 w 0.69 l 5.01 ")], ["size"]),
+    # deliberate test bug: one A segment a grid step to the right
+    (SMALL, [("box values 1.17um 0um 1.17um 0um", "box values 1.175um 0um 1.175um 0um")], ["centroid"]),
+    # deliberate test bug: one B segment a grid step to the left
+    (SMALL, [("box values 3.51um 0um 3.51um 0um", "box values 3.505um 0um 3.505um 0um")], ["centroid"]),
+    # deliberate test bug: the left dummy left out
+    (SMALL, [("magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 r0 ", "# r0 ")], ["dummies", "order"]),
+    # deliberate test bug: the right dummy left out
+    (SMALL, [("magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 r5 ", "# r5 ")], ["dummies", "order"]),
+    # deliberate test bug: a second via1 on A's joint track, between the stubs
+    (SMALL, [(A_VIA, A_VIA + A_VIA.replace("1.385um", "1.97um").replace("1.645um", "2.23um"))], ["vias"]),
+    # deliberate test bug: a second via1 on B's joint track, between the stubs
+    (SMALL, [(B_VIA, B_VIA + B_VIA.replace("2.555um", "3.14um").replace("2.815um", "3.40um"))], ["vias"]),
+], ids=["cmfb_a_longer", "b_longer", "dummy_longer", "a_right", "b_left", "left_dummy_gone",
+        "right_dummy_gone", "a_extra_via1", "b_extra_via1"])
+def test_built_array_with_a_bug_fails(entry, bugs, fails, tmp_path):
+    results = built(tmp_path, entry, bugs)
+    assert failed(results) == sorted(fails), [result.line() for result in results]
+
+
+def test_built_array_without_a_label_fails(tmp_path):
+    # deliberate test bug: the PB label left out
+    with pytest.raises(proofs.ProofError, match="label PB is missing"):
+        built(tmp_path, SMALL, [("    label PB c metal2\n    port make 3\n", "")])
