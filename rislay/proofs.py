@@ -1017,7 +1017,8 @@ def prove_resistor(name, entry, extraction):
                if net_of[first] == net_of[second]]
     if shorted:
         problems.append(f"{', '.join(shorted)} are one net")
-    report("labels", not problems, "; ".join(problems) or f"{len(ports)} port labels, each on a net of its own")
+    report("labels", not problems,
+           "; ".join(problems) or f"{len(ports)} port labels, each on a net of its own")
 
     # device: the requested poly type under every segment
     segments = extraction.segments
@@ -1045,11 +1046,13 @@ def prove_resistor(name, entry, extraction):
     problems = []
     chains = {}
     for letter in letters:
-        chain, broken = walk_chain(letter, net_of[f"P{letter}"], net_of[f"N{letter}"], ends_by_net, extraction)
+        chain, broken = walk_chain(letter, net_of[f"P{letter}"], net_of[f"N{letter}"], ends_by_net,
+                                   extraction)
         chains[letter] = chain
         if broken:
             problems.append(broken)
-        backwards = [(before, after) for before, after in zip(chain, chain[1:]) if after.box.left <= before.box.left]
+        backwards = [(before, after) for before, after in zip(chain, chain[1:])
+                     if after.box.left <= before.box.left]
         if backwards:
             before, after = backwards[0]
             problems.append(f"{letter}: runs from {at(before)} back to {at(after)}")
@@ -1097,19 +1100,22 @@ def prove_resistor(name, entry, extraction):
         report("centroid", True, "one resistor, no other centroid to match")
     else:
         centres = {letter: centroid(segment.polygon for segment in chains[letter]) for letter in letters}
-        places = {letter: ", ".join(nm(value, dbu_nm) for value in centre) for letter, centre in centres.items()}
+        places = {letter: ", ".join(nm(value, dbu_nm) for value in centre)
+                  for letter, centre in centres.items()}
         if len(set(centres.values())) == 1:
-            report("centroid", True, f"{', '.join(letters)} all at ({places['A']}) nm")
+            report("centroid", True, f"{', '.join(letters)} at ({places['A']}) nm, all equal")
         else:
-            report("centroid", False, ", ".join(f"{letter} at ({place})" for letter, place in places.items()) + " nm")
+            report("centroid", False,
+                   ", ".join(f"{letter} at ({place})" for letter, place in places.items()) + " nm")
 
     # dummies and order, read from the row left to right
     # a dummy reads D like a segment of resistor D, so the ends are judged by role
     rows = rows_of(segments)
     read = ["".join({DUMMY: "D", "": "?"}.get(segment.role, segment.role) for segment in row) for row in rows]
     count = request["dummies"]
-    dummies_ok = (len(rows) == 1 and len(rows[0]) >= 2 * count
-                  and all(segment.role == DUMMY for segment in rows[0][:count] + rows[0][len(rows[0]) - count:]))
+    row = rows[0] if len(rows) == 1 else []
+    dummies_ok = (bool(row) and len(row) >= 2 * count
+                  and all(segment.role == DUMMY for segment in row[:count] + row[len(row) - count:]))
     report("dummies", dummies_ok, f"rows {' '.join(read) or 'none'}, dummies wanted at each end: "
            f"{request['dummies']}, both ends on DUM")
     report("order", read == [request["row"]], f"rows {' '.join(read) or 'none'}, requested {request['row']}")
@@ -1118,8 +1124,10 @@ def prove_resistor(name, entry, extraction):
     found = {}
     for letter, chain in chains.items():
         chain_nets = {net for segment in chain for net in segment.ends if net is not None}
-        found[letter] = tuple(sum(extraction.cuts(net, layer) for net in chain_nets) for layer in RESISTOR_CUTS)
-    detail = "; ".join(f"{letter} " + ", ".join(f"{layer} {count}" for layer, count in zip(RESISTOR_CUTS, cuts))
+        found[letter] = tuple(sum(extraction.cuts(net, layer) for net in chain_nets)
+                              for layer in RESISTOR_CUTS)
+    detail = "; ".join(f"{letter} " + ", ".join(f"{layer} {number}"
+                                                for layer, number in zip(RESISTOR_CUTS, cuts))
                        for letter, cuts in found.items())
     if len(letters) == 1:
         report("vias", True, f"one resistor, no other to match: {detail}")

@@ -44,7 +44,8 @@ def test_resistor_case(case, tmp_path):
 
 
 def test_every_proof_runs_once(tmp_path):
-    results = proofs.prove_resistor("case", entry_for({}), proofs.extract_resistor(draw_resistor(tmp_path / "case.gds")))
+    extraction = proofs.extract_resistor(draw_resistor(tmp_path / "case.gds"))
+    results = proofs.prove_resistor("case", entry_for({}), extraction)
     assert [result.proof for result in results] == ["labels", "device", "chain", "segments", "size",
                                                     "centroid", "dummies", "order", "vias"]
 

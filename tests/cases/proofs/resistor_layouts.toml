@@ -85,6 +85,11 @@ shift = { 2 = 5 }
 fails = ["centroid"]
 
 [[case]]
+name = "b_segment_one_nm_left"
+shift = { 3 = -1 }
+fails = ["centroid"]
+
+[[case]]
 name = "a_segment_one_step_up"
 lift = { 4 = 5 }
 fails = ["centroid"]
