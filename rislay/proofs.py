@@ -1,4 +1,5 @@
-"""Layout proofs: matched gates, centroids, dummies, via counts, guard rings and shielded routes.
+"""Layout proofs: matched gates and resistor segments, centroids, dummies, via counts, guard rings
+and shielded routes.
 
 The proofs read a cell's GDS, its top-level labels and the requested sizes in
 cells/sweep.toml. They never read the generated netlist or the generator's objects,
