@@ -88,20 +88,60 @@ class Geometry:
         return cls(**data)
 
 
+def probe_alone(item, run_dir, geometry_class, read):
+    """Draw one generator call alone, read its GDS back with read(gds, item), and keep the
+    geometry as JSON under the item's key."""
+    run_dir = Path(run_dir)
+    cache = run_dir / f"{item.key}.json"
+    if cache.is_file():
+        return geometry_class.from_json(cache.read_text())
+    top = f"probe_{item.key}"
+    script = magic.Tcl(top)
+    for line in item.gencell("unit", 0, 0):
+        script.add(line)
+    magic.run(script.text(), run_dir, name=top, expect=[f"{top}.gds"])
+    geometry = read(run_dir / f"{top}.gds", item)
+    cache.write_text(geometry.to_json())
+    return geometry
+
+
+class ProbeShapes:
+    """Merged shapes of a probe's GDS as boxes in grid steps from its lower left."""
+
+    def __init__(self, gds_path, what):
+        import klayout.db as db
+
+        self.db = db
+        self.what = what
+        self.layout = db.Layout()
+        self.layout.read(str(gds_path))
+        self.top = self.layout.top_cell()
+        self.scale = self.layout.dbu * 1000 / 5
+
+    def region(self, name):
+        index = self.layout.find_layer(*LAYERS[name])
+        if index is None:
+            return self.db.Region()
+        return self.db.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def steps(self, value):
+        exact = value * self.scale
+        if abs(exact - round(exact)) > 1e-6:
+            raise SizeError(f"{self.what}: a shape edge at {value * self.layout.dbu:g} um is off "
+                            "the 5 nm grid")
+        return round(exact)
+
+    def boxes(self, shapes):
+        found = []
+        for polygon in shapes.each():
+            box = polygon.bbox()
+            found.append(tuple(self.steps(value) for value in (box.left, box.bottom, box.right, box.top)))
+        return sorted(found)
+
+
 def probe(unit, run_dir):
     """Draw the unit alone, read its GDS back and return its Geometry."""
-    run_dir = Path(run_dir)
-    cache = run_dir / f"{unit.key}.json"
-    if cache.is_file():
-        geometry = Geometry.from_json(cache.read_text())
-    else:
-        top = f"probe_{unit.key}"
-        script = magic.Tcl(top)
-        for line in unit.gencell("unit", 0, 0):
-            script.add(line)
-        magic.run(script.text(), run_dir, name=top, expect=[f"{top}.gds"])
-        geometry = read_geometry(run_dir / f"{top}.gds", unit)
-        cache.write_text(geometry.to_json())
+    geometry = probe_alone(unit, run_dir, Geometry, read_geometry)
 
     # checked on every call, so a cached geometry is held to the request too
     check_gates(geometry, unit)
@@ -122,33 +162,8 @@ def check_gates(geometry, unit):
 
 def read_geometry(gds_path, unit):
     """Shapes of a unit placed at the origin, the lower left of Magic's box."""
-    import klayout.db as db
-
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    top = layout.top_cell()
-    scale = layout.dbu * 1000 / 5
-
-    def region(name):
-        index = layout.find_layer(*LAYERS[name])
-        if index is None:
-            return db.Region()
-        return db.Region(top.begin_shapes_rec(index)).merged()
-
-    def steps(value):
-        exact = value * scale
-        if abs(exact - round(exact)) > 1e-6:
-            raise SizeError(f"unit {unit.key}: a shape edge at {value * layout.dbu:g} um is off "
-                            "the 5 nm grid")
-        return round(exact)
-
-    def boxes(shapes):
-        found = []
-        for polygon in shapes.each():
-            box = polygon.bbox()
-            found.append(tuple(steps(value) for value in (box.left, box.bottom, box.right, box.top)))
-        return sorted(found)
-
+    shapes = ProbeShapes(gds_path, f"unit {unit.key}")
+    region, boxes = shapes.region, shapes.boxes
     diffs = boxes(region("diff"))
     if len(diffs) != 1:
         raise SizeError(f"unit {unit.key}: expected one diffusion, found {len(diffs)}")

@@ -96,20 +96,41 @@ def read_layout(gds_path):
     return layout, tops[0]
 
 
-def extract(gds_path):
-    """Gates with their nets, top-level labels and via cuts of one cell."""
+def flat_netlister(gds_path, label_layers, layers):
+    """The cell flattened for klayout's netlister, its top-level labels and its layers."""
     import klayout.db as db
 
     layout, top = read_layout(gds_path)
     dbu_nm = Fraction(str(layout.dbu)) * 1000
-
-    labels = read_labels(layout, top, LABEL_LAYERS)
+    labels = read_labels(layout, top, label_layers)
 
     layout.flatten(top.cell_index(), -1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    region = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
-              for name in ("nwell", "diff", "tap", "poly", "licon", "li", "mcon",
-                           "met1", "via1", "met2", "via2", "met3", "lvtn")}
+    region = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in layers}
+    return layout, top, dbu_nm, labels, l2n, region
+
+
+def label_nets(gds_path, l2n, region, labels):
+    """The net under each label: {cluster id: texts} and {text: [nets]}."""
+    names = {}
+    nets = {}
+    for text, places in labels.items():
+        for layer, point in places:
+            net = l2n.probe_net(region[layer], point)
+            if net is None:
+                raise ProofError(f"{gds_path}: label {text} on {layer} sits on no {layer} shape")
+            names.setdefault(net.cluster_id, set()).add(text)
+            nets.setdefault(text, []).append(net)
+    return names, nets
+
+
+def extract(gds_path):
+    """Gates with their nets, top-level labels and via cuts of one cell."""
+    import klayout.db as db
+
+    layout, top, dbu_nm, labels, l2n, region = flat_netlister(
+        gds_path, LABEL_LAYERS, ("nwell", "diff", "tap", "poly", "licon", "li", "mcon",
+                                 "met1", "via1", "met2", "via2", "met3", "lvtn"))
     pdiff = region["diff"] & region["nwell"]
     ndiff = region["diff"] - region["nwell"]
     for polarity, diff in (("p", pdiff), ("n", ndiff)):
@@ -131,15 +152,8 @@ def extract(gds_path):
         l2n.connect(region[lower], region[upper])
     l2n.extract_netlist()
 
-    names = {}
-    nets = {}
-    for text, places in labels.items():
-        for layer, point in places:
-            net = l2n.probe_net(region[layer], point)
-            if net is None:
-                raise ProofError(f"{gds_path}: label {text} on {layer} sits on no {layer} shape")
-            names.setdefault(net.cluster_id, set()).add(text)
-            nets.setdefault(text, net)
+    names, found = label_nets(gds_path, l2n, region, labels)
+    nets = {text: places[0] for text, places in found.items()}
 
     def net_name(net):
         found = names.get(net.cluster_id, set())
@@ -601,18 +615,11 @@ class RouteExtraction:
 
 def extract_route(gds_path, layer):
     """The route's plate, stitches and signal metal, joined into nets named by its labels."""
-    import klayout.db as db
-
     if layer not in ROUTE_LAYERS:
         raise ProofError(f"{gds_path}: layer {layer!r} is no route metal")
-    layout, top = read_layout(gds_path)
-    dbu_nm = Fraction(str(layout.dbu)) * 1000
     metal = ROUTE_LAYERS[layer][2]
-    labels = read_labels(layout, top, (f"{metal}_label",))
-
-    layout.flatten(top.cell_index(), -1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    region = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in ROUTE_LAYERS[layer]}
+    layout, top, dbu_nm, labels, l2n, region = flat_netlister(
+        gds_path, (f"{metal}_label",), ROUTE_LAYERS[layer])
     plate, via, metal = ROUTE_LAYERS[layer]
     for name in (plate, via, metal):
         l2n.connect(region[name])
@@ -895,14 +902,8 @@ def extract_resistor(gds_path):
     """Resistor segments with the nets of both ends, and the top-level labels, of one cell."""
     import klayout.db as db
 
-    layout, top = read_layout(gds_path)
-    dbu_nm = Fraction(str(layout.dbu)) * 1000
-    labels = read_labels(layout, top, LABEL_LAYERS)
-
-    layout.flatten(top.cell_index(), -1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    region = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
-              for name in ("poly", "poly_res", "urpm", "rpm", "tap") + RESISTOR_STACK}
+    layout, top, dbu_nm, labels, l2n, region = flat_netlister(
+        gds_path, LABEL_LAYERS, ("poly", "poly_res", "urpm", "rpm", "tap") + RESISTOR_STACK)
     body = (region["poly"] & region["poly_res"]).merged()
     heads = region["poly"] - body
     l2n.register(heads, "heads")
@@ -915,15 +916,8 @@ def extract_resistor(gds_path):
         l2n.connect(region[lower], region[upper])
     l2n.extract_netlist()
 
-    names = {}
-    nets = {}
-    for text, places in labels.items():
-        for layer, point in places:
-            net = l2n.probe_net(region[layer], point)
-            if net is None:
-                raise ProofError(f"{gds_path}: label {text} on {layer} sits on no {layer} shape")
-            names.setdefault(net.cluster_id, set()).add(text)
-            nets.setdefault(text, set()).add(net.cluster_id)
+    names, found = label_nets(gds_path, l2n, region, labels)
+    nets = {text: {net.cluster_id for net in places} for text, places in found.items()}
 
     def end_net(strip):
         """The net of the poly head that touches the body along a strip two units deep."""

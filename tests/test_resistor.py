@@ -1,10 +1,9 @@
 import json
-import subprocess
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT, assert_refused, kit_root, need, parse_figures, read, region
+from conftest import CASES, ROOT, assert_refused, need, read, region
 from rislay import sweep
 from rislay.primitives.resistor import WIDTHS, Resistor, Segment, probe
 from rislay.tech import LAYERS, SizeError, to_grid, um
@@ -251,7 +250,7 @@ def wiring(layout, top, cell):
         nets = found.setdefault(cell.row[index], {})
         for y in (box.bottom - 100, box.top + 100):
             net = l2n.probe_net(layers["met1"], db.Point(box.center().x, y))
-            assert net is not None, (cell.name, letter, box)
+            assert net is not None, (cell.name, cell.row[index], box)
             nets[net.cluster_id] = net
     totals = {}
     for letter, nets in found.items():

@@ -5,8 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import magic
+from ..device import ProbeShapes, probe_alone
 from ..netlist import Res, subckt
-from ..tech import (LAYERS, RULES, SIZE_GRID_NM, SIZE_STEPS, SizeError, check_keys, check_name,
+from ..tech import (RULES, SIZE_GRID_NM, SIZE_STEPS, SizeError, check_keys, check_name,
                     to_grid, um)
 from .pair import tap_strip
 
@@ -82,18 +83,7 @@ class SegmentGeometry:
 
 def probe(segment, run_dir):
     """Draw the segment alone, read its GDS back and return its geometry."""
-    run_dir = Path(run_dir)
-    cache = run_dir / f"{segment.key}.json"
-    if cache.is_file():
-        geometry = SegmentGeometry.from_json(cache.read_text())
-    else:
-        top = f"probe_{segment.key}"
-        script = magic.Tcl(top)
-        for line in segment.gencell("segment", 0, 0):
-            script.add(line)
-        magic.run(script.text(), run_dir, name=top, expect=[f"{top}.gds"])
-        geometry = read_geometry(run_dir / f"{top}.gds", segment)
-        cache.write_text(geometry.to_json())
+    geometry = probe_alone(segment, run_dir, SegmentGeometry, read_geometry)
 
     # checked on every call, so a cached geometry is held to the request too
     check_body(geometry, segment)
@@ -111,33 +101,8 @@ def check_body(geometry, segment):
 
 def read_geometry(gds_path, segment):
     """Shapes of a segment placed at the origin, the lower left of Magic's box."""
-    import klayout.db as db
-
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    top = layout.top_cell()
-    scale = layout.dbu * 1000 / 5
-
-    def region(name):
-        index = layout.find_layer(*LAYERS[name])
-        if index is None:
-            return db.Region()
-        return db.Region(top.begin_shapes_rec(index)).merged()
-
-    def steps(value):
-        exact = value * scale
-        if abs(exact - round(exact)) > 1e-6:
-            raise SizeError(f"segment {segment.key}: a shape edge at {value * layout.dbu:g} um is off "
-                            "the 5 nm grid")
-        return round(exact)
-
-    def boxes(shapes):
-        found = []
-        for polygon in shapes.each():
-            box = polygon.bbox()
-            found.append(tuple(steps(value) for value in (box.left, box.bottom, box.right, box.top)))
-        return sorted(found)
-
+    shapes = ProbeShapes(gds_path, f"segment {segment.key}")
+    region, boxes = shapes.region, shapes.boxes
     polys = boxes(region("poly"))
     bodies = boxes(region("poly") & region("poly_res"))
     if len(polys) != 1 or len(bodies) != 1:
