@@ -28,6 +28,7 @@ FAULTS = [
     ("ring_broken", "proofs", "FAIL ring"),
     ("unit_shift", "proofs", "FAIL centroid"),
     ("via_cut", "proofs", "FAIL vias"),
+    ("resistor_segment_step", "proofs", "FAIL size"),
 ]
 
 # bench bias of each pair: tail current per um of gate width of one half

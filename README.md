@@ -6,9 +6,12 @@ generators, places the units on the 5 nm grid, routes them and labels the ports.
 layout gets a SPICE netlist written beside it from the same Python objects, and both
 are judged by the `signoff` command.
 
-The primitives so far are the common-centroid differential pair with dummies, the
-cascode current mirror, the matched poly resistor, the guard ring and the shielded route. Their sizes are listed in `cells/sweep.toml`, and every entry is built and
-signed off.
+The primitives so far are the common-centroid differential pair with dummies (with a
+shared source or a source for each half), the cascode current mirror, the matched poly
+resistor, the guard ring and the shielded route. Their sizes are listed in
+`cells/sweep.toml`, and every entry is built and judged by `signoff run`. The lone
+rings and routes hold no device, and signoff refuses LVS of such a cell, so their LVS
+items stay open in `signoff/pending`.
 
 ## Set-up
 
@@ -382,10 +385,11 @@ GDS, a missing label, a sweep entry that is missing or unusable, or a sweep that
 parse. There is no tolerance anywhere: a finger 5 nm wider than the rest, or one unit moved
 by one grid step, fails.
 
-Seven planted faults in `tests/faults/` are listed in `signoff/primitives.toml` and must
+Eight planted faults in `tests/faults/` are listed in `signoff/primitives.toml` and must
 each fail in a copy of the project: `spacing_cut` fails DRC, and `gate_width_step_object`,
-`gate_width_step_drawing`, `dummy_removed`, `ring_broken`, `unit_shift` and `via_cut`
-fail the proofs.
+`gate_width_step_drawing`, `dummy_removed`, `ring_broken`, `unit_shift`, `via_cut` and
+`resistor_segment_step` fail the proofs. The last draws one resistor segment 10 nm longer
+than its netlist says, which LVS cannot see because it does not compare resistor bodies.
 
 ## Crossings study
 
@@ -397,9 +401,9 @@ low, ff with res and cap high).
 
 ## Generated files
 
-`signoff/primitives.toml`, `benches/pair.sp`, `benches/mirror.sp` and `benches/route.sp` are generated from
-`cells/sweep.toml` by `python -m rislay config` and `python -m rislay bench`. `make test` fails when
-either is out of date. `signoff/primitives.limits.toml` is the locked specification,
+`signoff/primitives.toml`, `benches/pair.sp`, `benches/mirror.sp`, `benches/route.sp` and
+`benches/resistor.sp` are generated from `cells/sweep.toml` by `python -m rislay config`
+and `python -m rislay bench`. `make test` fails when either is out of date. `signoff/primitives.limits.toml` is the locked specification,
 copied with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 
 ## Pair offset bench
