@@ -877,7 +877,7 @@ def resistor_request(entry):
     if l % SIZE_STEPS or l < to_grid("0.5", "l"):
         raise SizeError(f"l = {entry['l']} um is off the {SIZE_GRID_NM} nm grid or below 0.5 um")
     counts = {}
-    for key, least, most in (("segments", 1, None), ("resistors", 1, 4), ("dummies", 0, None)):
+    for key, least, most in (("segments", 1, None), ("resistors", 1, 4), ("dummies", 1, None)):
         value = entry[key]
         if not isinstance(value, int) or isinstance(value, bool) or value < least or (most and value > most):
             raise SizeError(f"{key} = {value!r} is out of range")

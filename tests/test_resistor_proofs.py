@@ -76,7 +76,7 @@ def test_centroid_one_step_is_exact(tmp_path):
 
 @pytest.mark.parametrize("resistors, segments, dummies, row", [
     (1, 1, 1, "DAD"),
-    (1, 3, 0, "AAA"),
+    (1, 3, 2, "DDAAADD"),
     (2, 2, 1, "DABBAD"),
     (2, 4, 1, "DABBAABBAD"),
     (3, 2, 2, "DDABCCBADD"),
@@ -157,6 +157,7 @@ def test_command_fails_on_a_cell_without_sweep_entry(tmp_path, capsys):
     ('resistors = 2', 'resistors = 5'),
     ('resistors = 2', 'resistors = 0'),
     ('resistors = 2', 'resistors = 2\ndummies = -1'),
+    ('resistors = 2', 'resistors = 2\ndummies = 0'),
     ('resistors = 2', 'resistors = 2\nratio = 1'),
 ])
 def test_command_fails_on_an_unusable_entry(old, new, tmp_path, capsys):
