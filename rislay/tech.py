@@ -52,13 +52,15 @@ class DeviceKind:
     l_max: int
 
 
-# l_max is where the kit's models end: nfet_01v8 has none above L = 20 um, and in
-# ngspice 45 at tt nfet_01v8_lvt runs at L = 100 um and stops at 100.01 um
+# l_max is where the kit's models end (nfet_01v8 has none above L = 20 um). In the
+# continuous models that signoff simulates, nfet_01v8_lvt of W 0.42 um runs at L = 20.01 um
+# and stops at 20.5 um in ngspice 45 at tt, although the older libs.tech/ngspice models
+# go on to 100 um.
 DEVICES = {
     "nfet_01v8": DeviceKind("nfet_01v8", "sky130_fd_pr__nfet_01v8", "n",
                             to_grid("0.42", "w"), to_grid("0.15", "l"), to_grid("20", "l")),
     "nfet_01v8_lvt": DeviceKind("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "n",
-                                to_grid("0.42", "w"), to_grid("0.15", "l"), to_grid("100", "l")),
+                                to_grid("0.42", "w"), to_grid("0.15", "l"), to_grid("20", "l")),
     "pfet_01v8": DeviceKind("pfet_01v8", "sky130_fd_pr__pfet_01v8", "p",
                             to_grid("0.42", "w"), to_grid("0.15", "l"), to_grid("20", "l")),
     "pfet_01v8_lvt": DeviceKind("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "p",

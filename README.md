@@ -114,8 +114,7 @@ Units per half must be a multiple of 4 for two rows, so 2 and 6 are refused.
 
 Sizes that the library refuses, before Magic runs and without writing anything: a W or
 L off the 10 nm grid, W below 0.42 um, L below 0.15 um (0.35 um for `pfet_01v8_lvt`),
-L above 20 um where the models end (100 um for `nfet_01v8_lvt`), more than 100 um of gate
-(W times nf) in one unit,
+L above 20 um where the models end, more than 100 um of gate (W times nf) in one unit,
 where the binned 1.8 V models end, an odd or single unit count per half (or one that is
 no multiple of 4 in two rows), and an unknown pattern, source arrangement or device. The kit's generators draw a W or L on an odd 5 nm step 5 nm larger (W 0.425 um
 becomes 0.43 um, see `doc/generator_rounding.md`), and the probe of each unit refuses
