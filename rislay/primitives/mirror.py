@@ -305,13 +305,8 @@ class CascodeMirror:
         # the guard ring is the body tap, around everything drawn so far
         if self.ring:
             boxes = [box for _, box in shapes] + unit_boxes
-            x1 = min(box[0] for box in boxes) - RING_CLEARANCE
-            y1 = min(box[1] for box in boxes) - RING_CLEARANCE
-            x2 = max(box[2] for box in boxes) + RING_CLEARANCE
-            y2 = max(box[3] for box in boxes) + RING_CLEARANCE
-            ring = GuardRing.around(f"{self.name}_ring", self.ring_kind, x2 - x1, y2 - y1)
-            labels.append(("B", "metal1", ring.label_point(x1, y1, side="top")))
-            return placements, shapes, labels, (ring, x1, y1)
+            ring = GuardRing.enclosing(f"{self.name}_ring", self.ring_kind, boxes, RING_CLEARANCE, labels)
+            return placements, shapes, labels, ring
 
         # Body taps along the top and the bottom, joined by metal 1 at both ends. One tap
         # would leave the far row more than the 15 um of LU.2 and LU.3 from it.

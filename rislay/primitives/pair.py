@@ -396,13 +396,7 @@ class Pair:
         """The guard ring as body tap around everything drawn so far, labelled B."""
         boxes = [box for _, box in shapes]
         boxes += [(x, y, x + unit.width, y + unit.height) for _, x, y, _ in placements]
-        x1 = min(box[0] for box in boxes) - RING_CLEARANCE
-        y1 = min(box[1] for box in boxes) - RING_CLEARANCE
-        x2 = max(box[2] for box in boxes) + RING_CLEARANCE
-        y2 = max(box[3] for box in boxes) + RING_CLEARANCE
-        ring = GuardRing.around(f"{self.name}_ring", self.ring_kind, x2 - x1, y2 - y1)
-        labels.append(("B", "metal1", ring.label_point(x1, y1, side="top")))
-        return ring, x1, y1
+        return GuardRing.enclosing(f"{self.name}_ring", self.ring_kind, boxes, RING_CLEARANCE, labels)
 
     def script(self, geometry):
         placements, shapes, labels, ring = self.plan(geometry)

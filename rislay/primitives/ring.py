@@ -91,6 +91,18 @@ class GuardRing:
         height = max(height + -height % SIZE_STEPS, smallest)
         return cls(name, kind, um(width), um(height))
 
+    @classmethod
+    def enclosing(cls, name, kind, boxes, clearance, labels):
+        """The smallest ring clear of every box by clearance, labelled B on its top side, with
+        the lower left of its inner area."""
+        x1 = min(box[0] for box in boxes) - clearance
+        y1 = min(box[1] for box in boxes) - clearance
+        x2 = max(box[2] for box in boxes) + clearance
+        y2 = max(box[3] for box in boxes) + clearance
+        ring = cls.around(name, kind, x2 - x1, y2 - y1)
+        labels.append(("B", "metal1", ring.label_point(x1, y1, side="top")))
+        return ring, x1, y1
+
     @property
     def ports(self):
         return PORTS
