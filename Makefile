@@ -36,8 +36,9 @@ proofs: cells
 signoff: generated cells
 	signoff run signoff/primitives.toml
 
+# one worker a core, each in its own temporary folders
 pytest: $(VENV)/installed
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $$(nproc)
 
 pending:
 	@echo "signoff/pending:"

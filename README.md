@@ -21,7 +21,8 @@ On a fresh machine with the tools below, from the project's root:
     make test
 
 `make` builds every layout and netlist and runs sign-off. `make test` is the test
-command that CI calls: it builds everything from source, runs pytest, runs
+command that CI calls: it builds everything from source, runs pytest with one worker a
+core (pytest-xdist, each worker in its own temporary folders), runs
 `signoff run signoff/primitives.toml` whole, prints the time of each stage and prints
 `signoff/pending`. `.ci/run` installs the apt packages and the Python environment
 first, then calls `make test`.
@@ -223,12 +224,14 @@ Magic draws its resistor layer 0.16 um shorter than the body, and its P+ poly.1a
 (0.35 um) fails on that layer at L = 0.5 um for every width and both poly types. The
 probe of each segment refuses a body drawn at another W or L than requested.
 
-The sweep's `res_xhigh_cmfb` is the CMFB pair: two resistors of eight 13.6 um segments
-of `res_xhigh_po` at 0.35 um. The kit's continuous models, which signoff simulates, take
-0.056 um off the width and a further 0.0672 um for each um below 0.69 um, so a
+The sweep's `res_xhigh_cmfb` holds the two resistors of the OTA's common-mode feedback,
+each 0.8 Mohm between the split sources of one sensing pair. Each is eight segments of
+`res_xhigh_po`, 0.35 um wide and 13.6 um long, so the row reads D ABBAABBAABBAABBA D. The
+segment length comes from the kit's continuous models, which signoff simulates. They
+take 0.056 um off the drawn width and a further 0.0672 um for each um below 0.69 um, so a
 0.35 um segment has an effective width of 0.271 um and about 7.4 kohm per um of length.
-The eight segments of 17.5 um that the plan gives (400 drawn squares, 0.8 Mohm at the
-nominal 2 kohm a square) come to 1.031 Mohm at tt, 27 C in those models. The older
+Counting 2 kohm a square on the drawn width would ask for 17.5 um segments (400 squares
+a resistor), and those come to 1.031 Mohm at tt, 27 C in the continuous models. The older
 models in `libs.tech/ngspice` use the drawn width and give 0.805 Mohm for the same
 segments, so the two model sets of the kit differ by 28% on this device. With 13.6 um
 segments each resistor is 0.80 Mohm in the models that sign-off uses (run V below).
@@ -392,11 +395,15 @@ than its netlist says, which LVS cannot see because it does not compare resistor
 
 ## Crossings study
 
-`make crossings` runs the pair and mirror benches on the extracted netlists at the
-crossings of the specification's ranges and writes `doc/crossings.md`. It is not part of
-`make test`. The study configuration `signoff/crossings.toml` includes the signed-off one
-and adds two corners with the passives set against the transistors (ss with res and cap
-low, ff with res and cap high).
+`make crossings` runs the pair, mirror, resistor and route benches on the extracted
+netlists at the crossings of the specification's ranges and writes `doc/crossings.md`.
+It is not part of `make test`. The study configuration `signoff/crossings.toml` includes
+the signed-off one and adds two corners with the passives set against the transistors
+(ss with res and cap low, ff with res and cap high), and those crossings come first. The
+cold and hot ends at 1.6 V follow for each skewed corner, and tt at 1.8 V, 27 C closes
+the table for reference. Each `signoff sim` run is single-threaded in a folder of its own
+under `build/crossings/`, and as many run at once as there are cores
+(`.venv/bin/python scripts/crossings.py -j N` sets another count).
 
 ## Generated files
 
