@@ -405,6 +405,13 @@ the table for reference. Each `signoff sim` run is single-threaded in a folder o
 under `build/crossings/`, and as many run at once as there are cores
 (`.venv/bin/python scripts/crossings.py -j N` sets another count).
 
+In the study at 08f4dc9 (`make crossings`, 28 runs in 58 s on 8 cores) every row is met
+at every crossing. The worst ratio error is 0.0216 % (`res_xhigh_w0p69_r4` at ff, 1.6 V,
+85 C) and the least shield fraction 0.991 (`route_m3_bend`, the same at every crossing,
+because the extracted capacitances do not follow the corner). The value of each CMFB
+resistor runs from 680.7 kohm (ff, 85 C) to 920.8 kohm (ss, -20 C), 15% either side of
+800.8 kohm at tt, and barely moves with temperature.
+
 ## Generated files
 
 `signoff/primitives.toml`, `benches/pair.sp`, `benches/mirror.sp`, `benches/route.sp` and
