@@ -6,8 +6,11 @@ SOURCES := $(shell find rislay -name '*.py') cells/sweep.toml
 CELLS := $(shell python3 -m rislay names)
 BUILT := $(foreach cell,$(CELLS),build/cells/$(cell)/built)
 STAGE = scripts/stage
+GMID_DEVICES = nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
+GMID_CORNERS = tt sf_cold ss_cold ff_hot fs_hot
+GMID := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)_$(corner)/dc.pkl))
 
-.PHONY: all cells generated proofs signoff test pytest pending timing crossings clean
+.PHONY: all cells gmid sizes generated proofs signoff test pytest pending timing crossings clean
 .DELETE_ON_ERROR:
 
 all: proofs signoff
@@ -24,6 +27,16 @@ cells: $(BUILT)
 build/cells/%/built: $(SOURCES) $(VENV)/installed
 	$(RISLAY) build $*
 	touch $@
+
+# gm/ID tables, one ngspice run and folder per device and corner
+gmid: $(GMID)
+
+build/gmid/%/dc.pkl: rislay/gmid/sweep.py $(VENV)/installed
+	$(PYTHON) -m rislay.gmid.sweep $*
+
+# the OTA's sizes from the tables; fails when the committed sizes.toml differs
+sizes: gmid
+	$(PYTHON) design/ota_fc/size.py --check
 
 generated: $(VENV)/installed
 	$(RISLAY) config --check
