@@ -32,6 +32,7 @@ build/cells/%/built: $(SOURCES) $(VENV)/installed
 gmid: $(GMID)
 
 build/gmid/%/dc.pkl: rislay/gmid/sweep.py $(VENV)/installed
+	@mkdir -p $(@D)
 	$(PYTHON) -m rislay.gmid.sweep $*
 
 # the OTA's sizes from the tables; fails when the committed sizes.toml differs
@@ -67,6 +68,8 @@ crossings: generated cells
 test:
 	$(STAGE) generated $(MAKE) --no-print-directory generated
 	$(STAGE) cells $(MAKE) --no-print-directory -j$$(nproc) cells
+	$(STAGE) gmid $(MAKE) --no-print-directory -j$$(nproc) gmid
+	$(STAGE) sizes $(MAKE) --no-print-directory sizes
 	$(STAGE) pytest $(MAKE) --no-print-directory pytest
 	$(STAGE) proofs $(MAKE) --no-print-directory proofs
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff

@@ -1,0 +1,189 @@
+import importlib.util
+import math
+
+import pytest
+
+from conftest import ROOT
+
+spec = importlib.util.spec_from_file_location("size", ROOT / "design" / "ota_fc" / "size.py")
+size = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(size)
+
+TABLES = ROOT / "build" / "gmid"
+
+
+@pytest.fixture(scope="module")
+def sized():
+    design = size.size(size.TARGETS, TABLES)
+    points, rows, errors = size.analyse(design)
+    return design, points, rows, errors
+
+
+def row(margin, device="MSINKP", corner="ff_hot"):
+    return size.Row("input pair and sinks", device, "F", corner, 1.98, margin)
+
+
+# the 50 mV headroom rows
+
+def test_one_millivolt_short_fails():
+    with pytest.raises(size.SizingError, match=r"MSINKP at F, ff_hot 1.98 V, 49.0 mV, 1.0 mV short"):
+        size.check_headroom([row(0.010), row(-0.001)])
+
+
+def test_one_millivolt_over_passes():
+    size.check_headroom([row(0.010), row(0.001)])
+
+
+def test_the_design_one_millivolt_either_side_of_its_worst_margin(sized, monkeypatch):
+    design, points, rows, _ = sized
+    least = size.worst(rows)
+    assert least.row != "output range, low end" and least.row != "output range, high end"
+    base = size.MARGIN + least.margin
+    for shift, fails in ((0.001, True), (-0.001, False)):
+        monkeypatch.setattr(size, "MARGIN", base + shift)
+        again = size.headroom_rows(design, points)
+        if fails:
+            with pytest.raises(size.SizingError, match=f"{least.device} at {least.node}, {least.corner}"):
+                size.check_headroom(again)
+        else:
+            size.check_headroom(again)
+
+
+@pytest.mark.parametrize("margins", [(0.030, 0.002, 0.020), (0.020, 0.002, 0.030), (0.002, 0.030, 0.020)])
+def test_worst_margin_in_any_order(margins):
+    rows = [row(margin, device=f"M{index}") for index, margin in enumerate(margins)]
+    assert size.worst(rows).margin == 0.002
+    assert size.worst(rows).device == f"M{margins.index(0.002)}"
+
+
+def test_no_rows_fail():
+    with pytest.raises(size.SizingError):
+        size.worst([])
+
+
+# the 50 mV CM error
+
+def test_cm_error_one_millivolt_over_fails():
+    with pytest.raises(size.SizingError, match="51.0 mV from VCM at ss_cold 1.6 V"):
+        size.check_cm({("tt", 1.8): 0.030, ("ss_cold", 1.6): 0.051})
+
+
+def test_cm_error_one_millivolt_under_passes():
+    size.check_cm({("tt", 1.8): 0.030, ("ss_cold", 1.6): 0.049})
+
+
+def test_cm_error_of_either_sign_counts():
+    with pytest.raises(size.SizingError):
+        size.check_cm({("tt", 1.8): -0.051})
+
+
+def test_no_cm_figures_fail():
+    with pytest.raises(size.SizingError):
+        size.check_cm({})
+
+
+def test_the_design_meets_both_checks(sized):
+    _, _, rows, errors = sized
+    size.check_headroom(rows)
+    size.check_cm(errors)
+    assert set(errors) == {(corner, vdd) for corner in size.ALL_CORNERS for vdd in size.SUPPLIES}
+
+
+# the CM loop against a hand calculation
+
+def test_cm_loop_gain_by_hand(sized):
+    design, points, _, _ = sized
+    point = points[("tt", 1.8)]
+    figures = point.figures
+    # split pair: i = gm v / (2 + (gm + gmb) R) into the VCM-side drain, both pairs into the
+    # diode, copied into each top by the finger ratio of top to diode
+    gm, gmb, resistance = figures["gm_sense"], figures["gmb_sense"], figures["resistance"]
+    pair = gm / (2 + (gm + gmb) * resistance)
+    ratio = design["MTOPP"].fingers / design["MDIO"].fingers
+    hand = 2 * pair * ratio
+    print(f"CM loop at tt, 1.8 V: {size.cm_loop_gain(point) * 1e6:.3f} uA/V by the script, "
+          f"{hand * 1e6:.3f} uA/V by hand (Gm {pair * 1e9:.1f} nS, ratio {ratio:g})")
+    assert size.cm_loop_gain(point) == pytest.approx(hand, rel=0.05)
+    # and without the body effect, within the share that gmb takes
+    plain = 2 * ratio / (resistance + 2 / gm)
+    assert size.cm_loop_gain(point) == pytest.approx(plain, rel=0.25)
+
+
+# instances of at most 100 um
+
+@pytest.mark.parametrize("width, fingers, instances", [(5, 50, (10, 5)), (5, 21, (7, 3)), (2, 160, (40, 4)),
+                                                        (2, 50, (50, 1)), (5, 29, (1, 29)), (20, 5, (5, 1))])
+def test_instances_hold_at_most_100_um(width, fingers, instances):
+    part = size.Part("M", "test", "nfet_01v8", 1.0, fingers, "D", "G", "S", "B", width=width)
+    assert part.instances() == instances
+    nf, count = part.instances()
+    assert nf * count == fingers and nf * width <= size.MAX_INSTANCE_WIDTH
+
+
+def test_a_finger_wider_than_an_instance_is_refused():
+    part = size.Part("M", "test", "nfet_01v8", 1.0, 1, "D", "G", "S", "B", width=101)
+    with pytest.raises(size.SizingError):
+        part.instances()
+
+
+def test_every_instance_of_the_design_holds_at_most_100_um(sized):
+    design = sized[0]
+    for part in design.parts.values():
+        nf, count = part.instances()
+        assert nf * part.width <= 100 and nf * count == part.fingers
+
+
+# the design as the architecture asks
+
+def test_input_pair_is_lvt_with_its_well_on_its_source(sized):
+    design = sized[0]
+    for name in ("MINP", "MINN"):
+        part = design[name]
+        assert part.model == "pfet_01v8_lvt" and part.length >= 0.35 and part.body == part.source == "TAIL"
+
+
+def test_tops_are_copied_from_the_diode_with_a_ratio_above_one(sized):
+    design = sized[0]
+    assert design["MTOPP"].fingers > design["MDIO"].fingers
+    assert design["MTOPP"].length == design["MDIO"].length
+    assert design["MFIX"].gate == "VBP" and design["MFIX"].drain == design["MDIO"].drain == "CMFB"
+
+
+def test_current_budget_is_the_sum_of_its_branches(sized):
+    design, points, _, _ = sized
+    rows, total = size.current_budget(design, points[("tt", 1.8)])
+    assert total == pytest.approx(sum(value for _, value in rows))
+    assert 10e-6 < total < 12e-6
+
+
+def test_noise_budget_sums_in_power(sized):
+    design, points, _, _ = sized
+    rows, attenuation, _, _ = size.noise_budget(design, points[("tt", 1.8)])
+    total = size.total_noise(rows, attenuation)
+    assert total == pytest.approx(math.sqrt(sum(power for _, power, _ in rows)) * attenuation)
+    assert total > max(math.sqrt(power) for _, power, _ in rows)
+
+
+def test_nef_by_hand():
+    # 4 uVrms, 10 uA, 300 K, 9.8 kHz
+    thermal_voltage = 1.380649e-23 * 300 / 1.602176634e-19
+    hand = 4e-6 * math.sqrt(2 * 10e-6 / (math.pi * thermal_voltage * 4 * 1.380649e-23 * 300 * 9.8e3))
+    assert size.nef(4e-6, 10e-6, 300) == pytest.approx(hand)
+    assert 4 < hand < 6
+
+
+# tables
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(size.TableError, match="no table"):
+        size.size(size.TARGETS, tmp_path)
+
+
+def test_committed_sizes_are_what_the_script_writes(sized):
+    design, points, rows, errors = sized
+    nominal = points[("tt", 1.8)]
+    _, total = size.current_budget(design, nominal)
+    noise_rows, attenuation, _, _ = size.noise_budget(design, nominal)
+    text = size.sizes_text(design, nominal, None, total, size.total_noise(noise_rows, attenuation))
+    assert (ROOT / "design" / "ota_fc" / "sizes.toml").read_text() == text
+    assert text.splitlines()[0].startswith("# Generated by design/ota_fc/size.py")
