@@ -251,3 +251,44 @@ def test_garbled_wrdata_fails(tmp_path, text, words):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(sweep.SweepError, match="not written"):
         sweep.read_columns(tmp_path / "dc0.txt", ["i(vd0)"])
+
+
+# noise and VDSsat against ngspice
+
+def direct_noise(folder, device, width, length, vgs, vds, vsb, frequencies):
+    """Drain current noise density (A^2/Hz) of one device at each frequency, and its vdsat,
+    by a plain ngspice noise analysis with the drain current read through a 1 ohm CCVS."""
+    need("ngspice")
+    polarity = sweep.DEVICES[device][0]
+    library = kit_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    lines = [f"* noise of one {device}", f".lib {library} tt", ".temp 27",
+             f"vg g 0 {polarity * vgs} ac 1", f"vd d 0 {polarity * vds}", f"vb b 0 {-polarity * vsb}",
+             "vsense d dx 0", f"xm1 dx g 0 b sky130_fd_pr__{device} W={width} L={length} nf=1",
+             "hsense out 0 vsense 1", ".control", "op",
+             f"echo vdsat = $&@m.xm1.msky130_fd_pr__{device}[vdsat]"]
+    for frequency in frequencies:
+        lines += [f"noise v(out) vg lin 1 {frequency} {frequency}", "setplot noise1",
+                  "let density = onoise_spectrum", "print density", "destroy all"]
+    lines += [".endc", ".end", ""]
+    (folder / "noise.sp").write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=120)
+    densities = [float(value) ** 2 for value in re.findall(r"^density = (\S+)$", result.stdout, re.MULTILINE)]
+    vdsat = re.search(r"^vdsat = (\S+)$", result.stdout, re.MULTILINE)
+    assert len(densities) == len(frequencies) and vdsat, result.stdout[-2000:]
+    return densities, abs(float(vdsat.group(1)))
+
+
+@pytest.mark.parametrize("device, length, vgs, vds", [("pfet_01v8_lvt", 1.0, 0.35, 0.8),
+                                                      ("nfet_01v8", 20.0, 0.65, 0.3)])
+def test_noise_and_vdsat_match_ngspice(tmp_path, device, length, vgs, vds):
+    table = Device(device, "tt", TABLES)
+    frequencies = (1e3, 1e8)
+    (middle, high), vdsat = direct_noise(tmp_path, device, table.width, length, vgs, vds, 0.0, frequencies)
+    thermal, flicker, exponent = table.noise_at(length, vgs, vds, 0.0, 1)
+    print(f"{device} L {length} VGS {vgs}: thermal {thermal:.4g} table, {high:.4g} ngspice at 100 MHz; "
+          f"at 1 kHz {thermal + flicker / 1e3 ** exponent:.4g} table, {middle:.4g} ngspice")
+    assert thermal == pytest.approx(high, rel=0.02)
+    # the power law through 200 Hz and 10 kHz, read at 1 kHz
+    assert thermal + flicker / 1e3 ** exponent == pytest.approx(middle, rel=0.05)
+    assert table.look("VDSAT", length, vgs, vds, 0.0) == pytest.approx(vdsat, rel=0.02)

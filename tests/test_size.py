@@ -36,17 +36,18 @@ def test_one_millivolt_over_passes():
 
 def test_the_design_one_millivolt_either_side_of_its_worst_margin(sized, monkeypatch):
     design, points, rows, _ = sized
-    least = size.worst(rows)
-    assert least.row != "output range, low end" and least.row != "output range, high end"
+    # the output range rows hold against 0.3 and 1.3 V, not against the 50 mV
+    least = size.worst([row for row in rows if not row.row.startswith("output range")])
     base = size.MARGIN + least.margin
     for shift, fails in ((0.001, True), (-0.001, False)):
         monkeypatch.setattr(size, "MARGIN", base + shift)
         again = size.headroom_rows(design, points)
         if fails:
             with pytest.raises(size.SizingError, match=f"{least.device} at {least.node}, {least.corner}"):
-                size.check_headroom(again)
+                size.check_headroom([row for row in again if not row.row.startswith("output range")])
         else:
             size.check_headroom(again)
+    assert size.worst(rows).margin > 0
 
 
 @pytest.mark.parametrize("margins", [(0.030, 0.002, 0.020), (0.020, 0.002, 0.030), (0.002, 0.030, 0.020)])

@@ -23,7 +23,9 @@ LOAD = 2e-12              # F on each output
 BAND = (200.0, 10e3)      # Hz
 INPUT_CAP, FEEDBACK_CAP = 20e-12, 0.2e-12   # the 40 dB closed loop of the noise row
 SINK_BIAS_COPY = 0.10     # share of the sink current, review row 8
-RES_HIGH = 920.8 / 800.8  # res high over nominal for the CMFB resistor (doc/crossings.md)
+# the CMFB resistor at the signed-off res corners, over its value in the tables: ss has res
+# high and ff res low (doc/crossings.md), and the tables' libraries hold res nominal
+RES_CORNER = {"ss_cold": 920.8 / 800.8, "ff_hot": 680.7 / 800.8}
 ELECTRON = 1.602176634e-19
 
 # corner of the tables, supply
@@ -38,19 +40,19 @@ TARGETS = {
     "input_current": 2.5e-6,       # each input device
     "top_current": 1.0e-6,         # each top source
     "half_tail_current": 0.5e-6,   # each CMFB half tail
-    "diode_ratio": 8,              # top source over CMFB diode, in units
+    "diode_ratio": 6,              # top source over CMFB diode, in units
     # device, L (um), and gm/ID (S/A) or ("id_w", nA/um) in weak inversion
     "input": ("pfet_01v8_lvt", 1.0, ("id_w", 10.0)),
     "sink": ("nfet_01v8", 20.0, ("id_w", 83.0)),
     "cascode": ("nfet_01v8", 2.0, 18.0),
     "source": ("pfet_01v8", 8.0, ("id_w", 15.6)),   # tail, fixed sources, bias sources
-    "top": ("pfet_01v8", 2.0, ("id_w", 31.0)),      # top sources and the CMFB diodes
+    "top": ("pfet_01v8", 1.0, ("id_w", 31.0)),      # top sources and the CMFB diodes
     "top_cascode": ("pfet_01v8", 1.0, 17.0),
     "sense": ("nfet_01v8_lvt", 0.5, ("id_w", 3.33)),
     "sink_vds": 0.23,              # sink VDS at tt, which sets the VCN diode's length search
     "top_vsd": 0.17,               # top source VSD at tt, set by VCP
     "vcn_length": 20.0,            # VCN diode
-    "vcn_current": 0.875e-6,       # VCN diode
+    "vcn_current": 0.92e-6,        # VCN diode
     "vcp_length": 8.0,             # VCP diode
 }
 
@@ -170,8 +172,8 @@ def size(targets=TARGETS, root="build/gmid"):
     fixed_units = round((2 * unit_n - unit_p) / unit_p)
     design.add(Part("MTAIL", "tail", device, length, tail_units * per_unit, "TAIL", "VBP", "VDD", "VDD"))
     design.add(Part("MBPD", "VBP diode", device, length, bias_units * per_unit, "VBP", "VBP", "VDD", "VDD"))
-    feed_units = round(targets["vcn_current"] / unit_p)
-    design.add(Part("MBNP", "VCN feed", device, length, feed_units * per_unit, "VCN", "VBP", "VDD", "VDD"))
+    feed = round(targets["vcn_current"] / unit_p * per_unit)
+    design.add(Part("MBNP", "VCN feed", device, length, feed, "VCN", "VBP", "VDD", "VDD"))
     design.add(Part("MFIX", "fixed source", device, length, fixed_units * per_unit, "CMFB", "VBP", "VDD", "VDD"))
     design.add(Part("MFIXO", "fixed source, output side", device, length, fixed_units * per_unit,
                     "CMO", "VBP", "VDD", "VDD"))
@@ -367,14 +369,28 @@ def cm_loop_gain(point, resistance=None):
         figures["gm_top"] / figures["gm_diode"]
 
 
+def diode_pole(design, point):
+    """(Hz, F): the pole of the CMFB diode's node, its gm over the gates of both tops and of
+    the diode and the drains on the node."""
+    v = point.nodes
+    corner, vdd = point.corner, point.vdd
+    vsg = vdd - v["CMFB"]
+    top = info(design, design["MTOPP"], corner, vsg, vdd - v["X"])
+    diode_device = info(design, design["MDIO"], corner, vsg, vsg)
+    fixed = info(design, design["MFIX"], corner, vdd - v["VBP"], vsg)
+    sense = info(design, design["MS1B"], corner, vdd / 2 - v["S"], v["CMFB"] - v["S"], v["S"])
+    capacitance = 2 * top["cgg"] + diode_device["cgg"] + diode_device["cdd"] + fixed["cdd"] + 2 * sense["cdd"]
+    return diode_device["gm"] / (2 * math.pi * capacitance), capacitance
+
+
 def cm_error(design, point):
     """Output common mode from VCM (V) at the worst systematic top-current error: the
     corner's own error (which holds the fixed source's and the half tails' copy errors,
     multiplied by the diode-to-top ratio) and the 10% sink-bias copy, in the same sense,
-    with the resistor at its high corner."""
+    with the resistor at the corner's res setting."""
     figures = point.figures
     error = abs(figures["top_error"]) + SINK_BIAS_COPY * point.currents["sink"]
-    return error / cm_loop_gain(point, figures["resistance"] * RES_HIGH)
+    return error / cm_loop_gain(point, figures["resistance"] * RES_CORNER.get(point.corner, 1.0))
 
 
 def split_pair(design, point, out):
@@ -657,8 +673,12 @@ def report(design, points, rows, errors, out=sys.stdout):
     print(f"NEF {nef(noise, total, 300.15):.2f} (tt, 1.8 V, 27 C, {total * 1e6:.2f} uA)", file=out)
     print(f"GBW {nominal.figures['gbw'] / 1e6:.2f} MHz (gm {gm * 1e6:.1f} uS into 2 pF)", file=out)
     loop = cm_loop_gain(nominal)
-    print(f"CM loop: {loop * 1e6:.2f} uA/V, unity gain near {loop / (2 * math.pi * LOAD) / 1e6:.2f} MHz, "
+    unity = loop / (2 * math.pi * LOAD)
+    pole, capacitance = diode_pole(design, nominal)
+    print(f"CM loop: {loop * 1e6:.2f} uA/V, unity gain near {unity / 1e6:.2f} MHz, "
           f"diode ratio gm_top/gm_diode {nominal.figures['gm_top'] / nominal.figures['gm_diode']:.2f}", file=out)
+    print(f"  CMFB node: {capacitance * 1e15:.0f} fF, pole near {pole / 1e6:.2f} MHz, phase margin about "
+          f"{90 - math.degrees(math.atan(unity / pole)):.0f} degrees from these two poles alone", file=out)
 
     print("Output CM from VCM at the worst systematic top-current error", file=out)
     for (corner, vdd), value in sorted(errors.items(), key=lambda item: -abs(item[1]))[:5]:
