@@ -10,6 +10,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from rislay.gmid.sweep import CMFB_RESISTOR
 from rislay.gmid.table import BOLTZMANN, Device, TableError, band_power
 
 HERE = Path(__file__).resolve().parent
@@ -604,6 +605,19 @@ def sizes_text(design, point, budget, total, noise):
                   f's = "{part.source}"',
                   f'b = "{part.body}"',
                   f"current_ua = {part.current * 1e6:.4f}",
+                  ""]
+    model, segment, segments = CMFB_RESISTOR
+    for pair in "12":
+        lines += ["[[resistor]]",
+                  f'name = "RCMFB{pair}"',
+                  'role = "CMFB degeneration"',
+                  f'model = "{model}"',
+                  "w = 0.35",
+                  f"l = {segment:g}",
+                  f"segments = {segments}",
+                  f'ends = ["S{pair}A", "S{pair}B"]',
+                  'b = "VSS"',
+                  f"ohms = {point.figures['resistance']:.0f}",
                   ""]
     return "\n".join(lines)
 

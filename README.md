@@ -412,6 +412,55 @@ because the extracted capacitances do not follow the corner). The value of each 
 resistor runs from 680.7 kohm (ff, 85 C) to 920.8 kohm (ss, -20 C), 15% either side of
 800.8 kohm at tt, and barely moves with temperature.
 
+## gm/ID tables
+
+`make gmid` runs one ngspice sweep for each of `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` and
+`pfet_01v8_lvt` at each of five corners (tt at 27 C, sf and ss at -20 C, ff and fs at
+85 C), each in its own folder under `build/gmid/`, so `make -j` builds them side by side.
+The tables are never committed. On two cores the 20 sweeps take 125 s
+(`taskset -c 0,1 make -j2 gmid` at 65b461a).
+
+Each sweep holds one unit device of every length of the table (from the device's minimum
+to 16 or 20 um) between shared gate, drain and body sources, with a 0 V source in each
+drain. The grid is VGS from 0 to 2 V in 25 mV steps, VDS from 0 to 2 V in 50 mV steps and
+VSB from 0 to 1 V in 0.2 V steps, all magnitudes, so a pfet table reads like an nfet
+table. Every point gives ID, gm, gds, gmb, VDSsat, VT, Cgg and Cdd. A noise analysis at
+200 Hz and 10 kHz on a coarser grid (VGS in 50 mV steps, seven VDS values, VSB 0, 0.4 and
+0.8 V) gives each device's thermal density and the power law of its flicker noise. The
+unit widths are 2 um (`nfet_01v8`, `pfet_01v8`) and 5 um (the lvt devices). Every table
+also carries the value of the OTA's CMFB resistor (eight 13.6 um segments of
+`res_xhigh_po` at 0.35 um) at its corner.
+
+The kit's model cards make BSIM4 print four parameter warnings (`Eta0`, `Pdibl1` and
+`Pdibl2` negative, `A2` above 1) for some bins. Those four are recorded in the table and
+allowed. Any other warning or error stops the sweep.
+
+| Part | Ours or pygmid |
+|---|---|
+| the ngspice decks, the reading of their output, the table files | ours (`rislay/gmid/sweep.py`) |
+| interpolation in L, VGS, VDS and VSB, and ratios such as `STH_GM` | pygmid's `Lookup`, on tables written in its `.pkl` layout |
+| refusing a point off the table's lengths or outside its voltages | ours, before every pygmid call, because `Lookup` extrapolates |
+| log(ID) and log(gm) in the table, which pygmid interpolates almost exactly where the current is exponential | ours |
+| VGS for a current and VGS for a gm/ID | ours, from one pygmid call along the VGS axis |
+| noise of a device of several units, and its integral over a band | ours (`rislay/gmid/table.py`) |
+
+pygmid's own sweep runs Spectre only, so it is not used.
+
+`tests/test_gmid.py` holds the tables to ngspice. One point between the grid lines
+(`pfet_01v8_lvt`, L 1 um, VSG 0.3125 V, VSD 0.625 V, VSB 0.1 V) gives gm/ID 21.286 from
+the table and 21.294 from a direct operating point, and ID/W 4.667 against 4.691 nA/um. The
+test asks for 2%. The thermal noise, the noise at 1 kHz and VDSsat are held to a direct
+`.noise` run in the same way (`.venv/bin/python -m pytest -s tests/test_gmid.py -k ngspice`
+prints them).
+
+## OTA sizes
+
+`design/ota_fc/size.py` sizes every device of the OTA from these tables. It writes
+`design/ota_fc/sizes.toml` and prints the devices, the operating point, the current and
+noise budgets and every headroom row. `make sizes` runs it with `--check`, which fails
+when the committed file differs from what the script writes. The design is described in
+`doc/ota_fc.md`.
+
 ## Generated files
 
 `signoff/primitives.toml`, `benches/pair.sp`, `benches/mirror.sp`, `benches/route.sp` and
