@@ -21,8 +21,9 @@ On a fresh machine with the tools below, from the project's root:
     make test
 
 `make` builds every layout and netlist and runs sign-off. `make test` is the test
-command that CI calls: it builds everything from source, runs pytest with one worker a
-core (pytest-xdist, each worker in its own temporary folders), runs
+command that CI calls: it builds every cell and the gm/ID tables from source, checks the
+committed OTA sizes against the sizing script, runs pytest with one worker a core
+(pytest-xdist, each worker in its own temporary folders), runs
 `signoff run signoff/primitives.toml` whole, prints the time of each stage and prints
 `signoff/pending`. `.ci/run` installs the apt packages and the Python environment
 first, then calls `make test`.
@@ -37,6 +38,7 @@ first, then calls `make test`.
 | KLayout | 0.30.8 (Python module 0.30) | DRC by the kit's deck, reading GDS in Python |
 | ngspice | 45 | benches |
 | Python | 3.11 | the library and its tests |
+| pygmid | 1.2 (from PyPI) | interpolation in the gm/ID tables |
 
 The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 
