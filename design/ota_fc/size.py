@@ -45,7 +45,7 @@ TARGETS = {
     # device, L (um), and gm/ID (S/A) or ("id_w", nA/um) in weak inversion
     "input": ("pfet_01v8_lvt", 1.0, ("id_w", 10.0)),
     "sink": ("nfet_01v8", 20.0, ("id_w", 83.0)),
-    "cascode": ("nfet_01v8", 2.0, 18.0),
+    "cascode": ("nfet_01v8", 1.0, ("id_w", 125.0)),
     "source": ("pfet_01v8", 8.0, ("id_w", 15.6)),   # tail, fixed sources, bias sources
     "top": ("pfet_01v8", 1.0, ("id_w", 31.0)),      # top sources and the CMFB diodes
     "top_cascode": ("pfet_01v8", 1.0, 17.0),
@@ -53,7 +53,7 @@ TARGETS = {
     "sink_vds": 0.23,              # sink VDS at tt, which sets the VCN diode's length search
     "top_vsd": 0.17,               # top source VSD at tt, set by VCP
     "vcn_length": 20.0,            # VCN diode
-    "vcn_current": 0.92e-6,        # VCN diode
+    "vcn_current": 0.75e-6,        # VCN diode
     "vcp_length": 8.0,             # VCP diode
 }
 
@@ -142,14 +142,14 @@ def size(targets=TARGETS, root="build/gmid"):
     sink_units = round((targets["input_current"] + targets["top_current"]) / unit_n)
     for side in "PN":
         design.add(Part(f"MSINK{side}", "sink", device, length, sink_units * per_unit,
-                        f"F{side}", "VBN", "VSS", "VSS"))
-    design.add(Part("MREF", "reference sink", device, length, per_unit, "RF", "VBN", "VSS", "VSS"))
+                        f"F{side}", "IREF", "VSS", "VSS"))
+    design.add(Part("MREF", "reference sink", device, length, per_unit, "RF", "IREF", "VSS", "VSS"))
     for pair in "12":
         for side in "AB":
             design.add(Part(f"MHT{pair}{side}", "CMFB half tail", device, length, per_unit,
-                            f"S{pair}{side}", "VBN", "VSS", "VSS"))
+                            f"S{pair}{side}", "IREF", "VSS", "VSS"))
     for name in ("MBP", "MBC"):
-        design.add(Part(f"{name}N", "bias sink", device, length, per_unit, f"{name}X", "VBN", "VSS", "VSS"))
+        design.add(Part(f"{name}N", "bias sink", device, length, per_unit, f"{name}X", "IREF", "VSS", "VSS"))
 
     # cascode family on VCN: one unit carries unit_n
     table, device, length, gm_id = tt("cascode")
@@ -158,7 +158,7 @@ def size(targets=TARGETS, root="build/gmid"):
     for side, out in (("P", "OUTN"), ("N", "OUTP")):
         design.add(Part(f"MCAS{side}", "cascode", device, length, top_units * per_unit,
                         out, "VCN", f"F{side}", "VSS"))
-    design.add(Part("MREFC", "reference cascode", device, length, per_unit, "VBN", "VCN", "RF", "VSS"))
+    design.add(Part("MREFC", "reference cascode", device, length, per_unit, "IREF", "VCN", "RF", "VSS"))
     for name, drain in (("MBP", "VBP"), ("MBC", "VCP")):
         design.add(Part(f"{name}K", "bias cascode", device, length, per_unit, drain, "VCN", f"{name}X", "VSS"))
 
@@ -236,22 +236,40 @@ def size(targets=TARGETS, root="build/gmid"):
 
 
 def balance(design):
-    """Fingers of both fixed sources, so that at tt, 1.8 V the diode's current, copied into
-    the tops, is what the tops must carry: the half tails' and the tops' own copy errors
-    are systematic, and the ratio would multiply them."""
+    """Fingers of the fixed sources and of the tops, so that at tt, 1.8 V the diode's
+    current, copied into the tops, is what the tops must carry. The half tails' and the
+    tops' own copy errors are systematic and the ratio multiplies them, and one finger of
+    either alone is too coarse a step."""
+
+    def error(top, fixed):
+        design["MTOPP"].fingers = design["MTOPN"].fingers = top
+        design["MFIX"].fingers = design["MFIXO"].fingers = fixed
+        return operate(design, "tt", 1.8).figures["top_error"]
+
     best = None
-    nominal = design["MFIX"].fingers
-    for fingers in range(max(1, nominal - 8), nominal + 9):
-        design["MFIX"].fingers = design["MFIXO"].fingers = fingers
+    top_nominal, fixed_nominal = design["MTOPP"].fingers, design["MFIX"].fingers
+    for top in range(max(2, top_nominal - 2), top_nominal + 3):
         try:
-            error = abs(operate(design, "tt", 1.8).figures["top_error"])
+            first, second = error(top, fixed_nominal), error(top, fixed_nominal + 1)
         except SizingError:
             continue
-        if best is None or error < best[0]:
-            best = (error, fingers)
+        if first == second:
+            continue
+        guess = fixed_nominal - first / (second - first)
+        for fixed in {math.floor(guess), math.ceil(guess)}:
+            if not 1 <= fixed <= 3 * fixed_nominal:
+                continue
+            try:
+                found = abs(error(top, fixed))
+            except SizingError:
+                continue
+            if best is None or found < best[0]:
+                best = (found, top, fixed)
     if best is None:
-        raise SizingError("no fixed source size balances the CMFB at tt, 1.8 V")
-    design["MFIX"].fingers = design["MFIXO"].fingers = best[1]
+        raise SizingError("no fixed source and top size balance the CMFB at tt, 1.8 V")
+    _, top, fixed = best
+    design["MTOPP"].fingers = design["MTOPN"].fingers = top
+    design["MFIX"].fingers = design["MFIXO"].fingers = fixed
 
 
 # operating point
