@@ -10,7 +10,7 @@ GMID_DEVICES = nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 GMID_CORNERS = tt sf_cold ss_cold ff_hot fs_hot
 GMID := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)_$(corner)/dc.pkl))
 
-.PHONY: all cells gmid sizes generated proofs signoff test pytest pending timing crossings clean
+.PHONY: all cells gmid sizes netlist picture ota-benches generated proofs signoff test pytest pending timing crossings clean
 .DELETE_ON_ERROR:
 
 all: proofs signoff
@@ -39,9 +39,31 @@ build/gmid/%/dc.pkl: rislay/gmid/sweep.py $(VENV)/installed
 sizes: gmid
 	$(PYTHON) design/ota_fc/size.py --check
 
+# the OTA's LVS reference and its picture, from the committed schematic; xschem needs
+# lvs_netlist or it writes the top level's .subckt as a comment
+export PDK_ROOT ?= /opt/pdk
+XSCHEM = cd xschem && xschem --rcfile xschemrc -q -x --tcl 'set lvs_netlist 1; set undo_type memory'
+
+netlist: build/xschem/ota_fc.spice
+
+build/xschem/ota_fc.spice: xschem/ota_fc.sch xschem/ota_fc.sym xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) -n -s -o $(abspath $(@D)) -N $(@F) ota_fc.sch
+	@grep -q '^\.subckt ota_fc VDD VSS INP INN OUTP OUTN SENSEP SENSEN VCM IREF$$' $@ || \
+		{ echo "$@ holds no .subckt ota_fc with the ten ports"; rm -f $@; exit 1; }
+
+picture: build/xschem/ota_fc.svg
+
+build/xschem/ota_fc.svg: xschem/ota_fc.sch xschem/ota_fc.sym xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM) --svg --plotfile $(abspath $@) ota_fc.sch
+	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
+
 generated: $(VENV)/installed
 	$(RISLAY) config --check
 	$(RISLAY) bench --check
+	$(PYTHON) design/ota_fc/schematic.py --check
+	$(PYTHON) design/ota_fc/benches.py --check
 
 # layout proofs of every cell, read from its GDS and the sweep
 proofs: cells
@@ -50,9 +72,13 @@ proofs: cells
 signoff: generated cells
 	signoff run signoff/primitives.toml
 
-# one worker a core, each in its own temporary folders
+# one worker a core, each in its own temporary folders; the OTA's own ngspice runs are
+# a stage of their own
 pytest: $(VENV)/installed
-	$(PYTHON) -m pytest -q -n $$(nproc)
+	$(PYTHON) -m pytest -q -n $$(nproc) -m "not ota_bench"
+
+ota-benches: $(VENV)/installed netlist
+	$(PYTHON) -m pytest -q -n $$(nproc) -m ota_bench -rA
 
 pending:
 	@echo "signoff/pending:"
@@ -70,7 +96,9 @@ test:
 	$(STAGE) cells $(MAKE) --no-print-directory -j$$(nproc) cells
 	$(STAGE) gmid $(MAKE) --no-print-directory -j$$(nproc) gmid
 	$(STAGE) sizes $(MAKE) --no-print-directory sizes
+	$(STAGE) xschem $(MAKE) --no-print-directory netlist picture
 	$(STAGE) pytest $(MAKE) --no-print-directory pytest
+	$(STAGE) ota-benches $(MAKE) --no-print-directory ota-benches
 	$(STAGE) proofs $(MAKE) --no-print-directory proofs
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	$(STAGE) timing $(MAKE) --no-print-directory timing

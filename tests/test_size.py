@@ -97,28 +97,26 @@ def test_cm_loop_gain_by_hand(sized):
     point = points[("tt", 1.8)]
     figures = point.figures
     # split pair: i = gm v / (2 + (gm + gmb) R) into the VCM-side drain, both pairs into the
-    # diode, copied into each top by the finger ratio of top to diode
+    # diode, copied into each top by gm_top / gm_diode, which in weak inversion is the ratio
+    # of their currents
     gm, gmb, resistance = figures["gm_sense"], figures["gmb_sense"], figures["resistance"]
     pair = gm / (2 + (gm + gmb) * resistance)
-    ratio = design["MTOPP"].fingers / design["MDIO"].fingers
+    ratio = design["MTOPP"].current / design["MDIO"].current
     hand = 2 * pair * ratio
     print(f"CM loop at tt, 1.8 V: {size.cm_loop_gain(point) * 1e6:.3f} uA/V by the script, "
-          f"{hand * 1e6:.3f} uA/V by hand (Gm {pair * 1e9:.1f} nS, ratio {ratio:g})")
+          f"{hand * 1e6:.3f} uA/V by hand (Gm {pair * 1e9:.1f} nS, current ratio {ratio:.3f})")
     assert size.cm_loop_gain(point) == pytest.approx(hand, rel=0.05)
     # and without the body effect, within the share that gmb takes
-    plain = 2 * ratio / (resistance + 2 / gm)
+    plain = 2 * design["MTOPP"].fingers / design["MDIO"].fingers / (resistance + 2 / gm)
     assert size.cm_loop_gain(point) == pytest.approx(plain, rel=0.25)
 
 
 # instances of at most 100 um
 
-@pytest.mark.parametrize("width, fingers, instances", [(5, 50, (10, 5)), (5, 21, (7, 3)), (2, 160, (40, 4)),
-                                                        (2, 50, (50, 1)), (5, 29, (1, 29)), (20, 5, (5, 1))])
-def test_instances_hold_at_most_100_um(width, fingers, instances):
+@pytest.mark.parametrize("width, fingers", [(5, 50), (2, 150), (100, 3)])
+def test_every_finger_is_an_instance_of_its_own(width, fingers):
     part = size.Part("M", "test", "nfet_01v8", 1.0, fingers, "D", "G", "S", "B", width=width)
-    assert part.instances() == instances
-    nf, count = part.instances()
-    assert nf * count == fingers and nf * width <= size.MAX_INSTANCE_WIDTH
+    assert part.instances() == (1, fingers)
 
 
 def test_a_finger_wider_than_an_instance_is_refused():

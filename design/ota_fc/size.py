@@ -79,14 +79,12 @@ class Part:
     current: float = 0.0
 
     def instances(self):
-        """(nf, count): the fingers in equal instances of at most MAX_INSTANCE_WIDTH um."""
-        most = int(MAX_INSTANCE_WIDTH // self.width + 1e-9)
-        if most < 1:
+        """(nf, count): every finger is an instance of its own, the tables' unit device.
+        The kit's models bin a multi-finger instance otherwise than a lone finger of the
+        same width (doc/ota_fc.md), so nf stays 1."""
+        if self.width > MAX_INSTANCE_WIDTH:
             raise SizingError(f"{self.name}: a finger of {self.width} um is wider than one instance may be")
-        count = math.ceil(self.fingers / most)
-        while self.fingers % count:
-            count += 1
-        return self.fingers // count, count
+        return 1, self.fingers
 
 
 @dataclass

@@ -1,0 +1,256 @@
+import importlib.util
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT, kit_root, need
+
+sys.path.insert(0, str(ROOT / "design" / "ota_fc"))
+spec = importlib.util.spec_from_file_location("check", ROOT / "design" / "ota_fc" / "check.py")
+check = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(check)
+
+SCHEMATIC = ROOT / "xschem" / "ota_fc.sch"
+SIZES = check.load_sizes(ROOT / "design" / "ota_fc" / "sizes.toml")
+
+# corner of the kit's library, temperature, supply: the op rows of the architecture
+OP_CORNERS = [("sf", -20, 1.6), ("ss", -20, 1.6), ("ff", 85, 1.98), ("fs", 85, 1.98)]
+STARTUP_CORNERS = [("sf", -20, 1.6), ("ff", 85, 1.98)]
+
+
+def export(folder, schematic=SCHEMATIC):
+    """The xschem LVS export of a copy of schematic named ota_fc.sch, as CI makes it."""
+    need("xschem")
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    shutil.copy(schematic, folder / "ota_fc.sch")
+    shutil.copy(ROOT / "xschem" / "ota_fc.sym", folder / "ota_fc.sym")
+    result = subprocess.run(
+        ["xschem", "--rcfile", str(ROOT / "xschem" / "xschemrc"), "-q", "-x", "--tcl",
+         "set lvs_netlist 1; set undo_type memory", "-n", "-s", "-o", str(folder), "-N", "ota_fc.spice",
+         str(folder / "ota_fc.sch")], cwd=folder, capture_output=True, text=True, timeout=300,
+        env={"HOME": str(home), "PDK_ROOT": str(kit_root()), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    netlist = folder / "ota_fc.spice"
+    assert result.returncode == 0 and netlist.is_file(), result.stdout[-2000:] + result.stderr[-2000:]
+    return netlist.read_text()
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    return export(tmp_path_factory.mktemp("export"))
+
+
+def simulate(folder, netlist_text, deck, corner, temp, vdd, plants=()):
+    """A bench of benches/ in plain ngspice on an export at one corner; returns its log."""
+    need("ngspice")
+    (folder / "ota_fc.spice").write_text(netlist_text)
+    text = (ROOT / "benches" / deck).read_text()
+    for old, new in plants:
+        assert old in text
+        text = text.replace(old, new)
+    library = kit_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    title, body = text.split("\n", 1)
+    header = f".lib {library} {corner}\n.temp {temp}\n.param vdd={vdd}\n.include ota_fc.spice\n"
+    (folder / "run.sp").write_text(f"{title}\n{header}{body}")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+# the export
+
+def test_export_opens_with_the_ten_ports(netlist):
+    lines = [line for line in netlist.splitlines() if line and not line.startswith("*")]
+    assert lines[0] == ".subckt ota_fc VDD VSS INP INN OUTP OUTN SENSEP SENSEN VCM IREF"
+
+
+def test_export_holds_sizes_toml_device_by_device(netlist):
+    assert check.compare(netlist, SIZES) == []
+
+
+def test_committed_schematic_symbol_and_benches_are_what_their_scripts_write():
+    for script in ("schematic.py", "benches.py"):
+        result = subprocess.run([sys.executable, str(ROOT / "design" / "ota_fc" / script), "--check"],
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("case, device, words", [
+    ("ota_fc_sink_length.sch", "MSINKP", "L 19.99, sizes.toml has 20"),
+    ("ota_fc_bulk_moved.sch", "MVCN", "nets VCN VCN VSS VCN (d g s b), sizes.toml has VCN VCN VSS VSS"),
+])
+def test_a_changed_schematic_fails(tmp_path, case, device, words):
+    # each case is the committed schematic with one device changed
+    committed = SCHEMATIC.read_text().splitlines()
+    copy = (CASES / case).read_text().splitlines()
+    assert len(copy) == len(committed)
+    assert 1 <= sum(a != b for a, b in zip(committed, copy)) <= 2
+    faults = check.compare(export(tmp_path, CASES / case), SIZES)
+    assert faults and all(fault.startswith(device) for fault in faults)
+    assert any(words in fault for fault in faults)
+
+
+def edited(netlist, old, new, count=1):
+    assert old in netlist
+    return netlist.replace(old, new, count)
+
+
+def test_one_grid_step_in_width_fails(netlist):
+    line = next(line for line in netlist.splitlines() if line.startswith("XMTAIL[7] "))
+    faults = check.compare(edited(netlist, line, line.replace(" W=2 ", " W=2.01 ")), SIZES)
+    assert faults == ["MTAIL[7]: W 2.01, sizes.toml has 2"]
+
+
+def test_a_missing_instance_fails(netlist):
+    line = next(line for line in netlist.splitlines() if line.startswith("XMINN[50] "))
+    faults = check.compare(edited(netlist, line + "\n", ""), SIZES)
+    assert faults == ["MINN: 49 instances, sizes.toml has 50"]
+
+
+def test_an_extra_device_fails(netlist):
+    extra = "XMEXTRA VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 m=1\n.ends"
+    faults = check.compare(edited(netlist, ".ends", extra), SIZES)
+    assert faults == ["MEXTRA: in the export, not in sizes.toml"]
+
+
+def test_a_missing_device_fails(netlist):
+    line = next(line for line in netlist.splitlines() if line.startswith("XMVCN "))
+    assert check.compare(edited(netlist, line + "\n", ""), SIZES) == ["MVCN: in sizes.toml, not in the export"]
+
+
+def test_another_model_fails(netlist):
+    line = next(line for line in netlist.splitlines() if line.startswith("XMVCN "))
+    faults = check.compare(edited(netlist, line, line.replace("nfet_01v8 ", "nfet_01v8_lvt ")), SIZES)
+    assert faults == ["MVCN: model sky130_fd_pr__nfet_01v8_lvt, sizes.toml has sky130_fd_pr__nfet_01v8"]
+
+
+def test_swapped_ports_fail(netlist):
+    faults = check.compare(edited(netlist, "OUTP OUTN SENSEP", "OUTN OUTP SENSEP"), SIZES)
+    assert faults[0].startswith("ports VDD VSS INP INN OUTN OUTP")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "does not open with .subckt"),
+    (".subckt ota_fc VDD\nXM1 a b c d sky130_fd_pr__nfet_01v8 L=x\n.ends\n", "unparsed parameter"),
+    (".subckt ota_fc VDD\nXM1 a b c d L=1\n.ends\n", "no kit model"),
+    (".subckt ota_fc VDD\nXM1 a b c d sky130_fd_pr__nfet_01v8 L=1\n", "no .ends"),
+    (".subckt ota_fc VDD\nR1 a b 1k\n.ends\n", "not an instance of a kit device"),
+    (".subckt ota_fc VDD\nXM1 a b c d sky130_fd_pr__nfet_01v8 L=1\nXM1 a b c d sky130_fd_pr__nfet_01v8 L=1\n"
+     ".ends\n", "appears twice"),
+])
+def test_garbled_export_fails(text, words):
+    with pytest.raises(check.CheckError, match=words):
+        check.compare(text, SIZES)
+
+
+# the operating point
+
+@pytest.mark.ota_bench
+@pytest.mark.parametrize("corner, temp, vdd", OP_CORNERS)
+def test_every_device_is_50_mv_above_vdssat(netlist, tmp_path, corner, temp, vdd):
+    devices, supply = check.parse_op(simulate(tmp_path, netlist, "op.sp", corner, temp, vdd))
+    assert set(devices) == {device["name"] for device in SIZES["device"]}
+    name, (margin, _) = check.least(devices)
+    print(f"op at {corner}, {temp} C, {vdd} V: least margin {margin * 1e3:.1f} mV at {name}, "
+          f"supply {supply:.2f} uA")
+    assert margin >= 0.050, f"{name} is {margin * 1e3:.1f} mV above VDSsat"
+
+
+@pytest.mark.ota_bench
+def test_currents_at_tt_against_the_sizing_script(netlist, tmp_path):
+    devices, supply = check.parse_op(simulate(tmp_path, netlist, "op.sp", "tt", 27, 1.8))
+    predicted = {device["name"]: device["current_ua"] for device in SIZES["device"]}
+    apart = {name: devices[name][1] / predicted[name] - 1 for name in predicted}
+    for name, share in sorted(apart.items(), key=lambda item: -abs(item[1])):
+        if abs(share) > 0.10:
+            print(f"{name}: {devices[name][1]:.4f} uA simulated, {predicted[name]:.4f} uA predicted")
+    print(f"tt, 1.8 V: supply {supply:.3f} uA simulated, {SIZES['summary']['supply_current_ua']:.3f} "
+          f"uA predicted; largest current difference {max(abs(share) for share in apart.values()):.1%}")
+    assert all(abs(share) <= 0.20 for share in apart.values()), apart
+
+
+OP_LOG = """device MA count 2
+     device m.x1.xma[1].msky130
+         id           1e-06
+        vds              0.3
+      vdsat              0.2
+device MB count 1
+         id           -2e-06
+        vds             -0.4
+      vdsat            -0.35
+supply_ua = 11.3
+"""
+
+
+def test_op_log_reading():
+    devices, supply = check.parse_op(OP_LOG)
+    assert devices["MA"] == pytest.approx((0.1, 2.0)) and devices["MB"] == pytest.approx((0.05, 2.0))
+    assert supply == 11.3
+
+
+@pytest.mark.parametrize("text, words", [
+    (OP_LOG.replace("        vds             -0.4\n", ""), "MB: no vds"),
+    (OP_LOG.replace("0.3\n", "x\n", 1), "unparsed number"),
+    (OP_LOG.replace("supply_ua = 11.3\n", ""), "no supply"),
+    (OP_LOG.replace("device MB count 1", "device MA count 1"), "printed twice"),
+    ("", "no device lines"),
+])
+def test_garbled_op_log_fails(text, words):
+    with pytest.raises(check.CheckError, match=words):
+        check.parse_op(text)
+
+
+@pytest.mark.parametrize("margins", [{"a": (0.06, 1), "b": (0.051, 1), "c": (0.07, 1)},
+                                     {"c": (0.051, 1), "b": (0.07, 1), "a": (0.06, 1)}])
+def test_least_margin_in_either_order(margins):
+    name, (margin, _) = check.least(margins)
+    assert margin == 0.051 and margins[name][0] == 0.051
+
+
+# CMFB start-up
+
+def startup(tmp_path, netlist, corner, temp, vdd, start):
+    log = simulate(tmp_path, netlist, "startup.sp", corner, temp, vdd,
+                   plants=[(".param start=0", f".param start={start}")])
+    return check.parse_startup(log)
+
+
+@pytest.mark.ota_bench
+@pytest.mark.parametrize("corner, temp, vdd", STARTUP_CORNERS)
+@pytest.mark.parametrize("rail", ["VDD", "VSS"])
+def test_cmfb_starts_from_either_rail(netlist, tmp_path, corner, temp, vdd, rail):
+    final, settle = startup(tmp_path, netlist, corner, temp, vdd, vdd if rail == "VDD" else 0)
+    print(f"start-up from {rail} at {corner}, {temp} C, {vdd} V: within 50 mV of VCM after {settle:.3f} us, "
+          f"{final:.2f} mV off at 20 us")
+    assert abs(final) <= 50
+
+
+@pytest.mark.ota_bench
+def test_the_bench_sees_the_cm_loop(netlist, tmp_path):
+    # the CMFB diode at half its width moves the settling, so the bench follows the loop
+    diodes = [line for line in netlist.splitlines() if line.startswith("XMDIO[")]
+    assert diodes
+    halved = netlist
+    for line in diodes:
+        halved = halved.replace(line, line.replace(" W=2 ", " W=1 "))
+    for name in ("base", "half"):
+        (tmp_path / name).mkdir()
+    base = startup(tmp_path / "base", netlist, "sf", -20, 1.6, 0)
+    half = startup(tmp_path / "half", halved, "sf", -20, 1.6, 0)
+    print(f"sf, -20 C, 1.6 V from VSS: {base[1]:.3f} us and {base[0]:.2f} mV, with the diode halved "
+          f"{half[1]:.3f} us and {half[0]:.2f} mV")
+    assert abs(half[1] / base[1] - 1) > 0.2 or abs(half[0] - base[0]) > 2
+
+
+@pytest.mark.parametrize("text, words", [
+    ("final_error_mv = 1\n", "0 lines of settle_us"),
+    ("final_error_mv = 1\nsettle_us = 2\nsettle_us = 3\n", "2 lines of settle_us"),
+    ("final_error_mv = x\nsettle_us = 2\n", "unparsed number"),
+])
+def test_garbled_startup_log_fails(text, words):
+    with pytest.raises(check.CheckError, match=words):
+        check.parse_startup(text)

@@ -1,0 +1,3 @@
+# the kit's settings, then the project's own symbols
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
