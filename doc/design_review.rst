@@ -29,8 +29,12 @@ signed off, and row 21 while the matched resistor was built.
      - high
      - SENSEP and SENSEN pins, tied to OUTP and OUTN by every parent and bench. Probes
        in series at the outputs give both loops.
-     - Not built yet: the ``loop`` bench, the halved-diode copy, the CM step and the
-       hand value of the CM unity-gain frequency come with the OTA.
+     - ``benches/startup.sp`` releases both outputs from either rail at sf, -20 C, 1.6 V
+       and ff, 85 C, 1.98 V, and the common mode settles within 50 mV of VCM in 0.53 to
+       3.33 us. With the CMFB diode at half its width the start from VSS at sf takes 1.27
+       against 0.53 us (``make ota-benches``, at e5aef81). Not built yet: the ``loop``
+       bench, the CM step and the hand value of the CM unity-gain frequency, in *OTA
+       signed off on the schematic*.
    * - 2
      - Headroom at the real worst corner. The pfet is slowest in the sf library and the
        shared n-well adds body effect, so the tail had 0.113 V at sf, -20 C, 1.6 V and
@@ -44,8 +48,10 @@ signed off, and row 21 while the matched resistor was built.
        fs, 85 C, 1.98 V, 15.5 mV over the 50 mV, and the least overall is the output range's
        low end at fs, 85 C, 1.6 V, 8.2 mV inside 0.3 V (run at 65b461a,
        ``tests/test_size.py`` holds the 50 mV to 1 mV). The crossings study runs the pair,
-       mirror, resistor and route benches (``doc/crossings.md``). Not built yet: the
-       operating-point bench at sf, -20 C, 1.6 V.
+       mirror, resistor and route benches (``doc/crossings.md``). ``benches/op.sp`` on the
+       xschem export puts every device at least 69.2 mV above VDSsat at sf and ss (-20 C,
+       1.6 V) and ff and fs (85 C, 1.98 V), the least being MBCN at ss
+       (``tests/test_ota_schematic.py``, ``make ota-benches`` at e5aef81).
    * - 3
      - A wildcard pending row such as ``ota:*`` stands until the last item of a design
        passes, so a met row could regress with CI green.
@@ -147,9 +153,10 @@ signed off, and row 21 while the matched resistor was built.
      - Blocks are compared with the netlist exported from their xschem schematic.
        Generated netlists stay for primitives, whose sizes the layout proofs hold to the
        sweep.
-     - Not built yet: the export and the test that holds it to ``sizes.toml`` device by
-       device, in *The OTA schematic in xschem, its operating point at the worst corners
-       and CMFB start-up*. The ``layout_drift`` fault (one sink length changed in the
+     - ``make netlist`` exports ``xschem/ota_fc.sch``, and ``tests/test_ota_schematic.py``
+       holds the export to ``sizes.toml`` device by device. A copy of the schematic with
+       one sink 10 nm shorter (``tests/cases/ota_fc_sink_length.sch``) fails it. The
+       ``layout_drift`` fault (one sink length changed in the
        generator only) must fail LVS and comes with the OTA layout of Release 3.
    * - 13
      - ``gbw_mhz`` was the product of gain and frequency in the 20 dB a decade region.
@@ -170,9 +177,8 @@ signed off, and row 21 while the matched resistor was built.
      - high
      - The export runs with ``--tcl 'set lvs_netlist 1'``, and ``ports`` in
        ``signoff/ota.toml`` follows the order of the port table.
-     - Not built yet: a test that the export begins with ``.subckt ota_fc`` and the ten
-       ports in order, in *The OTA schematic in xschem, its operating point at the worst
-       corners and CMFB start-up*.
+     - ``tests/test_ota_schematic.py`` holds the export's first line to ``.subckt ota_fc``
+       with the ten ports in the port table's order, and fails on two ports swapped.
    * - 15
      - One n-well ring held the whole PMOS half. With the ring at VDD the input pair's
        body is off its source, LVS fails against the schematic and the tail VSD at sf,
@@ -182,9 +188,9 @@ signed off, and row 21 while the matched resistor was built.
      - high
      - The input pair is placed in an n-well of its own, with an n-tap ring on its common
        source and its dummies on that net, spaced from the VDD well.
-     - Not built yet: the op bench at ff and fs, 85 C, 1.98 V with the supply current,
-       and the export test that fails on a moved bulk, in *The OTA schematic in xschem,
-       its operating point at the worst corners and CMFB start-up*. LVS of the layout
+     - ``benches/op.sp`` at ff and fs, 85 C, 1.98 V reads 11.32 and 11.31 uA of supply
+       current with the input pair's bulk on TAIL, and the export test fails on a copy
+       with a bulk moved (``tests/cases/ota_fc_bulk_moved.sch``). LVS of the layout
        against that export, with the pair's bulk on its source, comes with the OTA
        layout of Release 3.
    * - 16

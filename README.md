@@ -22,8 +22,9 @@ On a fresh machine with the tools below, from the project's root:
 
 `make` builds every layout and netlist and runs sign-off. `make test` is the test
 command that CI calls: it builds every cell and the gm/ID tables from source, checks the
-committed OTA sizes against the sizing script, runs pytest with one worker a core
-(pytest-xdist, each worker in its own temporary folders), runs
+committed OTA sizes against the sizing script, exports the OTA schematic and its
+picture, runs pytest with one worker a core (pytest-xdist, each worker in its own
+temporary folders) and then the OTA's own ngspice benches, runs
 `signoff run signoff/primitives.toml` whole, prints the time of each stage and prints
 `signoff/pending`. `.ci/run` installs the apt packages and the Python environment
 first, then calls `make test`.
@@ -462,6 +463,35 @@ prints them).
 noise budgets and every headroom row. `make sizes` runs it with `--check`, which fails
 when the committed file differs from what the script writes. The design is described in
 `doc/ota_fc.md`.
+
+## OTA schematic and benches
+
+`design/ota_fc/schematic.py` draws `xschem/ota_fc.sch` and its symbol `xschem/ota_fc.sym`
+from `design/ota_fc/sizes.toml`, with the kit's xschem device symbols. Every finger is an
+instance of its own, drawn as one xschem instance array for each device, because the
+kit's models bin a multi-finger instance otherwise than the tables' unit device
+(`doc/ota_fc.md`). `make netlist` exports the LVS reference `build/xschem/ota_fc.spice` with
+`xschem -n -s -q --tcl 'set lvs_netlist 1'` and the project's `xschem/xschemrc`, which
+sources the kit's. Without `lvs_netlist` xschem writes the top level's `.subckt` as a
+comment. `make picture` writes the schematic's SVG into `build/xschem/`.
+
+`design/ota_fc/benches.py` writes `benches/op.sp` and `benches/startup.sp`. The op bench
+prints VDS less VDSsat and the drain current of every device (through ngspice's `show`,
+because a vector name cannot hold an instance array's brackets) and the supply current.
+The start-up bench releases both outputs from one rail and prints when the output common
+mode settles within 50 mV of VCM. `design/ota_fc/check.py` reads the export and both logs.
+
+| Test | Holds |
+|---|---|
+| the export's first line | `.subckt ota_fc` with the ten ports in the port table's order |
+| the export against `sizes.toml` | every device's instance count, W, L, nf, model and nets, the resistors' segments and body; the cases `tests/cases/ota_fc_sink_length.sch` (one sink 10 nm shorter) and `tests/cases/ota_fc_bulk_moved.sch` (a bulk moved) must fail |
+| op at sf and ss (-20 C, 1.6 V), ff and fs (85 C, 1.98 V) | every device 50 mV above VDSsat |
+| op at tt, 1.8 V | every drain current within 20% of the sizing script's |
+| start-up at sf (-20 C, 1.6 V) and ff (85 C, 1.98 V) from both rails | the common mode within 50 mV of VCM after 20 us; with the CMFB diode halved the settling changes |
+
+The runs of the whole OTA take a minute or more on two cores, so they are marked
+`ota_bench` and run in their own stage, `make ota-benches`, after the other tests. Both
+generators are checked by `make generated`. The figures are in `doc/ota_fc.md`.
 
 ## Generated files
 
