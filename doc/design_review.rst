@@ -45,8 +45,8 @@ signed off, and row 21 while the matched resistor was built.
        sizing script, matched diodes on the CMFB load and the output-side drains.
      - ``design/ota_fc/size.py`` asserts every headroom row of the plan at its corners from
        the gm/ID tables (``make sizes`` in CI). The least VDSsat margin is the sinks' at
-       fs, 85 C, 1.98 V, 15.5 mV over the 50 mV, and the least overall is the output range's
-       low end at fs, 85 C, 1.6 V, 8.2 mV inside 0.3 V (run at 65b461a,
+       fs, 85 C, 1.98 V, 33.5 mV over the 50 mV, and the least overall is the output range's
+       low end at ff, 85 C, 1.6 V, 12.0 mV inside 0.3 V (run at e5aef81,
        ``tests/test_size.py`` holds the 50 mV to 1 mV). The crossings study runs the pair,
        mirror, resistor and route benches (``doc/crossings.md``). ``benches/op.sp`` on the
        xschem export puts every device at least 69.2 mV above VDSsat at sf and ss (-20 C,
@@ -99,10 +99,10 @@ signed off, and row 21 while the matched resistor was built.
      - high
      - Currents rebalanced to 2.5 uA for each input device with low-gm sinks, and a
        device-by-device noise budget in the sizing script that totals 4.6 uVrms.
-     - ``design/ota_fc/size.py`` prints the budget device by device. It totals 6.17 uVrms
-       at tt, 1.8 V, 27 C and 6.85 uVrms at fs, 85 C, 1.6 V, led by the sinks (4.53), the
-       tops (2.80) and the input pair (2.66), not the plan's 4.6 uVrms, because the kit's
-       ``nfet_01v8`` has a thermal noise factor near 2 at L = 20 um (run at 65b461a). Not
+     - ``design/ota_fc/size.py`` prints the budget device by device. It totals 6.24 uVrms
+       at tt, 1.8 V, 27 C and 6.90 uVrms at fs, 85 C, 1.6 V, led by the sinks (4.59), the
+       tops (2.85) and the input pair (2.66), not the plan's 4.6 uVrms, because the kit's
+       ``nfet_01v8`` has a thermal noise factor near 2 at L = 20 um (run at e5aef81). Not
        built yet: the ``noise`` bench at 45 points and its comparison with the sizing
        script within 20% at tt.
    * - 8
@@ -204,8 +204,8 @@ signed off, and row 21 while the matched resistor was built.
        the worst systematic top-current error.
      - ``design/ota_fc/size.py`` asserts the 50 mV at every corner and supply of its
        tables, with the 10% sink-bias copy and the corner's own copy errors in one sense
-       and the resistor at the corner's res setting. The worst is 44.1 mV at ss, -20 C,
-       1.6 V with a diode ratio of 6 (run at 65b461a). ``tests/test_size.py`` holds the
+       and the resistor at the corner's res setting. The worst is 42.4 mV at ss, -20 C,
+       1.98 V with 17 top fingers on 3 of the diode (run at e5aef81). ``tests/test_size.py`` holds the
        check to 1 mV either side and the CM loop gain to a hand calculation. Not built yet:
        the CMFB range report with the 10% and 20% sink-bias copies, in *Monte Carlo yield
        at 1.6 V and the stretch rows of the OTA*.
@@ -223,7 +223,7 @@ signed off, and row 21 while the matched resistor was built.
        0.5 uA half tails and 0.8 Mohm at tt, 27 C, 1.6 V and finds SA at 0.1994 V against
        the 0.198 V above. ``design/ota_fc/size.py`` solves the split pair of its own sizes
        (W 150 um per half) at OUT = 0.50 V, tt, 1.6 V and asserts the half tail 50 mV above
-       VDSsat. It is 18.0 mV over (run at 65b461a). Not built yet: the op bench, in *The OTA
+       VDSsat. It is 18.7 mV over (run at e5aef81). Not built yet: the op bench, in *The OTA
        schematic in xschem, its operating point at the worst corners and CMFB start-up*,
        and the Monte Carlo swing, in *Monte Carlo yield at 1.6 V and the stretch rows of
        the OTA*.
@@ -234,9 +234,9 @@ signed off, and row 21 while the matched resistor was built.
      - Wider devices are drawn as repeated instances, in xschem too, and the size check
        refuses more than 100 um in one instance.
      - A refused-size case in the size tests (W times nf above 100 um in one generator
-       call). ``design/ota_fc/size.py`` splits every device into equal instances of at most
-       100 um (the tail is three instances of nf 50 at 2 um), and ``tests/test_size.py``
-       holds every instance of the design to it.
+       call). ``design/ota_fc/size.py`` makes every finger an instance of its own, 2 or 5 um wide,
+       because the kit bins a multi-finger instance otherwise than a lone finger, and
+       ``tests/test_size.py`` holds every instance of the design to it.
    * - 19
      - The ``route_shielding`` row (at least 0.90 of the signal's capacitance on the
        shield) does not need the plate under the signal. A copy of route_m3_straight
