@@ -40,6 +40,7 @@ first, then calls `make test`.
 | ngspice | 45 | benches |
 | Python | 3.11 | the library and its tests |
 | pygmid | 1.2 (from PyPI) | interpolation in the gm/ID tables |
+| xschem | 3.4.7 | the OTA schematic, its LVS export and its picture |
 
 The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 
