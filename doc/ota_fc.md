@@ -55,10 +55,13 @@ instance array for each device (MTAIL[1:150] and so on). In the kit's models a f
 multi-finger instance does not carry what a lone finger of the same width carries: at
 L = 8 um and VSG = 1.0 V, `pfet_01v8` with W = 2 um and nf = 1 gives 26.3 nA, and
 W = 30 um with nf = 15 gives 19.3 nA a finger, while W = 4 um with nf = 2 stops with
-"Vsat at current temperature is not positive". No instance is wider than 5 um, well inside
+"Vsat at current temperature is not positive" (one-off `ngspice -b` operating points of a
+diode-connected device at tt, 27 C with the kit's combined library, at e5aef81; the decks
+are not committed). No instance is wider than 5 um, well inside
 the 100 um that finding 18 of the design review allows.
 
-In these models `pfet_01v8` has a threshold near 1.0 V at tt and 1.1 V at sf, -20 C. The
+In these models `pfet_01v8` has a threshold near 1.0 V at tt and 1.1 V at sf, -20 C (VT of
+the gm/ID tables at L = 2 um, `Device.point` at e5aef81). The
 tops and the CMFB diode therefore run in weak inversion at 31 nA/um, so that the node CMFB
 stays high enough for the sensing devices at 1.6 V.
 
