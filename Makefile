@@ -39,18 +39,28 @@ build/gmid/%/dc.pkl: rislay/gmid/sweep.py $(VENV)/installed
 sizes: gmid
 	$(PYTHON) design/ota_fc/size.py --check
 
-# the OTA's LVS reference and its picture, from the committed schematic; xschem needs
-# lvs_netlist or it writes the top level's .subckt as a comment
+# The OTA's netlists and picture, from the committed schematic. xschem needs lvs_netlist
+# or top_is_subckt or it writes the top level's .subckt as a comment. The LVS reference
+# carries W, L and nf only; the simulation netlist adds the junction areas and perimeters
+# of every device, which cost the common-mode loop 5 degrees of phase margin at tt.
 export PDK_ROOT ?= /opt/pdk
 XSCHEM = cd xschem && xschem --rcfile xschemrc -q -x --tcl 'set lvs_netlist 1; set undo_type memory'
+XSCHEM_SIM = cd xschem && xschem --rcfile xschemrc -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
-netlist: build/xschem/ota_fc.spice
+netlist: build/xschem/ota_fc.spice build/xschem/ota_fc_sim.spice
 
 build/xschem/ota_fc.spice: xschem/ota_fc.sch xschem/ota_fc.sym xschem/xschemrc
 	@mkdir -p $(@D)
 	$(XSCHEM) -n -s -o $(abspath $(@D)) -N $(@F) ota_fc.sch
 	@grep -q '^\.subckt ota_fc VDD VSS INP INN OUTP OUTN SENSEP SENSEN VCM IREF$$' $@ || \
 		{ echo "$@ holds no .subckt ota_fc with the ten ports"; rm -f $@; exit 1; }
+
+build/xschem/ota_fc_sim.spice: xschem/ota_fc.sch xschem/ota_fc.sym xschem/xschemrc
+	@mkdir -p $(@D)
+	$(XSCHEM_SIM) -n -s -o $(abspath $(@D)) -N $(@F) ota_fc.sch
+	@grep -q '^\.subckt ota_fc VDD VSS INP INN OUTP OUTN SENSEP SENSEN VCM IREF$$' $@ || \
+		{ echo "$@ holds no .subckt ota_fc with the ten ports"; rm -f $@; exit 1; }
+	@grep -q '^+ pd=.* ps=' $@ || { echo "$@ holds no junction geometry"; rm -f $@; exit 1; }
 
 picture: build/xschem/ota_fc.svg
 
