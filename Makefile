@@ -10,15 +10,15 @@ GMID_DEVICES = nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 GMID_CORNERS = tt sf_cold ss_cold ff_hot fs_hot
 GMID := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)_$(corner)/dc.pkl))
 
-.PHONY: all cells gmid sizes netlist picture ota-benches generated proofs signoff ota-signoff plots test pytest pending timing crossings cmfb-range clean
+.PHONY: all cells gmid sizes netlist picture ota-benches generated proofs signoff ota-signoff plots test pytest pending timing crossings cmfb-range cace crosscheck datasheet clean
 .DELETE_ON_ERROR:
 
 all: proofs signoff ota-signoff
 
-# the project and its test extras, in a Python 3.11 venv
+# the project with its test and CACE extras, in a Python 3.11 venv
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install -q -e '.[test]'
+	$(VENV)/bin/python -m pip install -q -e '.[test,cace]'
 	touch $@
 
 cells: $(BUILT)
@@ -74,6 +74,7 @@ generated: $(VENV)/installed
 	$(RISLAY) bench --check
 	$(PYTHON) design/ota_fc/schematic.py --check
 	$(PYTHON) design/ota_fc/benches.py --check
+	$(PYTHON) cace/testbenches.py --check
 
 # layout proofs of every cell, read from its GDS and the sweep
 proofs: cells
@@ -99,6 +100,20 @@ pytest: $(VENV)/installed
 # a file a worker, so the module fixtures (the export, the tt loop runs) run once
 ota-benches: $(VENV)/installed netlist
 	$(PYTHON) -m pytest -q -n $$(nproc) --dist loadfile -m ota_bench -rA
+
+# CACE on the schematic at the typical point, its runs, netlist and documentation in
+# build/cace/; one run folder at a time, so the crosscheck reads the run just made
+cace: $(VENV)/installed netlist
+	rm -rf build/cace/runs
+	$(VENV)/bin/cace cace/ota_fc.yaml -s schematic -j $$(nproc) --no-progress-bar --no-plot
+
+# every CACE figure against the plain ngspice bench at the same point
+crosscheck: cace
+	$(PYTHON) scripts/crosscheck.py
+
+# doc/ota_fc_datasheet.md from the CACE run and a fresh ota-signoff run, outside CI
+datasheet: cace ota-signoff
+	$(PYTHON) scripts/datasheet.py
 
 pending:
 	@echo "signoff/pending:"
@@ -126,6 +141,7 @@ test:
 	$(STAGE) proofs $(MAKE) --no-print-directory proofs
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	$(STAGE) ota-signoff $(MAKE) --no-print-directory ota-signoff
+	$(STAGE) crosscheck $(MAKE) --no-print-directory crosscheck
 	$(STAGE) timing $(MAKE) --no-print-directory timing
 	@$(MAKE) --no-print-directory pending
 

@@ -21,10 +21,10 @@ cfbp outn inp 200f
 cfbn outp inn 200f
 
 * pseudo-resistor DC path across each feedback capacitor, as in the noise bench
-xpra1 mida mida inp inp sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1
-xpra2 mida mida outn outn sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1
-xprb1 midb midb inn inn sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1
-xprb2 midb midb outp outp sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1
+xpra1 mida mida inp inp sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpra2 mida mida outn outn sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprb1 midb midb inn inn sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprb2 midb midb outp outp sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1

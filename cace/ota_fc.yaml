@@ -152,7 +152,7 @@ parameters:
 
   swing:
     display: Output swing
-    description: Differential output range around balance with at least 60 dB of incremental gain and the output common mode within 50 mV of VCM
+    description: Differential output range around balance with at least 60 dB of incremental gain and the output common mode within 50 mV of VCM, at the low supply of the Monte Carlo row
     spec:
       swing:
         display: Differential swing
@@ -165,6 +165,9 @@ parameters:
         format: ascii
         suffix: .data
         variables: [swing]
+    conditions:
+      vdd:
+        typical: 1.6
 
   rejection:
     display: Rejection, one mismatch sample

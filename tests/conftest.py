@@ -120,16 +120,18 @@ def parse_figures(output, figure):
 
 # the OTA's xschem export and plain ngspice runs of a bench on it
 
-def export(folder, schematic=ROOT / "xschem" / "ota_fc.sch"):
-    """The xschem LVS export of a copy of schematic named ota_fc.sch, as CI makes it."""
+def export(folder, schematic=ROOT / "xschem" / "ota_fc.sch", simulation=False):
+    """The xschem export of a copy of schematic named ota_fc.sch, as CI makes it: the LVS
+    reference, or with simulation the netlist with junction geometry that the benches run."""
     need("xschem")
     home = folder / "home"
     (home / ".xschem").mkdir(parents=True)
     shutil.copy(schematic, folder / "ota_fc.sch")
     shutil.copy(ROOT / "xschem" / "ota_fc.sym", folder / "ota_fc.sym")
+    mode = "set top_is_subckt 1" if simulation else "set lvs_netlist 1"
     result = subprocess.run(
         ["xschem", "--rcfile", str(ROOT / "xschem" / "xschemrc"), "-q", "-x", "--tcl",
-         "set lvs_netlist 1; set undo_type memory", "-n", "-s", "-o", str(folder), "-N", "ota_fc.spice",
+         f"{mode}; set undo_type memory", "-n", "-s", "-o", str(folder), "-N", "ota_fc.spice",
          str(folder / "ota_fc.sch")], cwd=folder, capture_output=True, text=True, timeout=300,
         env={"HOME": str(home), "PDK_ROOT": str(kit_root()), "PATH": "/usr/local/bin:/usr/bin:/bin"})
     netlist = folder / "ota_fc.spice"

@@ -168,7 +168,7 @@ def test_figures_reading():
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    return export(tmp_path_factory.mktemp("export"))
+    return export(tmp_path_factory.mktemp("export"), simulation=True)
 
 
 @pytest.fixture(scope="module")
@@ -245,8 +245,14 @@ def test_cm_step_overshoot_agrees_with_pm_cm(netlist, loop_tt, tmp_path):
 
 @pytest.fixture(scope="module")
 def halved_loop_tt(netlist, tmp_path_factory):
+    # On the netlist with junction geometry the halved copy settles from the outputs alone
+    # on a false point with CMFB at -0.74 V and both outputs at VDD, so the inner nets
+    # start from the operating point of tt, 1.8 V, as in the rejection bench.
     folder = tmp_path_factory.mktemp("halved")
-    return check.figures(simulate(folder, halved_diode(netlist), "loop.sp", "tt", 27, 1.8), LOOP)
+    start = ".nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(pinp)={vdd/2} v(pinn)={vdd/2}"
+    inner = start + "\n.nodeset v(x1.cmfb)=0.89 v(x1.cmo)=0.89 v(x1.tail)=1.2"
+    return check.figures(simulate(folder, halved_diode(netlist), "loop.sp", "tt", 27, 1.8, [(start, inner)]),
+                         LOOP)
 
 
 @pytest.mark.xfail(reason="miss: the halved diode moves pm_cm by 1.7 deg at tt, under the 2 deg first set here",
@@ -319,7 +325,7 @@ def patched_export(folder, patch):
     result = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)],
                             cwd=folder / "tree", capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    return export(folder / "export", folder / "tree" / "xschem" / "ota_fc.sch")
+    return export(folder / "export", folder / "tree" / "xschem" / "ota_fc.sch", simulation=True)
 
 
 def test_mc_fails_the_copy_whose_cmfb_range_is_cut(tmp_path):

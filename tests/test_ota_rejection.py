@@ -143,7 +143,7 @@ def test_numpy_thd_refuses_a_missing_or_garbled_waveform(tmp_path, text, words):
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    return export(tmp_path_factory.mktemp("export"))
+    return export(tmp_path_factory.mktemp("export"), simulation=True)
 
 
 def test_thd_fourier_against_numpy_at_the_low_supply(netlist, tmp_path):
