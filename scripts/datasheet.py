@@ -1,0 +1,194 @@
+"""Writes doc/ota_fc_datasheet.md from the CACE run in build/cace/runs and the values of
+the last `make ota-signoff`; `make datasheet` makes both first."""
+
+import argparse
+import csv
+import math
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from crosscheck import RUNS, CrosscheckError, read_conditions, read_result, run_folder  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "ota.limits.toml"
+VALUES = ROOT / "build" / "signoff" / "ota" / "spec" / "values.csv"
+DOC = ROOT / "doc" / "ota_fc_datasheet.md"
+
+# specification row: CACE parameter, result and its scale to the row's unit; the typical
+# value that CACE measures for the row
+TYPICAL = {
+    "dc_gain": ("open_loop", "gain_db", 1),
+    "gbw": ("open_loop", "gbw", 1e-6),
+    "pm_dm": ("loop_gain", "pm_dm", 1),
+    "pm_cm": ("loop_gain", "pm_cm", 1),
+    "noise": ("noise", "vn", 1e6),
+    "supply_current": ("supply_current", "idd", 1e6),
+    "mc_yield": ("swing", "swing", 1),
+    "cmrr": ("rejection", "cmrr", 1),
+    "psrr": ("rejection", "psrr", 1),
+    "thd": ("distortion", "thd", 100),
+}
+
+
+class DatasheetError(RuntimeError):
+    """An input that the datasheet cannot be written from."""
+
+
+def load_rows(path=LIMITS):
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}")
+    for row in rows:
+        if "name" not in row or ("min" in row) == ("max" in row):
+            raise DatasheetError(f"{path}: a row needs a name and one of min and max: {row}")
+    return rows
+
+
+def load_values(path=VALUES):
+    """{row: [(where, value, unit)]} from signoff's values.csv."""
+    found = {}
+    try:
+        with Path(path).open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+                raise DatasheetError(f"{path}: no row, where, value and unit columns")
+            for line in reader:
+                try:
+                    value = float(line["value"])
+                except (TypeError, ValueError):
+                    raise DatasheetError(f"{path}: unparsed value {line['value']!r} of {line['row']}")
+                if not math.isfinite(value):
+                    raise DatasheetError(f"{path}: {line['row']} at {line['where']} is {line['value']}")
+                found.setdefault(line["row"], []).append((line["where"], value, line["unit"]))
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}; run make ota-signoff")
+    if not found:
+        raise DatasheetError(f"{path}: no values")
+    return found
+
+
+def worst(row, values):
+    """(where, value) furthest toward the row's limit; the first of equal ones."""
+    if not values:
+        raise DatasheetError(f"row {row['name']}: no values")
+    pick = max if "max" in row else min
+    best = pick(value for _, value, _ in values)
+    return next((where, value) for where, value, _ in values if value == best)
+
+
+def meets(row, value):
+    return value <= row["max"] if "max" in row else value >= row["min"]
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    return (f"at most {row['max']:g} {unit}" if "max" in row else f"at least {row['min']:g} {unit}").rstrip()
+
+
+def figure(value):
+    return f"{value:.4g}"
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip() or "unknown"
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes" if changes else "")
+
+
+def point(conditions):
+    text = f"{conditions['corner']}, {conditions['temperature']} C, {conditions['vdd']} V"
+    return text + (f", seed {conditions['seed']}" if "seed" in conditions else "")
+
+
+def specification_table(rows, values, run):
+    lines = ["| Row | Limit | Typical (CACE) | At | Worst (signoff) | At | Range | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        name, unit = row["name"], row.get("unit", "")
+        if name in TYPICAL:
+            parameter, result, scale = TYPICAL[name]
+            typical = f"{figure(read_result(run, parameter, result) * scale)} {unit}".rstrip()
+            typical_at = point(read_conditions(run, parameter))
+            if name == "mc_yield":
+                typical = f"swing {typical} Vpp, nominal sample"
+        else:
+            typical, typical_at = "not measured", ""
+        found = values.get(name, [])
+        if not found:
+            if not row.get("stretch"):
+                raise DatasheetError(f"row {name}: no value in signoff's values")
+            lines.append(f"| {name} | {limit_text(row)} | {typical} | {typical_at} | not measured | | | "
+                         f"open (stretch) |")
+            continue
+        where, value = worst(row, found)
+        numbers = [number for _, number, _ in found]
+        status = "met" if all(meets(row, number) for number in numbers) else "missed"
+        if row.get("stretch"):
+            status += " (stretch)"
+        lines.append(f"| {name} | {limit_text(row)} | {typical} | {typical_at} | {figure(value)} {unit} | {where} | "
+                     f"{figure(min(numbers))} to {figure(max(numbers))}, {len(numbers)} points | {status} |")
+    return "\n".join(lines)
+
+
+def write(rows, values, run, revision):
+    return TEMPLATE.format(run=run.name, commit=revision, table=specification_table(rows, values, run))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="scripts/datasheet.py")
+    parser.add_argument("--runs", default=str(RUNS))
+    parser.add_argument("--values", default=str(VALUES))
+    parser.add_argument("--doc", default=str(DOC))
+    args = parser.parse_args(argv)
+    try:
+        text = write(load_rows(), load_values(args.values), run_folder(args.runs), commit())
+    except (DatasheetError, CrosscheckError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    Path(args.doc).write_text(text)
+    print(f"wrote {args.doc}")
+    return 0
+
+
+TEMPLATE = """\
+Generated by scripts/datasheet.py from CACE run {run} and the values of `make ota-signoff`, both made by `make datasheet` at commit {commit}; edit the script, not this file.
+
+# ota_fc datasheet
+
+The fully differential folded-cascode OTA with continuous-time CMFB, 2 pF on each output,
+on its xschem schematic (the simulation netlist, with junction areas and perimeters).
+Every figure below was made by `make datasheet` at commit {commit}. The typical column is
+CACE's measurement with the testbenches of `cace/templates/` (run {run}); the worst
+column and the range are signoff's, over every corner, supply and temperature of the row
+(`make ota-signoff`, its `spec/values.csv`). `make crosscheck` holds each CACE figure
+to the plain ngspice bench at the same point.
+
+{table}
+
+The Monte Carlo row's typical entry is the differential swing of the nominal sample at
+1.6 V, with the swing defined as in the row. The rejection rows' typical entries are one
+mismatch sample, drawn with seed 7 at tt. The area row waits for the layout.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | inout | supply, 1.6 to 1.98 V |
+| VSS | inout | ground |
+| INP, INN | in | differential input |
+| OUTP, OUTN | out | differential output |
+| SENSEP, SENSEN | in | CMFB sense, tied to OUTP and OUTN |
+| VCM | in | output common-mode reference, VDD/2 |
+| IREF | in | 0.5 uA reference current into the pin |
+"""
+
+
+if __name__ == "__main__":
+    sys.exit(main())
