@@ -97,8 +97,9 @@ pending:
 timing: $(VENV)/installed
 	$(RISLAY) timing
 
-# the crossings study, outside CI; it rewrites doc/crossings.md
-crossings: generated cells
+# the crossings study, outside CI; it rewrites doc/crossings.md, one run a core that
+# this process may use (taskset narrows it)
+crossings: generated cells netlist
 	$(PYTHON) scripts/crossings.py
 
 # the CMFB range copies of the OTA export, outside CI; it rewrites doc/reports/cmfb_range.md
