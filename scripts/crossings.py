@@ -524,8 +524,9 @@ likewise for high. A corner that names neither gets the typical files.
 The pair and mirror rows hold at 1.6, 1.8 and 1.98 V and at -20, 27 and 85 C, the
 resistor row at 1.8 V over the same temperatures, and the route row at tt, 1.8 V, 27 C
 only. The resistor and route benches thus also run here at 1.6 V and at corners that
-their rows do not name. The split-source pairs ({split}) are part of the pair bench and
-get a line of their own, because the OTA's common-mode feedback uses them.
+their rows do not name. The pairs with split sources are part of the pair bench and get
+a line of their own, because the OTA's common-mode feedback uses them:
+{split}.
 
 The pair and the mirror hold no resistor or capacitor device, so the passive corners move
 only models that they do not contain. The split pairs' 0.8 Mohm source resistor is a
@@ -553,12 +554,13 @@ The OTA runs on its xschem export, as in its sign-off. Its `dc_gain` and `gbw` r
 at every combination of 1.6, 1.8 and 1.98 V with -20, 27 and 85 C at each signed-off
 corner, so the new points for these two rows are the two passive corners. The CMFB
 resistors are xhigh-poly devices of the kit, so unlike the primitives the OTA sees the
-resistor corner move there (it holds no kit capacitor). The op bench is judged by no row. It gives the least margin
-VDS - VDSsat (VSD - VSDsat for p devices) over every device of
-`design/ota_fc/sizes.toml`, and the current into VDD, which includes the 0.5 uA
-reference because the bench's IREF source hangs from VDD. The supply row (12 uA) is
-stated at tt, 1.8 V only, so the current is given here for information. The status
-names each missed row and any device below its VDSsat.
+resistor corner move there (it holds no kit capacitor).
+
+The op bench is judged by no row. It gives the least margin VDS - VDSsat (VSD - VSDsat
+for p devices) over every device of `design/ota_fc/sizes.toml`, and the current into
+VDD, which includes the 0.5 uA reference because the bench's IREF source hangs from
+VDD. The supply row (12 uA) is stated at tt, 1.8 V only, so the current is given here
+for information. The status names each missed row and any device below its VDSsat.
 
 {ota}
 
