@@ -401,21 +401,59 @@ than its netlist says, which LVS cannot see because it does not compare resistor
 ## Crossings study
 
 `make crossings` runs the pair, mirror, resistor and route benches on the extracted
-netlists at the crossings of the specification's ranges and writes `doc/crossings.md`.
-It is not part of `make test`. The study configuration `signoff/crossings.toml` includes
-the signed-off one and adds two corners with the passives set against the transistors
-(ss with res and cap low, ff with res and cap high), and those crossings come first. The
-cold and hot ends at 1.6 V follow for each skewed corner, and tt at 1.8 V, 27 C closes
-the table for reference. Each `signoff sim` run is single-threaded in a folder of its own
-under `build/crossings/`, and as many run at once as there are cores
-(`.venv/bin/python scripts/crossings.py -j N` sets another count).
+netlists, and the OTA's `ac` and `op` benches on its xschem export, at the crossings of
+the specification's ranges, and writes `doc/crossings.md`. It is not part of
+`make test`. The study configurations `signoff/crossings.toml` and
+`signoff/ota_crossings.toml` include the signed-off ones and add two corners with the
+passives set against the transistors (ss with res and cap low, ff with res and cap high),
+and those crossings come first. The cold and hot ends at 1.6 V follow for each skewed
+corner, and tt at 1.8 V, 27 C closes the tables for reference. The OTA's configuration
+also lists the op bench, which `signoff/ota.toml` does not run because no row judges it.
 
-In the study at 08f4dc9 (`make crossings`, 28 runs in 58 s on 8 cores) every row is met
-at every crossing. The worst ratio error is 0.0216 % (`res_xhigh_w0p69_r4` at ff, 1.6 V,
-85 C) and the least shield fraction 0.991 (`route_m3_bend`, the same at every crossing,
-because the extracted capacitances do not follow the corner). The value of each CMFB
-resistor runs from 680.7 kohm (ff, 85 C) to 920.8 kohm (ss, -20 C), 15% either side of
-800.8 kohm at tt, and barely moves with temperature.
+The pairs with split sources (`pair_n_min_split`, `pair_nlvt_cmfb` and
+`pair_nlvt_split_2d`) get a line of their own beside the worst of all pairs, since the
+OTA's CMFB is built from them. For the OTA the study gives the gain and GBW against the
+`dc_gain` and `gbw` rows, and from the op bench the device with the least VDS - VDSsat
+and the supply current. Each `signoff sim` run is single-threaded in a folder of its own
+under `build/crossings/`, and as many run at once as the process has cores, so
+`taskset -c 4-7 make crossings` runs four (`scripts/crossings.py -j N` sets another
+count). The study fails when a run voids, when signoff and the study judge a row
+differently, or when the op bench settles on a false operating point, which we take to be
+any device with more than the supply plus 0.1 V across drain and source. The tables are
+still written in the last case.
+
+In the study at a22b533 (`taskset -c 4-7 make crossings`, 42 runs in 116 s, four at a
+time) every primitive row is met at every crossing:
+
+| Bench | Worst | Cell | Crossing |
+|---|---|---|---|
+| pair, all | 5.549 uV | `pair_p_w5_l1_nf5_u4` | sf, 1.6 V, -20 C |
+| pair, split sources | 0.2652 uV | `pair_nlvt_split_2d` | sf, 1.6 V, -20 C |
+| mirror | 0.002451 % | `mirror_n_w5_l8_nf2` | sf, 1.6 V, -20 C |
+| resistor | 0.02159 % | `res_xhigh_w0p69_r4` | ff, 1.6 V, 85 C |
+| route | 0.991 | `route_m3_bend` | every crossing |
+
+The route's figure does not move because the extracted capacitances do not follow the
+corner. Each CMFB resistor runs from 680.7 kohm (ff, 85 C) to 920.8 kohm (ss, -20 C),
+15% either side of 800.8 kohm at tt, and the passive corners swap those ends (680.8 kohm
+with ss transistors, 920.7 kohm with ff).
+
+The OTA meets `dc_gain` and `gbw` at every crossing of the same run. The gain runs from
+72.4 dB (fs, 85 C) to 73.8 dB (tt) and the GBW from 2.92 MHz (fs, 85 C) to 3.45 MHz
+(sf, -20 C). The passive corners give the same gain, GBW and margins as plain ss and ff
+to the digits shown, because the CMFB resistors carry no DC current and the differential
+signal does not pass through them. The least margin is 58.6 mV (`MBCN` at ss, 1.6 V,
+-20 C, with either passive setting), above the 50 mV of the headroom budget, and the
+supply current is 11.24 to 11.25 uA at 1.6 V.
+
+The op run at fs, 1.6 V, 85 C is void, so `make crossings` fails at a22b533. There
+ngspice settles on a false point, with 266.5 uA from the supply, 384 V across `MHT1A`
+and nodes of the CMFB resistor strings hundreds of volts outside the rails. The op bench gives ngspice
+no nodeset, unlike the ac and supply benches, and every op run of the study needs gmin
+stepping (the ss one true gmin stepping after the dynamic kind failed), while every ac
+run converges by Newton alone. The ac run at the same crossing sits at a sound point,
+with the output common mode 0.28 mV from VCM. The point stands as found, with the design
+and the benches unchanged.
 
 ## gm/ID tables
 
