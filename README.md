@@ -448,12 +448,12 @@ supply current is 11.24 to 11.25 uA at 1.6 V.
 
 The op run at fs, 1.6 V, 85 C is void, so `make crossings` fails at a22b533. There
 ngspice settles on a false point, with 266.5 uA from the supply, 384 V across `MHT1A`
-and nodes of the CMFB resistor strings hundreds of volts outside the rails. The op bench gives ngspice
-no nodeset, unlike the ac and supply benches, and every op run of the study needs gmin
-stepping (the ss one true gmin stepping after the dynamic kind failed), while every ac
-run converges by Newton alone. The ac run at the same crossing sits at a sound point,
-with the output common mode 0.28 mV from VCM. The point stands as found, with the design
-and the benches unchanged.
+and nodes of the CMFB resistor strings hundreds of volts outside the rails. The op bench
+gives ngspice no nodeset, unlike the ac and supply benches, and every op run of the
+study needs gmin stepping (the ss one true gmin stepping after the dynamic kind failed),
+while every ac run converges by Newton alone. The ac run at the same crossing sits at a
+sound point, with the output common mode 0.28 mV from VCM. The point stands as found,
+with the design and the benches unchanged.
 
 ## gm/ID tables
 
