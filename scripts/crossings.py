@@ -550,7 +550,8 @@ for pfet too), and the least of each over all mirrors is:
 
 ## OTA
 
-The OTA runs on its xschem export, as in its sign-off. Its `dc_gain` and `gbw` rows hold
+The OTA runs on its xschem simulation netlist, with the junction areas and perimeters of
+every device, as in its sign-off. Its `dc_gain` and `gbw` rows hold
 at every combination of 1.6, 1.8 and 1.98 V with -20, 27 and 85 C at each signed-off
 corner, so the new points for these two rows are the two passive corners. The CMFB
 resistors are xhigh-poly devices of the kit, so unlike the primitives the OTA sees the
@@ -564,12 +565,13 @@ for information. The status names each missed row and any device below its VDSsa
 
 {ota}
 
-The op bench is not in `signoff/ota.toml`, so the study configuration lists it. Unlike
-the ac bench it gives ngspice no nodeset, and the last column but one says how ngspice
-then reached the operating point. A device with more than the supply plus 0.1 V across
-drain and source means that ngspice settled on a false solution, which no circuit fed
-from one supply can reach at DC. Such a crossing is void, its margin is not given, and
-the study fails after writing this file.
+The op bench is not in `signoff/ota.toml`, so the study configuration lists it. It
+starts Newton from the outputs at VCM, as the ac bench does, and the last column but one
+says how ngspice then reached the operating point. Before it had that start, the run at
+fs, 1.6 V, 85 C settled on a false point with the CMFB resistor strings hundreds of volts
+outside the rails. A device with more than the supply plus 0.1 V across drain and source
+means such a false solution, which no circuit fed from one supply can reach at DC. Such a
+crossing is void, its margin is not given, and the study fails after writing this file.
 
 Each run is also held to signoff's own verdict. A run that printed no figures, or failed
 without a missed row, stops the study, as does a row that signoff and the study judge
