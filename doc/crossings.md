@@ -97,7 +97,8 @@ for pfet too), and the least of each over all mirrors is:
 
 ## OTA
 
-The OTA runs on its xschem export, as in its sign-off. Its `dc_gain` and `gbw` rows hold
+The OTA runs on its xschem simulation netlist, with the junction areas and perimeters of
+every device, as in its sign-off. Its `dc_gain` and `gbw` rows hold
 at every combination of 1.6, 1.8 and 1.98 V with -20, 27 and 85 C at each signed-off
 corner, so the new points for these two rows are the two passive corners. The CMFB
 resistors are xhigh-poly devices of the kit, so unlike the primitives the OTA sees the
@@ -111,20 +112,21 @@ for information. The status names each missed row and any device below its VDSsa
 
 | Crossing | Corner | Supply | Temperature | Gain (at least 60 dB) | GBW (at least 1.0 MHz) | Least VDS - VDSsat | Device | Supply current | Op point found by | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow transistors, low passives, cold | ss_passives_low | 1.6 V | -20 C | 72.8 dB | 3.38 MHz | 58.6 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
-| fast transistors, high passives, hot, low supply | ff_passives_high | 1.6 V | 85 C | 72.6 dB | 2.96 MHz | 69.1 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
-| slow n, fast p, cold | sf | 1.6 V | -20 C | 73.1 dB | 3.45 MHz | 60.8 mV | MBCN | 11.25 uA | dynamic gmin stepping | met |
-| slow, cold | ss | 1.6 V | -20 C | 72.8 dB | 3.38 MHz | 58.6 mV | MBCN | 11.24 uA | true gmin stepping | met |
-| fast, hot, low supply | ff | 1.6 V | 85 C | 72.6 dB | 2.96 MHz | 69.1 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
-| fast n, slow p, hot, low supply | fs | 1.6 V | 85 C | 72.4 dB | 2.92 MHz | none | none | 266.48 uA | dynamic gmin stepping | void: false operating point, MHT1A at 384 V across drain and source |
-| typical, for reference | tt | 1.8 V | 27 C | 73.8 dB | 3.24 MHz | 65.9 mV | MBCN | 11.25 uA | dynamic gmin stepping | met |
+| slow transistors, low passives, cold | ss_passives_low | 1.6 V | -20 C | 72.8 dB | 3.28 MHz | 58.6 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
+| fast transistors, high passives, hot, low supply | ff_passives_high | 1.6 V | 85 C | 72.6 dB | 2.87 MHz | 69.1 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
+| slow n, fast p, cold | sf | 1.6 V | -20 C | 73.1 dB | 3.35 MHz | 60.8 mV | MBCN | 11.25 uA | Newton | met |
+| slow, cold | ss | 1.6 V | -20 C | 72.8 dB | 3.28 MHz | 58.6 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
+| fast, hot, low supply | ff | 1.6 V | 85 C | 72.6 dB | 2.87 MHz | 69.1 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
+| fast n, slow p, hot, low supply | fs | 1.6 V | 85 C | 72.4 dB | 2.83 MHz | 67.0 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
+| typical, for reference | tt | 1.8 V | 27 C | 73.8 dB | 3.15 MHz | 65.9 mV | MBCN | 11.25 uA | Newton | met |
 
-The op bench is not in `signoff/ota.toml`, so the study configuration lists it. Unlike
-the ac bench it gives ngspice no nodeset, and the last column but one says how ngspice
-then reached the operating point. A device with more than the supply plus 0.1 V across
-drain and source means that ngspice settled on a false solution, which no circuit fed
-from one supply can reach at DC. Such a crossing is void, its margin is not given, and
-the study fails after writing this file.
+The op bench is not in `signoff/ota.toml`, so the study configuration lists it. It
+starts Newton from the outputs at VCM, as the ac bench does, and the last column but one
+says how ngspice then reached the operating point. Before it had that start, the run at
+fs, 1.6 V, 85 C settled on a false point with the CMFB resistor strings hundreds of volts
+outside the rails. A device with more than the supply plus 0.1 V across drain and source
+means such a false solution, which no circuit fed from one supply can reach at DC. Such a
+crossing is void, its margin is not given, and the study fails after writing this file.
 
 Each run is also held to signoff's own verdict. A run that printed no figures, or failed
 without a missed row, stops the study, as does a row that signoff and the study judge
@@ -132,7 +134,7 @@ differently.
 
 ## Runs
 
-The 42 runs were made at commit a22b533 and took 116 s, 4 at a time,
+The 42 runs were made at commit 4545da3 and took 62 s, 8 at a time,
 each `signoff sim` single-threaded in a folder of its own. The primitives run on the
 extracted netlists and the OTA on its schematic:
 
