@@ -25,8 +25,9 @@ command that CI calls: it builds every cell and the gm/ID tables from source, ch
 committed OTA sizes against the sizing script, exports the OTA schematic and its
 picture, runs pytest with one worker a core (pytest-xdist, each worker in its own
 temporary folders) and then the OTA's own ngspice benches, runs
-`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml` whole, prints the
-time of each stage and prints `signoff/pending`. `.ci/run` installs the apt packages and the Python environment
+`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml` whole, runs CACE
+on the OTA and holds every CACE figure to the plain ngspice bench (`make crosscheck`),
+prints the time of each stage and prints `signoff/pending`. `.ci/run` installs the apt packages and the Python environment
 first, then calls `make test`.
 
 ## Tools
@@ -42,6 +43,7 @@ first, then calls `make test`.
 | pygmid | 1.2 (from PyPI) | interpolation in the gm/ID tables |
 | xschem | 3.4.7 | the OTA schematic, its LVS export and its picture |
 | matplotlib | 3.11 (from PyPI) | the OTA's Bode, loop-gain and noise figures |
+| CACE | 2.13.0 (from PyPI, the `[cace]` extra) | the OTA's datasheet, a second measurement of every figure with testbenches of its own |
 
 The process kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 
@@ -422,8 +424,8 @@ differently, or when the op bench settles on a false operating point, which we t
 any device with more than the supply plus 0.1 V across drain and source. The tables are
 still written in the last case.
 
-In the study at a22b533 (`taskset -c 4-7 make crossings`, 42 runs in 116 s, four at a
-time) every primitive row is met at every crossing:
+In the study at 4545da3 (`taskset -c 0-7 make crossings`, 42 runs in 62 s, eight at a
+time) every row is met at every crossing:
 
 | Bench | Worst | Cell | Crossing |
 |---|---|---|---|
@@ -432,28 +434,91 @@ time) every primitive row is met at every crossing:
 | mirror | 0.002451 % | `mirror_n_w5_l8_nf2` | sf, 1.6 V, -20 C |
 | resistor | 0.02159 % | `res_xhigh_w0p69_r4` | ff, 1.6 V, 85 C |
 | route | 0.991 | `route_m3_bend` | every crossing |
+| OTA gain | 72.4 dB | `ota_fc` | fs, 1.6 V, 85 C |
+| OTA GBW | 2.83 MHz | `ota_fc` | fs, 1.6 V, 85 C |
 
 The route's figure does not move because the extracted capacitances do not follow the
 corner. Each CMFB resistor runs from 680.7 kohm (ff, 85 C) to 920.8 kohm (ss, -20 C),
 15% either side of 800.8 kohm at tt, and the passive corners swap those ends (680.8 kohm
-with ss transistors, 920.7 kohm with ff).
+with ss transistors, 920.7 kohm with ff). The OTA's passive corners give the same gain,
+GBW and margins as plain ss and ff to the digits shown, because the CMFB resistors carry
+no DC current and the differential signal does not pass through them. The least margin
+of the op bench is 58.6 mV (`MBCN` at ss, 1.6 V, -20 C, with either passive setting),
+above the 50 mV of the headroom budget, and the supply current is 11.24 to 11.25 uA.
 
-The OTA meets `dc_gain` and `gbw` at every crossing of the same run. The gain runs from
-72.4 dB (fs, 85 C) to 73.8 dB (tt) and the GBW from 2.92 MHz (fs, 85 C) to 3.45 MHz
-(sf, -20 C). The passive corners give the same gain, GBW and margins as plain ss and ff
-to the digits shown, because the CMFB resistors carry no DC current and the differential
-signal does not pass through them. The least margin is 58.6 mV (`MBCN` at ss, 1.6 V,
--20 C, with either passive setting), above the 50 mV of the headroom budget, and the
-supply current is 11.24 to 11.25 uA at 1.6 V.
+The first study of the OTA (a22b533) voided the op run at fs, 1.6 V, 85 C. ngspice had
+settled on a false point with 266.5 uA from the supply, 384 V across `MHT1A` and nodes of
+the CMFB resistor strings hundreds of volts outside the rails, because the op bench
+started Newton from zero. The op bench now starts from the outputs at VCM with 300
+iterations before gmin stepping, as the other benches do, and the run at that crossing
+finds 67.0 mV of least margin and 11.24 uA.
 
-The op run at fs, 1.6 V, 85 C is void, so `make crossings` fails at a22b533. There
-ngspice settles on a false point, with 266.5 uA from the supply, 384 V across `MHT1A`
-and nodes of the CMFB resistor strings hundreds of volts outside the rails. The op bench
-gives ngspice no nodeset, unlike the ac and supply benches, and every op run of the
-study needs gmin stepping (the ss one true gmin stepping after the dynamic kind failed),
-while every ac run converges by Newton alone. The ac run at the same crossing sits at a
-sound point, with the output common mode 0.28 mV from VCM. The point stands as found,
-with the design and the benches unchanged.
+## CACE datasheet and crosscheck
+
+Every figure of the OTA is measured a second time by CACE, with xschem testbenches of
+its own in `cace/templates/`. They are drawn by `cace/testbenches.py` (checked by
+`make generated`) from the DUT symbol, the kit's device symbols and a control block, and
+they are written apart from `benches/` with the same definitions. `cace/ota_fc.yaml` is
+the CACE datasheet. `make cace` runs it on the schematic, with CACE's own xschem netlist
+of `xschem/ota_fc.sch` (the same lines as `build/xschem/ota_fc_sim.spice`), and leaves its
+run, netlist and documentation in `build/cace/`.
+
+| CACE parameter | Testbench | Results | At |
+|---|---|---|---|
+| `open_loop` | open loop, DC closed by 1e12 H from each output to the opposite input, drive through 1 F; `meas` of the 0 dB crossing | `gain_db` at 0.1 Hz, `gbw` in Hz | tt, 27 C, 1.8 V |
+| `loop_gain` | unity-gain feedback, each probe with its load side on the output and its current injected on the pin side | `pm_dm`, `pm_cm` | tt, 27 C, 1.8 V |
+| `noise` | the 40 dB capacitive loop; the input-referred density squared summed by trapezoids over 981 points | `vn` in V | tt, 27 C, 1.8 V |
+| `supply_current` | unity-gain feedback, IREF from its own rail | `idd` in A | tt, 27 C, 1.8 V |
+| `swing` | unity-gain feedback with the drive in series, each side ramped out from balance in a transient of its own | `swing` | tt, 27 C, 1.6 V |
+| `rejection` | open loop as `open_loop`, the mismatch sample of seed 7 (`tt_mm`) | `cmrr`, `psrr` in dB | tt, 27 C, 1.8 V |
+| `distortion` | the 40 dB loop at 1 Vpp, 1 kHz, `fourier` | `thd` as a fraction | tt, 27 C, 1.8 V |
+
+CACE takes results in base units and scales its limits by the unit, so the testbenches
+write Hz, V, A and fractions. The swing is compared at 1.6 V, the supply of the Monte
+Carlo row, because at 1.8 V both benches run to the end of their 1.8 Vpp ramp. A DC
+sweep of the drive in 20 mV steps jumped to a second solution with both outputs near
+VDD at about 0.1 V of drive, so the swing testbench ramps in time as `mc.sp` does.
+
+`make crosscheck` runs `scripts/crosscheck.py` after `make cace`. It reads CACE's
+`simulation_summary.csv` and `conditions.yaml` of every parameter, runs each bench of
+`benches/` in plain ngspice at the same corner, temperature, supply and seed on
+`build/xschem/ota_fc_sim.spice`, and holds each pair within 2% for ratios and 0.5 dB or
+2 degrees for logarithmic figures. A ratio is taken against the smaller figure, so the
+order of the two does not matter, and figures of opposite sign never agree. The plain
+runs load the kit's `spinit`, as CACE and signoff do: its `ngbehavior=hsa` draws other
+mismatch samples than ngspice's default for the same seed, which moved the CMRR of seed
+7 from 104.6 to 95.2 dB. The crosscheck fails when CACE made no run, more than one, or
+simulated another netlist, when a result is missing or unparsed, and when any pair
+disagrees. It is a stage of `make test`. `tests/test_crosscheck.py` holds the tolerances
+just inside and just outside in both orders and the failures on missing or garbled CACE
+results, with a CACE run in `tests/fixtures/cace_run/`.
+
+In run X1 of `doc/ota_fc.md` (`make crosscheck`) every pair agrees:
+
+| CACE | ngspice bench | CACE figure | Bench figure | Difference |
+|---|---|---|---|---|
+| `open_loop.gain_db` | `ac.gain_db` | 73.823 dB | 73.822 dB | 0.001 dB |
+| `open_loop.gbw` | `ac.gbw_mhz` | 3.146 MHz | 3.1457 MHz | 0.011% |
+| `loop_gain.pm_dm` | `loop.pm_dm_deg` | 62.139 deg | 62.131 deg | 0.008 deg |
+| `loop_gain.pm_cm` | `loop.pm_cm_deg` | 56.721 deg | 56.714 deg | 0.007 deg |
+| `noise.vn` | `noise.vn_in_uvrms` | 5.824 uVrms | 5.8254 uVrms | 0.024% |
+| `supply_current.idd` | `supply.idd_ua` | 11.25 uA | 11.253 uA | 0.028% |
+| `swing.swing` | `mc.swing_vpp` | 1.560 Vpp | 1.5595 Vpp | 0.030% |
+| `rejection.cmrr` | `rejection.cmrr_db` | 104.61 dB | 104.61 dB | 0 dB |
+| `rejection.psrr` | `rejection.psrr_db` | 93.543 dB | 93.543 dB | 0.0004 dB |
+| `distortion.thd` | `thd.thd_pct` | 0.009558% | 0.009559% | 0.011% |
+
+CACE's summary rounds to four digits, which is most of each difference. The crosscheck
+first failed on three pairs. The CMRR and PSRR differed by 9.4 and 4.7 dB because the
+plain runs had no `spinit`, and the THD by 2.35% because the bench's pseudo-resistors had
+no junction geometry while xschem's symbol gives them some. The plain runs now load the
+`spinit`, and `noise.sp` and `thd.sp` give each pseudo-resistor the geometry of the
+symbol.
+
+`make datasheet` runs `make cace` and `make ota-signoff` and writes
+`doc/ota_fc_datasheet.md` with `scripts/datasheet.py`: CACE's figure at the typical point
+beside signoff's worst point and range for every row, with the CACE run and the commit
+in its first line. It is not part of `make test`, because it rewrites a committed file.
 
 ## gm/ID tables
 
@@ -510,10 +575,14 @@ when the committed file differs from what the script writes. The design is descr
 from `design/ota_fc/sizes.toml`, with the kit's xschem device symbols. Every finger is an
 instance of its own, drawn as one xschem instance array for each device, because the
 kit's models bin a multi-finger instance otherwise than the tables' unit device
-(`doc/ota_fc.md`). `make netlist` exports the LVS reference `build/xschem/ota_fc.spice` with
-`xschem -n -s -q --tcl 'set lvs_netlist 1'` and the project's `xschem/xschemrc`, which
-sources the kit's. Without `lvs_netlist` xschem writes the top level's `.subckt` as a
-comment. `make picture` writes the schematic's SVG into `build/xschem/`.
+(`doc/ota_fc.md`). `make netlist` exports two netlists with the project's
+`xschem/xschemrc`, which sources the kit's. The LVS reference `build/xschem/ota_fc.spice`
+(`--tcl 'set lvs_netlist 1'`) carries W, L and nf only. The simulation netlist
+`build/xschem/ota_fc_sim.spice` (`--tcl 'set top_is_subckt 1'`) adds the drain and source
+areas and perimeters that the kit's symbols compute, so the junction capacitances are in,
+and it is the one that signoff and the benches simulate. Without one of the two settings
+xschem writes the top level's `.subckt` as a comment. `make picture` writes the
+schematic's SVG into `build/xschem/`.
 
 `design/ota_fc/benches.py` writes `benches/op.sp` and `benches/startup.sp`. The op bench
 prints VDS less VDSsat and the drain current of every device (through ngspice's `show`,
@@ -536,8 +605,10 @@ generators are checked by `make generated`. The figures are in `doc/ota_fc.md`.
 ## OTA sign-off on the schematic
 
 `signoff/ota.toml` includes the locked specification `signoff/ota.limits.toml` and holds
-the cell `ota_fc` with no layout yet (`layout = ""`) and the xschem export as its
-schematic, with the ports in the port table's order. Until the layout exists, signoff
+the cell `ota_fc` with no layout yet (`layout = ""`) and the xschem simulation netlist as
+its schematic, with the ports in the port table's order. Until 2219f8e the schematic was
+the LVS export, which has no junction geometry, and that made the common-mode phase
+margin look 5 degrees better than it is (`doc/ota_fc.md`). Until the layout exists, signoff
 judges each row's `ROW/schematic` item on the export, and the row itself stays open in
 `signoff/pending` as "not built yet: the OTA layout". `make ota-signoff` runs it. The
 benches are plain ngspice decks in `benches/`:
@@ -546,7 +617,7 @@ benches are plain ngspice decks in `benches/`:
 |---|---|---|
 | `ac.sp` | open loop, DC point held by unity-gain feedback through 1 Tohm, drive through 1 F on each input, 0.1 Hz to 1 GHz at 20 points a decade | `gain_db` at 0.1 Hz; `gbw_mhz`, the first fall of the differential gain through 0 dB, interpolated in log frequency, 0 where the gain never gets there; for information the phase there, the product \|A\| f where the gain falls through 20 dB, and the output CM error |
 | `loop.sp` | unity-gain differential feedback; a voltage probe and a current probe in series with each output pin, ahead of the load, the feedback and SENSEP and SENSEN | `pm_dm_deg` with the probes driven in antiphase, `pm_cm_deg` in phase, each where its loop gain first falls through 1 (0 where it never does); the unity-gain frequencies and DC loop gains |
-| `noise.sp` | 40 dB capacitive loop, 20 pF in and 200 fF back on each side, a pseudo-resistor of two diode-connected `pfet_01v8` across each feedback capacitor | `vn_in_uvrms`, ngspice's integrated input-referred noise from 200 Hz to 10 kHz on a linear grid; `benches/noise_summary.py` writes the device-by-device summary into the run's `post.log` |
+| `noise.sp` | 40 dB capacitive loop, 20 pF in and 200 fF back on each side, a pseudo-resistor of two diode-connected `pfet_01v8` (1 um by 1 um, with the junction geometry of the kit's symbol) across each feedback capacitor | `vn_in_uvrms`, ngspice's integrated input-referred noise from 200 Hz to 10 kHz on a linear grid; `benches/noise_summary.py` writes the device-by-device summary into the run's `post.log` |
 | `supply.sp` | unity-gain differential feedback, IREF fed from a rail of its own | `idd_ua`, the current into VDD plus the current of the IREF rail |
 | `mc.sp` | unity-gain differential feedback with the drive vd in series with the feedback, 40 mismatch samples at tt, 27 C, 1.6 V | `offset_mv` and `cm_error_mv` at vd = 0; `swing_vpp` from a slow ramp of vd to +0.9 and -0.9 V, walked out from balance until a 20 mV step has under 60 dB of incremental gain (output step over pin step) or puts the output CM more than 50 mV from VCM; the CM at both swing ends; `pass` = 1 when the offset is within 5 mV, the CM error within 50 mV and the swing at least 1.0 Vpp |
 | `rejection.sp` | open loop held as in `ac.sp`, 40 mismatch samples at tt, 1.8 V, 27 C; a differential drive, a common-mode drive and a ripple in series with VDD, one after another | `cmrr_db` at 60 Hz and `psrr_db` at 1 kHz, each against the differential gain at its frequency (stretch rows) |
