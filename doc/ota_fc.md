@@ -283,29 +283,43 @@ leaves 3.9 mV to the limit (run Z1).
 
 ## Sign-off on the schematic
 
-`signoff run signoff/ota.toml` holds the xschem export to binding rows 1 to 5 of the
-specification at every point of its corners, -20, 27 and 85 C and 1.6, 1.8 and 1.98 V
-(45 points, the supply row at tt, 1.8 V only). The benches are described in the README.
-Every `/schematic` item passes. The rows themselves stay open until the layout exists,
-and the verdict is SIGNOFF OPEN (run R1):
+`signoff run signoff/ota.toml` holds the xschem simulation netlist to binding rows 1 to 5
+of the specification at every point of its corners, -20, 27 and 85 C and 1.6, 1.8 and
+1.98 V (45 points, the supply row at tt, 1.8 V only), and row 6 at tt, 1.6 V over 40
+mismatch samples. The benches are described in the README. Every `/schematic` item
+passes. The rows themselves stay open until the layout exists, and the verdict is
+SIGNOFF OPEN (run R4):
 
 | Row | Limit | Worst | At | Range over the points |
 |---|---|---|---|---|
 | dc_gain | at least 60 dB | 72.04 dB | fs, -20 C, 1.6 V | 72.04 to 74.95 dB |
-| gbw | at least 1 MHz | 2.918 MHz | fs, 85 C, 1.6 V | 2.918 to 3.504 MHz |
-| pm_dm | at least 50 deg | 62.74 deg | ss, -20 C, 1.6 V | 62.74 to 65.97 deg |
-| pm_cm | at least 50 deg | 57.65 deg | ff, 85 C, 1.98 V | 57.65 to 67.60 deg |
-| noise | at most 7.0 uVrms | 6.473 uVrms | fs, 85 C, 1.6 V | 5.356 to 6.473 uVrms |
+| gbw | at least 1 MHz | 2.829 MHz | fs, 85 C, 1.6 V | 2.829 to 3.408 MHz |
+| pm_dm | at least 50 deg | 60.41 deg | ss, -20 C, 1.6 V | 60.41 to 63.44 deg |
+| pm_cm | at least 50 deg | 52.47 deg | ff, 85 C, 1.98 V | 52.47 to 63.70 deg |
+| noise | at most 7.0 uVrms | 6.472 uVrms | fs, 85 C, 1.6 V | 5.356 to 6.472 uVrms |
 | supply_current | at most 12 uA | 11.253 uA | tt, 27 C, 1.8 V | |
 | mc_yield | at least 0.95 | 1.0 | tt, 27 C, 1.6 V, 40 samples | |
 
-The thinnest rows are the common-mode phase margin, 7.7 degrees over its limit at the
-fast hot corner, and the noise, 7.5% under its limit at fs, 85 C, 1.6 V. The yield row
-comes from run R3 and is described below with the stretch rows.
+The thinnest row is the common-mode phase margin, 2.5 degrees over its limit at the fast
+hot corner, and then the noise, 7.5% under its limit at fs, 85 C, 1.6 V.
+
+Runs R1 to R3 simulated the LVS export, whose devices carry W, L and nf but no drain and
+source areas or perimeters, so the kit's models saw no junction capacitance. CACE's own
+xschem netlist carries them, and its first run disagreed with the signoff benches by
+5.4 degrees on `pm_cm` and 2.9% on GBW at tt. On the simulation netlist the worst
+`pm_cm` fell from 57.65 to 52.47 degrees, `pm_dm` from 62.74 to 60.41 degrees and GBW
+from 2.918 to 2.829 MHz (R1 against R4), while the gain, the noise and the current barely
+moved. The drain junctions of the folding node and the outputs add poles to the
+common-mode loop, whose unity-gain frequency at tt fell only 6% (0.623 to 0.587 MHz), so
+the margin went on phase. signoff and every bench now simulate
+`build/xschem/ota_fc_sim.spice`, and the LVS export is kept for LVS.
 
 The fault `tail_shrunk` draws the tail at an eighth of its width. It is caught by
-`spec:gbw/schematic` with 0.486 MHz at fs, 85 C, 1.6 V, and all 45 points fall between
-0.486 and 0.644 MHz, so the run gives a figure everywhere and is never voided (run R1).
+`spec:gbw/schematic` with 0.486 MHz at fs, 85 C, 1.6 V on the LVS export, and all 45
+points fall between 0.486 and 0.644 MHz, so the run gives a figure everywhere and is
+never voided (run R1). On the simulation netlist it is caught as well (run R4), with
+0 MHz at fs, 27 C, 1.98 V, where the starved copy settles with its outputs near ground
+(output CM 984 mV low, gain -16.7 dB), and 0.484 to 0.642 MHz at the other points.
 The output CM of that copy sits 258 mV low at tt, 1.8 V, where its GBW is 0.566 MHz and
 its gain 49.5 dB (run R2), because the CMFB cannot lift the top sources to the current
 that the starved input pair leaves to the cascodes.
@@ -322,25 +336,34 @@ range.
 
 ## Checks against hand values and second simulations
 
-`tests/test_ota_benches.py` at tt, 1.8 V, 27 C, in plain ngspice on the export (run B1):
+`tests/test_ota_benches.py` at tt, 1.8 V, 27 C, in plain ngspice on the simulation
+netlist (run B4; run B1 gave the figures in brackets on the LVS export):
 
 | Check | Bench figure | Second figure | Tolerance |
 |---|---|---|---|
-| GBW, 0 dB crossing against \|A\| f at 20 dB | 3.239 MHz | 3.695 MHz | 15% |
-| CM unity-gain frequency against 2 g0 (gm_top / G_CMFB) / (2 pi 2 pF) | 0.623 MHz | 0.816 MHz | 30% |
-| CM step overshoot against the two-pole overshoot of `pm_cm` (62.13 deg) | 7.04% | 6.98% | 3 points |
-| noise against the budget of `size.py` | 5.826 uVrms | 5.660 uVrms | 20% |
-| `pm_cm` with the CMFB diode at half its width | 62.13 deg | 60.43 deg | must move |
+| GBW, 0 dB crossing against \|A\| f at 20 dB | 3.146 MHz (3.239) | 3.681 MHz (3.695) | 15% |
+| CM unity-gain frequency against 2 g0 (gm_top / G_CMFB) / (2 pi 2 pF) | 0.587 MHz (0.623) | 0.816 MHz (0.816) | 30% |
+| CM step overshoot against the two-pole overshoot of `pm_cm` | 12.43% (7.04%) | 11.69% at 56.71 deg (6.98% at 62.13 deg) | 3 points |
+| noise against the budget of `size.py` | 5.825 uVrms (5.826) | 5.660 uVrms | 20% |
+| `pm_cm` with the CMFB diode at half its width | 56.71 deg (62.13) | 54.82 deg (60.43) | must move |
 
-The crossing sits 12% below the product because the gain has 30 degrees of phase beyond
-90 at the crossing, about what one second pole at 1.7 GBW would give, so the condition
-of the plan that the second pole be above 3 GBW does not hold. The folding node's pole is
+Every CACE figure is a second simulation too, with testbenches of its own, and agrees
+with its bench within 0.03% or 0.01 dB and degree (run X1, README).
+
+The crossing sits 14.5% below the product because the gain has 33 degrees of phase
+beyond 90 at the crossing, about what one second pole at 1.54 GBW would give (1.7 GBW
+on the LVS export), so the condition of the plan that the second pole be above 3 GBW
+does not hold, and the 15% test has 0.5% of room left. The folding node's pole is
 the likely one. The differential loop still has 62.7 degrees at its worst, because in
 unity-gain feedback the outputs also carry the input pair's gates. The hand value of the
 CM unity-gain frequency counts 2 pF only, while the measured one sees about 2.6 pF on
-each output (the sensing gates and the cascode drains), which explains most of the 24%.
-With the diode at half its width `pm_cm` moves 1.7 degrees and the CM unity-gain
-frequency 3.7%, while `pm_dm` moves 0.001 degrees. The diode runs in weak inversion and
+each output (the sensing gates and the cascode drains), which explains most of the 28% (24% on the LVS export, 2 points under the test's 30%).
+On the simulation netlist the halved copy settled from the outputs alone on a false
+point, with the CMFB node at -0.74 V and both outputs at VDD, so that test starts the
+inner nets from the operating point of tt, 1.8 V.
+With the diode at half its width `pm_cm` moves 1.9 degrees and the CM unity-gain
+frequency 3.2%, while `pm_dm` moves 0.002 degrees (1.7 degrees, 3.7% and 0.001 degrees
+on the LVS export). The diode runs in weak inversion and
 its current is fixed by the sense current less the fixed source's, so its gm hardly
 changes, and the move is smaller than the 2 degrees first asked of it. That case stays
 in the tests as a listed miss.
@@ -368,17 +391,21 @@ ramp runs at 1 mV/us, slow enough that the loop's lag does not move the pin step
 gain at balance, taken over two steps, reads 73.29 dB against 73.02 dB from the `ac`
 bench at the same point (run B2).
 
-All 40 samples pass, a yield of 1.0 against the 0.95 of row 6 (run R3, read from its 40
-run logs; the sigmas are those that run M1 printed for the same deck and samples):
+All 40 samples pass, a yield of 1.0 against the 0.95 of row 6 (run R4, read from its 40
+run logs, with the population sigma over them; the gain at balance is from run R3 on the
+LVS export):
 
 | Figure | Least | Greatest | Sigma |
 |---|---|---|---|
-| offset | -2.09 mV | 2.31 mV | 1.06 mV |
-| output CM error | -8.24 mV | 7.31 mV | 4.31 mV |
-| swing | 1.440 Vpp | 1.760 Vpp | 0.085 Vpp |
-| output CM at the high end | 41.5 mV | 49.9 mV | 2.56 mV |
-| output CM at the low end | 34.4 mV | 50.0 mV | 2.99 mV |
+| offset | -2.09 mV | 2.31 mV | 1.05 mV |
+| output CM error | -8.24 mV | 7.31 mV | 4.25 mV |
+| swing | 1.440 Vpp | 1.760 Vpp | 0.084 Vpp |
+| output CM at the high end | 41.5 mV | 49.9 mV | 2.53 mV |
+| output CM at the low end | 34.3 mV | 50.0 mV | 2.95 mV |
 | gain at balance | 72.88 dB | 73.57 dB | 0.16 dB |
+
+The junction geometry of the simulation netlist moved none of these by more than a
+rounding digit, because they are DC figures.
 
 Every sample's swing ends on the common mode, not on the gain. The split sensing pairs
 keep the CMFB's gain only so far from balance, and about 0.39 V from VCM on each output
@@ -398,13 +425,13 @@ a 10% and a 20% sink-bias error and with the tail at W/2, W/4 and W/8.
 
 ## Stretch rows
 
-The stretch rows gate nothing and are printed by every run (run R3):
+The stretch rows gate nothing and are printed by every run (run R4):
 
 | Row | Limit | Worst | At | Range |
 |---|---|---|---|---|
-| cmrr at 60 Hz | at least 80 dB | 91.77 dB | tt, 27 C, 1.8 V, sample 13 of 40 | 91.77 to 130.65 dB |
+| cmrr at 60 Hz | at least 80 dB | 91.77 dB | tt, 27 C, 1.8 V, sample 13 of 40 | 91.77 to 130.21 dB |
 | psrr at 1 kHz | at least 70 dB | 84.84 dB | tt, 27 C, 1.8 V, sample 4 of 40 | 84.84 to 121.53 dB |
-| thd at 1 kHz, 1 Vpp | at most 1.0% | 0.090% | sf, -20 C, 1.6 V | 0.015 to 0.090% |
+| thd at 1 kHz, 1 Vpp | at most 1.0% | 0.091% | sf, -20 C, 1.6 V | 0.015 to 0.091% |
 | area | at most 50000 um2 | | | no layout yet |
 
 `benches/rejection.sp` solves a differential drive, a common-mode drive and a ripple on
@@ -413,13 +440,15 @@ differential gain over each conversion gain. Without mismatch the conversion gai
 near 0, so they are floored at 1e-12 and a matched circuit reads about 300 dB. The
 `thd` bench scales its drive by the closed-loop gain at 1 kHz, about 97 rather than 100,
 so the outputs carry 1 Vpp, and takes ngspice's `fourier` over the last of two periods.
-At tt, 27 C, 1.6 V its 0.0170% agrees with an FFT in numpy of the same waveform to 0.1%
-(`tests/test_ota_rejection.py`, run B2).
+At tt, 27 C, 1.6 V its 0.01694% agrees with an FFT in numpy of the same waveform to 0.1%
+(`tests/test_ota_rejection.py`, run B4; 0.0170% in run B2 on the LVS export).
 
 ## Bode, loop gains and noise
 
 The figures are drawn by `scripts/ota_plots.py` (`make plots`) from the data that the
-decks write in run R1, at tt, 27 C, 1.8 V and at each row's worst point (run P1).
+decks write in run R4, at tt, 27 C, 1.8 V and at each row's worst point (run P2). The
+common-mode loop's phase dips to about -170 degrees near 3 MHz and recovers, a doublet
+well below its crossing, where the loop gain is already 25 dB under 1.
 
 ![Open-loop gain and phase](ota_fc_bode.png)
 
@@ -450,9 +479,14 @@ decks write in run R1, at tt, 27 C, 1.8 V and at each row's worst point (run P1)
 | C1 | `make cmfb-range`, which writes `doc/reports/cmfb_range.md` | 662f656 |
 | M1 | `signoff sim signoff/ota.toml mc --schematic --samples 40 -j 4`, with the deck and configuration of 662f656 | 17ef84c |
 | B3 | `benches/op.sp` in plain ngspice at tt, 27 C, 1.6 V on the export, with the kit's `.lib` | d662dd0 |
+| R4 | `taskset -c 0-3 make ota-signoff` on the simulation netlist `build/xschem/ota_fc_sim.spice`, ending SIGNOFF OPEN, 4 min 45 s | f81b493 |
+| B4 | `taskset -c 4-7 .venv/bin/python -m pytest -q -n 4 --dist loadfile -m ota_bench -rA`, the tests of `make ota-benches` on the simulation netlist | 2d18a73 |
+| X1 | `taskset -c 0-3 make crosscheck` (`make cace`, then `scripts/crosscheck.py`) | ec276e1 |
+| C2 | `taskset -c 0-7 make crossings`, which writes `doc/crossings.md` | 4545da3 |
+| P2 | `make plots` on the run folders of R4 | ec276e1 |
 
-Every run other than T was started under `taskset -c 4-7`, and every ngspice run used one
-thread. The Python that drove Z2, O1 and V and the decks of F are not committed. The
+Runs before R4 other than T were started under `taskset -c 4-7`, and every ngspice run
+used one thread. The Python that drove Z2, O1 and V and the decks of F are not committed. The
 gm/ID tables already in `build/gmid` were used as they were and not measured again.
 `make netlist` had nothing to rebuild, because the export was newer than the schematic
 and matched `sizes.toml`. The op table comes from O1, not from the prints of the op tests
