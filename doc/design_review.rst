@@ -31,8 +31,11 @@ signed off, and row 21 while the matched resistor was built.
        in series at the outputs give both loops.
      - ``benches/loop.sp`` breaks both loops with a voltage and a current probe in
        series with each output pin and meets ``pm_cm`` at all 45 points on the schematic,
-       worst 57.65 degrees at ff, 85 C, 1.98 V (``signoff run signoff/ota.toml`` at
-       d662dd0). A behavioural stand-in with loop gains in closed form holds both margins
+       worst 52.47 degrees at ff, 85 C, 1.98 V on xschem's simulation netlist with the
+       junction geometry (``make ota-signoff`` at f81b493). The LVS export, which lacks
+       that geometry, gave 57.65 degrees (``signoff run signoff/ota.toml`` at d662dd0),
+       and CACE's own netlist and testbench found the 5 degrees (``make crosscheck``,
+       ``doc/ota_fc.md``). A behavioural stand-in with loop gains in closed form holds both margins
        within 0.3 degrees. At tt a 5 mV step of VCM overshoots 7.04%, against 6.98% for
        two poles at ``pm_cm`` = 62.13 degrees, and the CM unity-gain frequency, 0.623 MHz,
        is within 24% of the hand value 2 g0 (gm_top / G_CMFB) / (2 pi 2 pF) = 0.816 MHz.
@@ -56,7 +59,10 @@ signed off, and row 21 while the matched resistor was built.
        fs, 85 C, 1.98 V, 31.6 mV over the 50 mV, and the least overall is the output range's
        low end at ff, 85 C, 1.6 V, 16.7 mV inside 0.3 V (run at d662dd0,
        ``tests/test_size.py`` holds the 50 mV to 1 mV). The crossings study runs the pair,
-       mirror, resistor and route benches (``doc/crossings.md``). ``benches/op.sp`` on the
+       mirror, resistor and route benches and the OTA's ``ac`` and ``op`` benches at seven
+       crossings, with the passives set against the transistors, and every row is met,
+       the OTA's least margin 58.6 mV (MBCN at ss, -20 C, 1.6 V) (``make crossings`` at
+       4545da3, ``doc/crossings.md``). ``benches/op.sp`` on the
        xschem export puts every device at least 58.7 mV above VDSsat at sf and ss (-20 C,
        1.6 V) and ff and fs (85 C, 1.98 V), the least being MBCN at ss, a bias sink that
        the sizing script does not check (``tests/test_ota_schematic.py``, op runs at

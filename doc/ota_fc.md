@@ -448,7 +448,7 @@ At tt, 27 C, 1.6 V its 0.01694% agrees with an FFT in numpy of the same waveform
 The figures are drawn by `scripts/ota_plots.py` (`make plots`) from the data that the
 decks write in run R4, at tt, 27 C, 1.8 V and at each row's worst point (run P2). The
 common-mode loop's phase dips to about -170 degrees near 3 MHz and recovers, a doublet
-well below its crossing, where the loop gain is already 25 dB under 1.
+well past its crossing, where the loop gain is already 25 dB under 1.
 
 ![Open-loop gain and phase](ota_fc_bode.png)
 
