@@ -4,6 +4,7 @@ the last `make ota-signoff`; `make datasheet` makes both first."""
 import argparse
 import csv
 import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -102,6 +103,15 @@ def commit():
     return head + (" with uncommitted changes" if changes else "")
 
 
+def place(where):
+    """'fs, 85 C, 1.6 V' from signoff's 'fs temp=85 vdd=1.6', and what follows it."""
+    match = re.fullmatch(r"(\S+) temp=(\S+) vdd=([^ ,]+)(.*)", where)
+    if not match:
+        return where
+    corner, temp, vdd, rest = match.groups()
+    return f"{corner}, {temp} C, {vdd} V{rest}"
+
+
 def point(conditions):
     text = f"{conditions['corner']}, {conditions['temperature']} C, {conditions['vdd']} V"
     return text + (f", seed {conditions['seed']}" if "seed" in conditions else "")
@@ -129,11 +139,13 @@ def specification_table(rows, values, run):
             continue
         where, value = worst(row, found)
         numbers = [number for _, number, _ in found]
-        status = "met" if all(meets(row, number) for number in numbers) else "missed"
+        status = "met on the schematic" if all(meets(row, number) for number in numbers) else "missed"
         if row.get("stretch"):
             status += " (stretch)"
-        lines.append(f"| {name} | {limit_text(row)} | {typical} | {typical_at} | {figure(value)} {unit} | {where} | "
-                     f"{figure(min(numbers))} to {figure(max(numbers))}, {len(numbers)} points | {status} |")
+        spread = (f"{figure(min(numbers))} to {figure(max(numbers))}, {len(numbers)} points" if len(numbers) > 1
+                  else "one point")
+        lines.append(f"| {name} | {limit_text(row)} | {typical} | {typical_at} | "
+                     f"{figure(value)} {unit}".rstrip() + f" | {place(where)} | {spread} | {status} |")
     return "\n".join(lines)
 
 
