@@ -15,7 +15,8 @@ spec.loader.exec_module(check)
 SIZES = check.load_sizes(ROOT / "design" / "ota_fc" / "sizes.toml")
 
 # corner of the kit's library, temperature, supply: the op rows of the architecture
-OP_CORNERS = [("sf", -20, 1.6), ("ss", -20, 1.6), ("ff", 85, 1.98), ("fs", 85, 1.98)]
+# fs at 85 C, 1.6 V is the crossing where the op bench once settled on a false point
+OP_CORNERS = [("sf", -20, 1.6), ("ss", -20, 1.6), ("ff", 85, 1.98), ("fs", 85, 1.98), ("fs", 85, 1.6)]
 STARTUP_CORNERS = [("sf", -20, 1.6), ("ff", 85, 1.98)]
 
 

@@ -594,7 +594,7 @@ mode settles within 50 mV of VCM. `design/ota_fc/check.py` reads the export and 
 |---|---|
 | the export's first line | `.subckt ota_fc` with the ten ports in the port table's order |
 | the export against `sizes.toml` | every device's instance count, W, L, nf, model and nets, the resistors' segments and body; copies of the committed schematic with one sink 10 nm shorter and with the VCN diode's bulk moved, made by the test, must fail |
-| op at sf and ss (-20 C, 1.6 V), ff and fs (85 C, 1.98 V) | every device 50 mV above VDSsat |
+| op at sf and ss (-20 C, 1.6 V), ff and fs (85 C, 1.98 V), and fs at 85 C, 1.6 V, where the op bench of the crossings study once settled on a false point | every device 50 mV above VDSsat |
 | op at tt, 1.8 V | every drain current within 20% of the sizing script's |
 | start-up at sf (-20 C, 1.6 V) and ff (85 C, 1.98 V) from both rails | the common mode within 50 mV of VCM after 20 us; with the CMFB diode halved the settling changes |
 
@@ -673,8 +673,15 @@ into their run folders (`ac_bode.txt`, `loop_gains.txt`, `noise_density.txt`) in
 
 `signoff/primitives.toml`, `benches/pair.sp`, `benches/mirror.sp`, `benches/route.sp` and
 `benches/resistor.sp` are generated from `cells/sweep.toml` by `python -m rislay config`
-and `python -m rislay bench`. `make test` fails when either is out of date. `signoff/primitives.limits.toml` is the locked specification,
-copied with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
+and `python -m rislay bench`. `make test` fails when either is out of date. The OTA's
+`xschem/ota_fc.sch`, `xschem/ota_fc.sym`, `benches/op.sp` and `benches/startup.sp` come
+from `design/ota_fc/schematic.py` and `design/ota_fc/benches.py`, and the CACE
+testbenches `cace/templates/*.sch` from `cace/testbenches.py`; `make generated` checks all
+of them. `doc/ota_fc_datasheet.md`, `doc/crossings.md` and `doc/reports/cmfb_range.md` are
+written by `make datasheet`, `make crossings` and `make cmfb-range` outside CI, and each
+names the commit that made it. `signoff/primitives.limits.toml` and
+`signoff/ota.limits.toml` are the locked specification, copied with
+`rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 
 ## Pair offset bench
 
