@@ -255,8 +255,8 @@ def halved_loop_tt(netlist, tmp_path_factory):
                          LOOP)
 
 
-@pytest.mark.xfail(reason="miss: the halved diode moves pm_cm by 1.7 deg at tt, under the 2 deg first set here",
-                   strict=False)
+@pytest.mark.xfail(reason="miss: the halved diode moves pm_cm by 1.9 deg at tt (1.7 deg on the LVS export), "
+                          "under the 2 deg first set here", strict=False)
 def test_halved_cmfb_diode_moves_pm_cm_by_2_degrees(loop_tt, halved_loop_tt):
     print(f"tt: {loop_tt}, with the CMFB diode halved {halved_loop_tt}")
     assert abs(halved_loop_tt["pm_cm_deg"] - loop_tt["pm_cm_deg"]) > 2
