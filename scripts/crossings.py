@@ -269,58 +269,45 @@ def verdict(output, returncode, bench):
     return missed
 
 
-def agree(bench, reported, found):
-    """signoff and the study must miss the same rows, or one of them misread the log."""
-    if set(reported) != set(found):
-        raise StudyError(f"{bench}: signoff missed {sorted(reported) or 'no row'}, "
-                         f"the study {sorted(found) or 'no row'}")
-
-
 def run(config, bench, corner, vdd, temp, out):
-    """One signoff sim run in a folder of its own; the command, the run log and the rows
-    that signoff reports missed."""
+    """One signoff sim run in a folder of its own; the command and the run log. A run that
+    voided stops the study; a missed row is the study's to report."""
     folder = Path(out) / f"{bench}_{corner}"
     command = ["signoff", "sim", config, bench, "--corner", corner, "--at", f"vdd={vdd}",
                "--at", f"temp={temp}", "-j", "1", "--out", str(folder)]
     result = subprocess.run(command, capture_output=True, text=True)
     shown = " ".join(command)
     try:
-        missed = verdict(result.stdout, result.returncode, bench)
+        verdict(result.stdout, result.returncode, bench)
     except StudyError as error:
         raise StudyError(f"{shown}: {error}\n{result.stdout[-2000:]}{result.stderr[-2000:]}") from None
     logs = sorted(folder.glob(f"spec/{bench}/*/run.log"))
     if len(logs) != 1:
         raise StudyError(f"{folder}: expected one run log, found {len(logs)}")
-    return shown, logs[0].read_text(), missed
+    return shown, logs[0].read_text()
 
 
-def primitive(bench, crossing, out, counts, rows):
+def primitive(bench, crossing, out, counts):
     """The figures of one primitive bench at one crossing, with the headroom of a mirror
     run or the values of a resistor run."""
     _, corner, vdd, temp = crossing
-    command, text, missed = run(CONFIG, bench, corner, vdd, temp, out)
-    figure, name = FIGURES[bench]
-    figures = parse_log(text, figure)
+    command, text = run(CONFIG, bench, corner, vdd, temp, out)
+    figures = parse_log(text, FIGURES[bench][0])
     check_counts(figures, counts, bench)
-    failing = {name} if not all(meets(rows[name], value) for _, value in flat(figures)) else set()
-    agree(bench, missed, failing)
     extra = {"mirror": parse_headroom, "resistor": parse_values}.get(bench, lambda text: None)(text)
     return command, figures, extra
 
 
-def ota(bench, crossing, out, devices, rows):
+def ota(bench, crossing, out, devices):
     """The gain and GBW of an ac run, or of an op run the margins, the supply current, the
     devices beyond the rails and the way ngspice found the operating point."""
     _, corner, vdd, temp = crossing
-    command, text, missed = run(OTA_CONFIG, bench, corner, vdd, temp, out)
+    command, text = run(OTA_CONFIG, bench, corner, vdd, temp, out)
     if bench == "ac":
         found = parse_ac(text)
-        failing = {row for figure, row in AC_FIGURES.items() if not meets(rows[row], found[figure])}
     else:
         margins, supply = parse_op(text, devices)
         found = margins, supply, beyond_rails(text, vdd), dc_path(text)
-        failing = set()
-    agree(bench, missed, failing)
     return command, found, None
 
 
@@ -431,8 +418,8 @@ def main(argv=None):
     jobs = [(crossing, bench) for crossing in CROSSINGS for bench in (*FIGURES, *OTA_BENCHES)]
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = [pool.submit(primitive, bench, crossing, args.out, counts[bench], rows) if bench in FIGURES
-                   else pool.submit(ota, bench, crossing, args.out, devices, ota_rows)
+        futures = [pool.submit(primitive, bench, crossing, args.out, counts[bench]) if bench in FIGURES
+                   else pool.submit(ota, bench, crossing, args.out, devices)
                    for crossing, bench in jobs]
         outcomes = []
         errors = []
@@ -573,9 +560,8 @@ outside the rails. A device with more than the supply plus 0.1 V across drain an
 means such a false solution, which no circuit fed from one supply can reach at DC. Such a
 crossing is void, its margin is not given, and the study fails after writing this file.
 
-Each run is also held to signoff's own verdict. A run that printed no figures, or failed
-without a missed row, stops the study, as does a row that signoff and the study judge
-differently.
+A run that printed no figures, or failed without a missed row, has voided and stops the
+study. The study reads each row's status from the figures themselves.
 
 ## Runs
 

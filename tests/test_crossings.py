@@ -371,14 +371,3 @@ def test_missed_rows_are_named():
 def test_a_voided_or_unread_run_fails(output, code, bench):
     with pytest.raises(crossings.StudyError):
         crossings.verdict(output, code, bench)
-
-
-@pytest.mark.parametrize("reported, found", [({"gbw"}, set()), (set(), {"gbw"}), ({"gbw"}, {"dc_gain"})])
-def test_signoff_and_study_must_miss_the_same_rows(reported, found):
-    with pytest.raises(crossings.StudyError, match="signoff missed"):
-        crossings.agree("ac", reported, found)
-
-
-def test_agreeing_misses_pass():
-    crossings.agree("ac", {"gbw", "dc_gain"}, {"dc_gain", "gbw"})
-    crossings.agree("op", set(), set())

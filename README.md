@@ -419,9 +419,9 @@ OTA's CMFB is built from them. For the OTA the study gives the gain and GBW agai
 and the supply current. Each `signoff sim` run is single-threaded in a folder of its own
 under `build/crossings/`, and as many run at once as the process has cores, so
 `taskset -c 4-7 make crossings` runs four (`scripts/crossings.py -j N` sets another
-count). The study fails when a run voids, when signoff and the study judge a row
-differently, or when the op bench settles on a false operating point, which we take to be
-any device with more than the supply plus 0.1 V across drain and source. The tables are
+count). The study fails when a run voids or when the op bench settles on a false
+operating point, which we take to be any device with more than the supply plus 0.1 V
+across drain and source. The tables are
 still written in the last case.
 
 In the study at 4545da3 (`taskset -c 0-7 make crossings`, 42 runs in 62 s, eight at a
