@@ -424,7 +424,7 @@ operating point, which we take to be any device with more than the supply plus 0
 across drain and source. The tables are
 still written in the last case.
 
-In the study at 4545da3 (`taskset -c 0-7 make crossings`, 42 runs in 62 s, eight at a
+In the study at 7099d38 (`taskset -c 2-7 make crossings`, 42 runs in 76 s, six at a
 time) every row is met at every crossing:
 
 | Bench | Worst | Cell | Crossing |

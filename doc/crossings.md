@@ -128,13 +128,12 @@ outside the rails. A device with more than the supply plus 0.1 V across drain an
 means such a false solution, which no circuit fed from one supply can reach at DC. Such a
 crossing is void, its margin is not given, and the study fails after writing this file.
 
-Each run is also held to signoff's own verdict. A run that printed no figures, or failed
-without a missed row, stops the study, as does a row that signoff and the study judge
-differently.
+A run that printed no figures, or failed without a missed row, has voided and stops the
+study. The study reads each row's status from the figures themselves.
 
 ## Runs
 
-The 42 runs were made at commit 4545da3 and took 62 s, 8 at a time,
+The 42 runs were made at commit 7099d38 and took 76 s, 6 at a time,
 each `signoff sim` single-threaded in a folder of its own. The primitives run on the
 extracted netlists and the OTA on its schematic:
 

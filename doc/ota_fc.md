@@ -482,7 +482,7 @@ well past its crossing, where the loop gain is already 25 dB under 1.
 | R4 | `taskset -c 0-3 make ota-signoff` on the simulation netlist `build/xschem/ota_fc_sim.spice`, ending SIGNOFF OPEN, 4 min 45 s | f81b493 |
 | B4 | `taskset -c 4-7 .venv/bin/python -m pytest -q -n 4 --dist loadfile -m ota_bench -rA`, the tests of `make ota-benches` on the simulation netlist | 2d18a73 |
 | X1 | `taskset -c 0-3 make crosscheck` (`make cace`, then `scripts/crosscheck.py`) | ec276e1 |
-| C2 | `taskset -c 0-7 make crossings`, which writes `doc/crossings.md` | 4545da3 |
+| C2 | `taskset -c 2-7 make crossings`, which writes `doc/crossings.md` | 7099d38 |
 | P2 | `make plots` on the run folders of R4 | ec276e1 |
 
 Runs before R4 other than T were started under `taskset -c 4-7`, and every ngspice run
