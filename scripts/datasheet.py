@@ -13,26 +13,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from crosscheck import RUNS, CrosscheckError, read_conditions, read_result, run_folder  # noqa: E402
+from crosscheck import PAIRS, RUNS, CrosscheckError, read_conditions, read_result, run_folder  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
 VALUES = ROOT / "build" / "signoff" / "ota" / "spec" / "values.csv"
 DOC = ROOT / "doc" / "ota_fc_datasheet.md"
 
-# specification row: CACE parameter, result and its scale to the row's unit; the typical
-# value that CACE measures for the row
-TYPICAL = {
-    "dc_gain": ("open_loop", "gain_db", 1),
-    "gbw": ("open_loop", "gbw", 1e-6),
-    "pm_dm": ("loop_gain", "pm_dm", 1),
-    "pm_cm": ("loop_gain", "pm_cm", 1),
-    "noise": ("noise", "vn", 1e6),
-    "supply_current": ("supply_current", "idd", 1e6),
-    "mc_yield": ("swing", "swing", 1),
-    "cmrr": ("rejection", "cmrr", 1),
-    "psrr": ("rejection", "psrr", 1),
-    "thd": ("distortion", "thd", 100),
-}
+# The Monte Carlo row's figure is the share of passing samples; CACE runs the nominal
+# sample, and its figure for the row is that sample's swing.
+STAND_IN = {"mc.pass": "mc.swing_vpp"}
+
+
+def typical_pair(row):
+    """The crosscheck pair whose bench figure is the row's, or None where CACE has none."""
+    wanted = STAND_IN.get(row["figure"], row["figure"])
+    return next((pair for pair in PAIRS if f"{pair.bench}.{pair.figure}" == wanted), None)
 
 
 class DatasheetError(RuntimeError):
@@ -122,11 +117,11 @@ def specification_table(rows, values, run):
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         name, unit = row["name"], row.get("unit", "")
-        if name in TYPICAL:
-            parameter, result, scale = TYPICAL[name]
-            typical = f"{figure(read_result(run, parameter, result) * scale)} {unit}".rstrip()
-            typical_at = point(read_conditions(run, parameter))
-            if name == "mc_yield":
+        pair = typical_pair(row)
+        if pair:
+            typical = f"{figure(read_result(run, pair.parameter, pair.result) * pair.scale)} {unit}".rstrip()
+            typical_at = point(read_conditions(run, pair.parameter))
+            if row["figure"] in STAND_IN:
                 typical = f"swing {typical} Vpp, nominal sample"
         else:
             typical, typical_at = "not measured", ""

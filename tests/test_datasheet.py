@@ -91,3 +91,11 @@ def test_a_missing_cace_result_fails(tmp_path):
     shutil.rmtree(run / "parameters" / "loop_gain")
     with pytest.raises(datasheet.CrosscheckError, match="loop_gain"):
         datasheet.write(datasheet.load_rows(), datasheet.load_values(CASE), run, "abc1234")
+
+
+def test_every_row_but_area_has_a_cace_figure():
+    sources = {row["name"]: datasheet.typical_pair(row) for row in datasheet.load_rows()}
+    assert sources.pop("area") is None
+    assert all(sources.values())
+    assert (sources["mc_yield"].parameter, sources["mc_yield"].result) == ("swing", "swing")
+    assert (sources["gbw"].parameter, sources["gbw"].scale) == ("open_loop", 1e-6)
