@@ -10,12 +10,13 @@ cloadn outn 0 2p
 * reltol and vntol resolve well under a microvolt at the pins, where a 20 mV output step
 * at 60 dB is 20 uV
 .option itl1=300 reltol=1e-7 vntol=1e-10
-* internal nodes at the op point of tt, 27 C, 1.6 V: a mismatch sample started from the
-* outputs alone can send gmin stepping into the resistor model's overflow
+* inner nets at the sizing script's operating point of tt, 27 C, 1.6 V: a mismatch sample
+* started from the outputs alone can send gmin stepping into the resistor model's
+* overflow. design/ota_fc/benches.py writes the lines of x1's nets from sizes.toml.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 .nodeset v(x1.vcn)=0.779 v(x1.vbp)=0.590 v(x1.vcp)=0.435 v(x1.fp)=0.195 v(x1.fn)=0.195
-.nodeset v(x1.xp)=1.418 v(x1.xn)=1.418 v(x1.tail)=1.116 v(x1.cmfb)=0.687 v(x1.cmo)=0.687
-.nodeset v(x1.s1a)=0.416 v(x1.s1b)=0.416 v(x1.s2a)=0.416 v(x1.s2b)=0.416
+.nodeset v(x1.xp)=1.418 v(x1.xn)=1.418 v(x1.tail)=1.115 v(x1.cmfb)=0.760 v(x1.cmo)=0.763
+.nodeset v(x1.s1a)=0.417 v(x1.s1b)=0.417 v(x1.s2a)=0.417 v(x1.s2b)=0.417
 
 * the drive sits in series with the feedback, INP = OUTN + vd/2 and INN = OUTP - vd/2,
 * so the pins see vd less the output

@@ -14,12 +14,12 @@ cloadn outn 0 2p
 .option itl1=300 reltol=1e-5
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 
-* Mismatch samples need a start for the inner nets as well, taken from the operating
-* point at tt, 1.8 V, 27 C. With the outputs and inputs alone Newton never converged,
-* and gmin stepping then overflowed the resistor model in 13 of 40 samples and settled
-* two others with the tail at VDD.
-.nodeset v(x1.tail)=1.2 v(x1.fp)=0.2 v(x1.fn)=0.2 v(x1.xp)=1.62 v(x1.xn)=1.62
-.nodeset v(x1.cmfb)=0.89 v(x1.cmo)=0.89 v(x1.vbp)=0.79 v(x1.vcn)=0.78 v(x1.vcp)=0.64
+* Mismatch samples need a start for the inner nets as well, the sizing script's operating
+* point at tt, 1.8 V, 27 C, which design/ota_fc/benches.py writes from sizes.toml. With the
+* outputs and inputs alone Newton never converged, and gmin stepping then overflowed the
+* resistor model in 13 of 40 samples and settled two others with the tail at VDD.
+.nodeset v(x1.tail)=1.213 v(x1.fp)=0.196 v(x1.fn)=0.196 v(x1.xp)=1.618 v(x1.xn)=1.618
+.nodeset v(x1.cmfb)=0.961 v(x1.cmo)=0.962 v(x1.vbp)=0.789 v(x1.vcn)=0.779 v(x1.vcp)=0.635
 
 * the DC point is held by unity-gain feedback through 1 Tohm, as in the ac bench; the
 * drive comes in through 1 F on each input

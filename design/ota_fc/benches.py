@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes the OTA's operating-point and start-up benches (benches/op.sp, benches/startup.sp)
-from design/ota_fc/sizes.toml; --check fails when the committed decks differ."""
+and the inner-net .nodeset lines of benches/mc.sp and benches/rejection.sp from
+design/ota_fc/sizes.toml; --check fails when the committed decks differ."""
 
 import argparse
 import sys
@@ -10,6 +11,19 @@ from schematic import ROOT, SIZES, SchematicError, load
 
 OP = ROOT / "benches" / "op.sp"
 STARTUP = ROOT / "benches" / "startup.sp"
+
+# inner nets started from the sizing script's operating point: deck, supply of the point,
+# cell net and the script's node
+NODESETS = {
+    ROOT / "benches" / "mc.sp": (1.6, [("vcn", "VCN"), ("vbp", "VBP"), ("vcp", "VCP"), ("fp", "F"), ("fn", "F"),
+                                      ("xp", "X"), ("xn", "X"), ("tail", "TAIL"), ("cmfb", "CMFB"), ("cmo", "CMO"),
+                                      ("s1a", "S"), ("s1b", "S"), ("s2a", "S"), ("s2b", "S")]),
+    ROOT / "benches" / "rejection.sp": (1.8, [("tail", "TAIL"), ("fp", "F"), ("fn", "F"), ("xp", "X"), ("xn", "X"),
+                                             ("cmfb", "CMFB"), ("cmo", "CMO"), ("vbp", "VBP"), ("vcn", "VCN"),
+                                             ("vcp", "VCP")]),
+}
+NODESET = ".nodeset v(x1."
+PER_LINE = 5
 
 # the cell with its ports in the port table's order: SENSEP and SENSEN on the outputs
 FIXTURE = """\
@@ -55,13 +69,43 @@ def startup_text():
     return "\n".join(lines)
 
 
+def operating_point(data, vdd):
+    """The script's node voltages at tt and one supply."""
+    found = [point for point in data.get("op", []) if point.get("corner") == "tt" and point.get("vdd") == vdd]
+    if len(found) != 1 or not isinstance(found[0].get("nodes"), dict):
+        raise SchematicError(f"sizes.toml holds {len(found)} operating points at tt, {vdd} V")
+    return found[0]["nodes"]
+
+
+def nodeset_lines(data, vdd, nets):
+    nodes = operating_point(data, vdd)
+    missing = sorted({node for _, node in nets} - set(nodes))
+    if missing:
+        raise SchematicError(f"the operating point at tt, {vdd} V has no node {missing[0]}")
+    entries = [f"v(x1.{net})={nodes[node]:.3f}" for net, node in nets]
+    return [".nodeset " + " ".join(entries[start:start + PER_LINE]) for start in range(0, len(entries), PER_LINE)]
+
+
+def with_nodesets(deck, lines):
+    """The deck with its inner-net .nodeset lines, which stand together, replaced by lines."""
+    old = deck.splitlines()
+    places = [index for index, line in enumerate(old) if line.startswith(NODESET)]
+    if not places or places != list(range(places[0], places[0] + len(places))):
+        raise SchematicError(f"no block of {NODESET} lines")
+    new = old[:places[0]] + lines + old[places[-1] + 1:]
+    return "\n".join(new) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="design/ota_fc/benches.py")
     parser.add_argument("--check", action="store_true", help="fail when the committed decks differ")
     args = parser.parse_args(argv)
     try:
-        texts = {OP: op_text(load(SIZES)), STARTUP: startup_text()}
-    except SchematicError as error:
+        data = load(SIZES)
+        texts = {OP: op_text(data), STARTUP: startup_text()}
+        for path, (vdd, nets) in NODESETS.items():
+            texts[path] = with_nodesets(path.read_text(), nodeset_lines(data, vdd, nets))
+    except (SchematicError, FileNotFoundError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     status = 0

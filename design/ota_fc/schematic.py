@@ -26,7 +26,7 @@ COLUMNS = [
     ("CMFB", ("CMFB sense, output side", "CMFB sense, VCM side", "CMFB half tail", "CMFB diode",
               "CMFB diode, output side", "fixed source", "fixed source, output side")),
     ("bias", ("reference sink", "reference cascode", "bias sink", "bias cascode", "VBP diode", "VCN feed",
-              "VCN diode", "VCP diode")),
+              "VCN diode", "VCP diode", "start-up")),
 ]
 PITCH_X, PITCH_Y, COLUMN_GAP = 340, 200, 300
 

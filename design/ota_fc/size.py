@@ -29,6 +29,14 @@ SINK_BIAS_COPY = 0.10     # share of the sink current, review row 8
 RES_CORNER = {"ss_cold": 920.8 / 800.8, "ff_hot": 680.7 / 800.8}
 ELECTRON = 1.602176634e-19
 
+# the primitive that will draw each role, and the multiple its device count must be: the
+# 2-D common centroid puts a quarter of each half in each quadrant, the 1-D split pair
+# needs an even count; the rest are branches of an Array, which takes any count
+DRAWN_BY = {"input": ("Pair ABBA/BAAB", 4),
+            "CMFB sense, output side": ("Pair ABBA, split sources", 2),
+            "CMFB sense, VCM side": ("Pair ABBA, split sources", 2)}
+ARRAY = ("Array", 1)
+
 # corner of the tables, supply
 HEADROOM_CORNERS = {"cold": [("sf_cold", 1.6), ("ss_cold", 1.6)],
                     "hot": [("ff_hot", 1.98), ("fs_hot", 1.98)]}
@@ -47,9 +55,10 @@ TARGETS = {
     "sink": ("nfet_01v8", 20.0, ("id_w", 83.0)),
     "cascode": ("nfet_01v8", 1.0, ("id_w", 125.0)),
     "source": ("pfet_01v8", 8.0, ("id_w", 15.6)),   # tail, fixed sources, bias sources
-    "top": ("pfet_01v8", 1.0, ("id_w", 31.0)),      # top sources and the CMFB diodes
+    "top": ("pfet_01v8", 0.5, ("id_w", 31.0)),      # top sources and the CMFB diodes
     "top_cascode": ("pfet_01v8", 1.0, 17.5),
     "sense": ("nfet_01v8_lvt", 0.5, ("id_w", 3.33)),
+    "startup": ("nfet_01v8", 1.0),  # one unit of the nfet cascode array
     "sink_vds": 0.23,              # sink VDS at tt, which sets the VCN diode's length search
     "top_vsd": 0.17,               # top source VSD at tt, set by VCP
     "vcn_length": 20.0,            # VCN diode
@@ -98,6 +107,13 @@ class Design:
 
     def __getitem__(self, name):
         return self.parts[name]
+
+
+def drawable(count, multiple):
+    """The nearest count that the drawing primitive takes, halfway cases rounded up."""
+    if count < 1 or multiple < 1:
+        raise SizingError(f"no drawable count near {count} in multiples of {multiple}")
+    return max(multiple, multiple * math.floor(count / multiple + 0.5))
 
 
 def tables(device, root):
@@ -194,13 +210,13 @@ def size(targets=TARGETS, root="build/gmid"):
 
     # input pair, its n-well on its source
     table, device, length, gm_id = tt("input")
-    fingers = fingers_for(table, length, gm_id, targets["input_current"], 0.6)
+    fingers = drawable(fingers_for(table, length, gm_id, targets["input_current"], 0.6), DRAWN_BY["input"][1])
     design.add(Part("MINP", "input", device, length, fingers, "FP", "INP", "TAIL", "TAIL"))
     design.add(Part("MINN", "input", device, length, fingers, "FN", "INN", "TAIL", "TAIL"))
 
     # CMFB sensing pairs: A senses an output, B sees VCM
     table, device, length, gm_id = tt("sense")
-    fingers = fingers_for(table, length, gm_id, unit_n, 0.4, 0.4)
+    fingers = drawable(fingers_for(table, length, gm_id, unit_n, 0.4, 0.4), DRAWN_BY["CMFB sense, VCM side"][1])
     for pair, sense in (("1", "SENSEP"), ("2", "SENSEN")):
         design.add(Part(f"MS{pair}A", "CMFB sense, output side", device, length, fingers, "CMO", sense,
                         f"S{pair}A", "VSS"))
@@ -226,6 +242,11 @@ def size(targets=TARGETS, root="build/gmid"):
     design.add(Part("MVCP", "VCP diode", "pfet_01v8", length, max(1, round(unit_n / per_finger)),
                     "VCP", "VCP", "VDD", "VDD"))
 
+    # start-up: on only while the IREF pin stands above VCN by a threshold, which happens
+    # only while MREFC cannot carry IREF (VCN low, the bias dead); it then lifts VCN
+    device, length = targets["startup"]
+    design.add(Part("MSU", "start-up", device, length, 1, "VDD", "IREF", "VCN", "VSS"))
+
     for part in design.parts.values():
         part.width = models[part.model]["tt"].width
     design.targets["vcn"], design.targets["vcp"] = vcn, vdd - vsg
@@ -237,7 +258,9 @@ def balance(design):
     """Fingers of the fixed sources and of the tops, so that at tt, 1.8 V the diode's
     current, copied into the tops, is what the tops must carry. The half tails' and the
     tops' own copy errors are systematic and the ratio multiplies them, and one finger of
-    either alone is too coarse a step."""
+    either alone is too coarse a step. The tops get no more fingers than the target ratio
+    gives: each one more raises the CM loop's unity-gain frequency and takes current from
+    the diode, whose pole then falls (doc/ota_fc.md, the margin for the layout)."""
 
     def error(top, fixed):
         design["MTOPP"].fingers = design["MTOPN"].fingers = top
@@ -246,7 +269,7 @@ def balance(design):
 
     best = None
     top_nominal, fixed_nominal = design["MTOPP"].fingers, design["MFIX"].fingers
-    for top in range(max(2, top_nominal - 2), top_nominal + 3):
+    for top in range(max(2, top_nominal - 2), top_nominal + 1):
         try:
             first, second = error(top, fixed_nominal), error(top, fixed_nominal + 1)
         except SizingError:
@@ -368,6 +391,7 @@ def operate(design, corner, vdd, out=None, cm_offset=0.0):
                "vsg_delivered": vsg_delivered}
     point = Point(corner, vdd, v, i, {}, figures)
     point.margins = margins(design, point, out)
+    i["startup"] = startup_idle(design, point)
     return point
 
 
@@ -548,12 +572,30 @@ def check_cm(errors):
 
 # budgets
 
+def startup_idle(design, point):
+    """Drain current (A) of the start-up device in the live state, where its gate (the IREF
+    pin, at VBN) sits below its source VCN. The tables start at VGS = 0, so the current is
+    read with the source at the gate's voltage and carried to VCN by the weak-inversion
+    law: with gate and body fixed, each Ut that the source rises divides it by e."""
+    part = design["MSU"]
+    v = point.nodes
+    table = design.models[part.model][point.corner]
+    thermal_voltage = BOLTZMANN * table.kelvin / ELECTRON
+    below = v["VCN"] - v["VBN"]
+    if below <= 0:
+        raise SizingError(f"{point.corner} {point.vdd} V: the start-up device's gate is {-below * 1e3:.0f} mV "
+                          "above its source in the live state")
+    at_gate = table.current(part.length, 0.0, point.vdd - v["VBN"], v["VBN"]) * part.fingers
+    return at_gate * math.exp(-below / thermal_voltage)
+
+
 def current_budget(design, point):
     i = point.currents
     rows = [("Input tail", i["tail"]),
             ("Top sources, two branches", 2 * i["top"]),
             ("CMFB sensing pairs, four half tails", 4 * i["half"]),
             ("Bias generation", i["MBP"] + i["MBC"] + i["MBNP"]),
+            ("Start-up, idle", i["startup"]),
             ("Reference into IREF", design.targets["iref"])]
     return rows, sum(value for _, value in rows)
 
@@ -597,7 +639,25 @@ def nef(noise, current, kelvin):
 
 # sizes.toml
 
-def sizes_text(design, point, budget, total, noise):
+def microamps(current):
+    """A current in uA to 0.1 nA, or to four figures below that (the start-up's leakage)."""
+    return f"{current * 1e6:.4f}" if current >= 1e-10 else f"{current * 1e6:.3e}"
+
+
+# operating points written with the sizes: the starts of the inner nets in benches/mc.sp
+# and benches/rejection.sp
+OP_POINTS = [("tt", 1.6), ("tt", 1.8)]
+
+
+def node_voltages(point):
+    """Every node of the script's operating point (V), CMO included."""
+    nodes = dict(point.nodes)
+    nodes["CMO"] = point.vdd - point.figures["vsg_delivered"]
+    return nodes
+
+
+def sizes_text(design, points, total, noise):
+    point = points[("tt", 1.8)]
     lines = ["# Generated by design/ota_fc/size.py from the gm/ID tables of build/gmid; edit the script, not this file.",
              "# w is the width of one finger (um), nf the fingers of one instance, count the instances.",
              "",
@@ -606,6 +666,10 @@ def sizes_text(design, point, budget, total, noise):
              f"noise_uvrms = {noise * 1e6:.3f}",
              f"gbw_mhz = {point.figures['gbw'] / 1e6:.3f}",
              ""]
+    for corner, vdd in OP_POINTS:
+        nodes = node_voltages(points[(corner, vdd)])
+        lines += ["[[op]]", f'corner = "{corner}"', f"vdd = {vdd}",
+                  "nodes = {" + ", ".join(f"{name} = {value:.4f}" for name, value in nodes.items()) + "}", ""]
     for part in design.parts.values():
         nf, count = part.instances()
         lines += ["[[device]]",
@@ -620,7 +684,7 @@ def sizes_text(design, point, budget, total, noise):
                   f'g = "{part.gate}"',
                   f's = "{part.source}"',
                   f'b = "{part.body}"',
-                  f"current_ua = {part.current * 1e6:.4f}",
+                  f"current_ua = {microamps(part.current)}",
                   ""]
     model, segment, segments = CMFB_RESISTOR
     for pair in "12":
@@ -646,7 +710,8 @@ def part_currents(design, point):
                 "MTAIL": i["tail"], "MINP": i["input"], "MINN": i["input"],
                 "MBPN": i["MBP"], "MBPK": i["MBP"], "MBCN": i["MBC"], "MBCK": i["MBC"],
                 "MBPD": i["MBP"], "MBNP": i["MBNP"], "MVCN": i["MBNP"], "MVCP": i["MBC"],
-                "MFIX": i["fixed"], "MFIXO": i["fixed"], "MDIO": i["diode"], "MDIOO": i["diode"]}
+                "MFIX": i["fixed"], "MFIXO": i["fixed"], "MDIO": i["diode"], "MDIOO": i["diode"],
+                "MSU": i["startup"]}
     for pair in "12":
         for side in "AB":
             currents[f"MHT{pair}{side}"] = i["half"]
@@ -685,6 +750,10 @@ def report(design, points, rows, errors, out=sys.stdout):
     for name, value in budget:
         print(f"  {name:38} {value * 1e6:6.2f} uA", file=out)
     print(f"  {'Total':38} {total * 1e6:6.2f} uA", file=out)
+    idle = {key: point.currents["startup"] for key, point in points.items()}
+    most = max(idle, key=idle.get)
+    print(f"Start-up idle current: {nominal.currents['startup'] * 1e12:.2f} pA at tt, 1.8 V; most "
+          f"{idle[most] * 1e12:.2f} pA at {most[0]} {most[1]} V", file=out)
 
     noises = {}
     for key, point in points.items():
@@ -735,7 +804,7 @@ def main(argv=None):
         total, noise = report(design, points, rows, errors)
         check_headroom(rows)
         check_cm(errors)
-        text = sizes_text(design, points[("tt", 1.8)], None, total, noise)
+        text = sizes_text(design, points, total, noise)
     except (SizingError, TableError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
