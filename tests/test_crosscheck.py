@@ -149,3 +149,17 @@ def test_netlists_differing_in_a_device_line_are_not_the_same(tmp_path):
 def test_main_fails_without_a_cace_run(tmp_path, capsys):
     assert crosscheck.main(["--runs", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
     assert "0 CACE runs" in capsys.readouterr().err
+
+
+# every pair's scale from CACE's base unit to the bench's unit, by the unit's prefix
+
+UNIT_SCALES = {"dB": 1, "deg": 1, "MHz": 1e-6, "uVrms": 1e6, "uA": 1e6, "Vpp": 1, "%": 100}
+FIGURE_UNITS = {"_db": "dB", "_deg": "deg", "_mhz": "MHz", "_uvrms": "uVrms", "_ua": "uA", "_vpp": "Vpp", "_pct": "%"}
+
+
+@pytest.mark.parametrize("pair", crosscheck.PAIRS, ids=lambda pair: f"{pair.parameter}.{pair.result}")
+def test_every_scale_is_its_units_prefix(pair):
+    suffix = next(suffix for suffix in FIGURE_UNITS if pair.figure.endswith(suffix))
+    assert pair.unit == FIGURE_UNITS[suffix]
+    assert pair.scale == UNIT_SCALES[pair.unit]
+

@@ -371,3 +371,40 @@ def test_missed_rows_are_named():
 def test_a_voided_or_unread_run_fails(output, code, bench):
     with pytest.raises(crossings.StudyError):
         crossings.verdict(output, code, bench)
+
+
+# main on canned bench results: each bench's figures reach their own table
+
+def canned_primitive(bench, crossing, out, counts):
+    cells = sorted(counts)
+    values = {cell: [0.25] * counts[cell] for cell in cells}
+    extra = None
+    if bench == "mirror":
+        extra = {cell: (0.4321, 0.5432) for cell in cells}
+    elif bench == "resistor":
+        extra = {cell: {"A": 765432.0, "B": 765000.0} for cell in cells}
+    return f"signoff sim {bench} {crossing[1]}", values, extra
+
+
+def canned_ota(bench, crossing, out, devices):
+    if bench == "ac":
+        return "signoff sim ac", {"gain_db": 71.25, "gbw_mhz": 2.875}, None
+    margins = {device: (0.0987, 1.0) for device in devices}
+    return "signoff sim op", (margins, 11.11, [], "Newton"), None
+
+
+def test_main_puts_each_bench_in_its_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "primitive", canned_primitive)
+    monkeypatch.setattr(crossings, "ota", canned_ota)
+    doc = tmp_path / "crossings.md"
+    assert crossings.main(["--out", str(tmp_path / "out"), "--doc", str(doc), "-j", "1"]) == 0
+    text = doc.read_text()
+    resistor_values = [line for line in text.splitlines() if "765.4 kohm" in line]
+    headroom = [line for line in text.splitlines() if "0.432 V" in line and "0.543 V" in line]
+    rows = [line for line in text.splitlines() if "| 0.25" in line]
+    amplifier = [line for line in text.splitlines() if "71.2 dB" in line and "2.88 MHz" in line]
+    count = len(crossings.CROSSINGS)
+    assert len(resistor_values) == count and len(headroom) == count and len(amplifier) == count
+    # pair, its split line, mirror, resistor and route at every crossing
+    assert len(rows) == 5 * count
+    assert all("98.7 mV" in line and "11.11 uA" in line for line in amplifier)

@@ -237,3 +237,102 @@ def test_the_bench_sees_the_cm_loop(netlist, tmp_path):
 def test_garbled_startup_log_fails(text, words):
     with pytest.raises(check.CheckError, match=words):
         check.parse_startup(text)
+
+
+# the inner nets' starts of mc.sp and rejection.sp, from the sizing script's op point
+
+bench_spec = importlib.util.spec_from_file_location("benches", ROOT / "design" / "ota_fc" / "benches.py")
+benches = importlib.util.module_from_spec(bench_spec)
+bench_spec.loader.exec_module(benches)
+
+
+def test_a_stale_nodeset_fails():
+    # one node of the op point 10 mV off: the deck that benches.py writes no longer matches
+    data = check.load_sizes(ROOT / "design" / "ota_fc" / "sizes.toml")
+    path, (vdd, nets) = next(iter(benches.NODESETS.items()))
+    committed = path.read_text()
+    assert benches.with_nodesets(committed, benches.nodeset_lines(data, vdd, nets)) == committed
+    for point in data["op"]:
+        if point["vdd"] == vdd:
+            point["nodes"]["VCN"] += 0.010
+    assert benches.with_nodesets(committed, benches.nodeset_lines(data, vdd, nets)) != committed
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data.pop("op"), "0 operating points"),
+    (lambda data: data["op"].append(dict(data["op"][0])), "2 operating points"),
+    (lambda data: [point["nodes"].pop("CMO") for point in data["op"]], "no node CMO"),
+])
+def test_sizes_without_their_op_point_fail(change, words):
+    data = check.load_sizes(ROOT / "design" / "ota_fc" / "sizes.toml")
+    change(data)
+    with pytest.raises(benches.SchematicError, match=words):
+        for vdd, nets in benches.NODESETS.values():
+            benches.nodeset_lines(data, vdd, nets)
+
+
+@pytest.mark.parametrize("deck", [
+    "* a deck\n.nodeset v(outp)=0.8\n.end\n",
+    "* a deck\n.nodeset v(x1.vcn)=0.7\n* between\n.nodeset v(x1.vbp)=0.6\n.end\n",
+])
+def test_a_deck_without_one_block_of_inner_nodesets_fails(deck):
+    with pytest.raises(benches.SchematicError, match="no block"):
+        benches.with_nodesets(deck, [".nodeset v(x1.vcn)=0.779"])
+
+
+NODE_LOG = "supply_ua = 11.3\nnode VCN = 0.779\nnode VBN = 0.65\n"
+
+
+def test_op_nodes_are_read():
+    assert check.parse_nodes(NODE_LOG) == {"VCN": 0.779, "VBN": 0.65}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("supply_ua = 11.3\n", "no node lines"),
+    (NODE_LOG + "node VCN = 0.78\n", "printed twice"),
+    ("node VCN = x\n", "unparsed number"),
+    ("node VCN 0.779\n", "unparsed line"),
+])
+def test_garbled_op_nodes_fail(text, words):
+    with pytest.raises(check.CheckError, match=words):
+        check.parse_nodes(text)
+
+
+@pytest.fixture(scope="module")
+def simulation_netlist(tmp_path_factory):
+    return export(tmp_path_factory.mktemp("simulation"), simulation=True)
+
+
+@pytest.mark.ota_bench
+@pytest.mark.parametrize("vdd", [1.6, 1.8])
+def test_the_nodesets_are_the_simulated_op_point(simulation_netlist, tmp_path, vdd):
+    simulated = check.parse_nodes(simulate(tmp_path, simulation_netlist, "op.sp", "tt", 27, vdd))
+    script = benches.operating_point(check.load_sizes(ROOT / "design" / "ota_fc" / "sizes.toml"), vdd)
+    nodes = {node for deck_vdd, nets in benches.NODESETS.values() if deck_vdd == vdd for _, node in nets}
+    apart = {node: simulated[node] - script[node] for node in sorted(nodes)}
+    print(f"tt, {vdd} V: script against ngspice, " + ", ".join(f"{node} {gap * 1e3:+.1f} mV"
+                                                           for node, gap in apart.items()))
+    assert all(abs(gap) <= 0.020 for gap in apart.values()), apart
+
+
+@pytest.mark.ota_bench
+def test_startup_idle_current_against_the_tables(simulation_netlist, tmp_path):
+    sys.path.insert(0, str(ROOT / "design" / "ota_fc"))
+    size_spec = importlib.util.spec_from_file_location("size", ROOT / "design" / "ota_fc" / "size.py")
+    size = importlib.util.module_from_spec(size_spec)
+    size_spec.loader.exec_module(size)
+    from rislay.gmid.table import Device
+
+    log = simulate(tmp_path, simulation_netlist, "op.sp", "tt", 27, 1.8)
+    devices, _ = check.parse_op(log)
+    nodes = check.parse_nodes(log)
+    simulated = devices["MSU"][1] * 1e-6
+    part = next(device for device in SIZES["device"] if device["name"] == "MSU")
+    table = Device("nfet_01v8", "tt", ROOT / "build" / "gmid")
+    hand = part["count"] * size.idle_current(table, part["l"], nodes["VBN"] - nodes["VCN"], 1.8 - nodes["VCN"],
+                                             nodes["VCN"])
+    written = part["current_ua"] * 1e-6
+    print(f"start-up idle at tt, 1.8 V: {simulated:.3e} A simulated, {hand:.3e} A by hand at the simulated "
+          f"nodes, {written:.3e} A in sizes.toml (VGS {(nodes['VBN'] - nodes['VCN']) * 1e3:.1f} mV)")
+    assert hand == pytest.approx(simulated, rel=0.30)
+    assert written == pytest.approx(simulated, rel=0.30)

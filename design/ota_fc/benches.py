@@ -23,6 +23,11 @@ NODESETS = {
                                              ("vcp", "VCP")]),
 }
 NODESET = ".nodeset v(x1."
+
+# the sizing script's nodes as the op bench prints them: node, net of the bench
+NODE_NETS = {"VBN": "iref", "RF": "x1.rf", "VCN": "x1.vcn", "VBP": "x1.vbp", "VCP": "x1.vcp", "MBPX": "x1.mbpx",
+             "MBCX": "x1.mbcx", "F": "x1.fp", "X": "x1.xp", "TAIL": "x1.tail", "S": "x1.s1b", "CMFB": "x1.cmfb",
+             "CMO": "x1.cmo"}
 PER_LINE = 5
 
 # the cell with its ports in the port table's order: SENSEP and SENSEN on the outputs
@@ -47,6 +52,8 @@ def op_text(data):
              ".option itl1=300 reltol=1e-5", ".nodeset v(outp)={vdd/2} v(outn)={vdd/2}",
              "", ".control", "set num_threads=1", "op",
              "let idd_ua = -1e6 * i(vsupply)", "echo supply_ua = $&idd_ua"]
+    for node, net in NODE_NETS.items():
+        lines += [f"let node = v({net})", f"echo node {node} = $&node"]
     # every instance of a device has the same nets and size, so its first one stands for
     # all; show, because a vector name cannot hold the brackets of an instance array
     for device in data["device"]:

@@ -193,6 +193,30 @@ def parse_op(text):
             for name, (count, values) in shown.items()}, supply
 
 
+def parse_nodes(text):
+    """{node: volts} from the op bench's 'node NAME = value' lines, each node once."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("node "):
+            match = re.fullmatch(r"node (\w+) = (\S+)", line.strip())
+            if not match:
+                raise CheckError(f"unparsed line {line!r}")
+            if match.group(1) in found:
+                raise CheckError(f"node {match.group(1)} printed twice")
+            found[match.group(1)] = number(match.group(2), line)
+    if not found:
+        raise CheckError("the op log holds no node lines")
+    return found
+
+
+POWERUP_FIGURES = ("cm_error_mv", "cm_offset_mv", "settle_us", "idd_ua")
+
+
+def parse_powerup(text):
+    """{figure: value} of the power-up bench, each printed exactly once."""
+    return figures(text, POWERUP_FIGURES)
+
+
 def figures(text, names):
     """{name: value} of bench figures printed as 'name = number', each exactly once."""
     found = {}

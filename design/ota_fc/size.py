@@ -574,19 +574,29 @@ def check_cm(errors):
 
 def startup_idle(design, point):
     """Drain current (A) of the start-up device in the live state, where its gate (the IREF
-    pin, at VBN) sits below its source VCN. The tables start at VGS = 0, so the current is
-    read with the source at the gate's voltage and carried to VCN by the weak-inversion
-    law: with gate and body fixed, each Ut that the source rises divides it by e."""
+    pin, at VBN) sits below its source VCN."""
     part = design["MSU"]
     v = point.nodes
-    table = design.models[part.model][point.corner]
-    thermal_voltage = BOLTZMANN * table.kelvin / ELECTRON
-    below = v["VCN"] - v["VBN"]
-    if below <= 0:
-        raise SizingError(f"{point.corner} {point.vdd} V: the start-up device's gate is {-below * 1e3:.0f} mV "
-                          "above its source in the live state")
-    at_gate = table.current(part.length, 0.0, point.vdd - v["VBN"], v["VBN"]) * part.fingers
-    return at_gate * math.exp(-below / thermal_voltage)
+    if v["VCN"] <= v["VBN"]:
+        raise SizingError(f"{point.corner} {point.vdd} V: the start-up device's gate is "
+                          f"{(v['VBN'] - v['VCN']) * 1e3:.0f} mV above its source in the live state")
+    return idle_current(design.models[part.model][point.corner], part.length, v["VBN"] - v["VCN"],
+                        point.vdd - v["VCN"], v["VCN"]) * part.fingers
+
+
+def idle_current(table, length, vgs, vds, vsb):
+    """A unit's current (A) at a VGS below the tables, which start at 0 V. Near 0 V the
+    tables read the junction's leakage, not the channel, so the current is taken three
+    decades above that floor, where the channel in weak inversion carries it, and carried
+    down at the gm/ID found there."""
+    floor = table.current(length, 0.0, vds, vsb)
+    for step in range(1, 41):
+        anchor = step * 0.025
+        found = table.point(length, anchor, vds, vsb)
+        if found["id"] >= 1000 * floor:
+            return found["id"] * math.exp((vgs - anchor) * found["gm_id"])
+    raise SizingError(f"{table.device} at {table.corner}: no channel current three decades above the "
+                      f"leakage below VGS 1 V")
 
 
 def current_budget(design, point):
