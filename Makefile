@@ -10,7 +10,7 @@ GMID_DEVICES = nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 GMID_CORNERS = tt sf_cold ss_cold ff_hot fs_hot
 GMID := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)_$(corner)/dc.pkl))
 
-.PHONY: all cells gmid sizes netlist picture ota-benches generated proofs signoff ota-signoff plots test pytest pending timing crossings cmfb-range cace crosscheck datasheet clean
+.PHONY: all cells gmid sizes netlist picture ota-benches generated proofs signoff ota-signoff plots test pytest pending timing crossings cmfb-range op-probe cace crosscheck datasheet clean
 .DELETE_ON_ERROR:
 
 all: proofs signoff ota-signoff
@@ -130,6 +130,11 @@ crossings: generated cells netlist
 # the CMFB range copies of the OTA export, outside CI; it rewrites doc/reports/cmfb_range.md
 cmfb-range: netlist
 	$(PYTHON) scripts/cmfb_range.py
+
+# a plain operating point of the OTA with no nodeset, now and at 1722261, outside CI; it
+# rewrites doc/reports/op_probe.md
+op-probe: netlist
+	$(PYTHON) scripts/op_probe.py
 
 test:
 	$(STAGE) generated $(MAKE) --no-print-directory generated

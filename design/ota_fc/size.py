@@ -762,8 +762,8 @@ def report(design, points, rows, errors, out=sys.stdout):
     print(f"  {'Total':38} {total * 1e6:6.2f} uA", file=out)
     idle = {key: point.currents["startup"] for key, point in points.items()}
     most = max(idle, key=idle.get)
-    print(f"Start-up idle current: {nominal.currents['startup'] * 1e12:.2f} pA at tt, 1.8 V; most "
-          f"{idle[most] * 1e12:.2f} pA at {most[0]} {most[1]} V", file=out)
+    print(f"Start-up idle current: {nominal.currents['startup']:.2e} A at tt, 1.8 V; most "
+          f"{idle[most]:.2e} A at {most[0]} {most[1]} V", file=out)
 
     noises = {}
     for key, point in points.items():
