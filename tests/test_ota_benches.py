@@ -247,16 +247,16 @@ def test_cm_step_overshoot_agrees_with_pm_cm(netlist, loop_tt, tmp_path):
 def halved_loop_tt(netlist, tmp_path_factory):
     # On the netlist with junction geometry the halved copy settles from the outputs alone
     # on a false point with CMFB at -0.74 V and both outputs at VDD, so the inner nets
-    # start from the operating point of tt, 1.8 V, as in the rejection bench.
+    # start from the sizing script's operating point of tt, 1.8 V, as in the rejection bench.
     folder = tmp_path_factory.mktemp("halved")
+    nodes = next(point["nodes"] for point in SIZES["op"] if point["vdd"] == 1.8)
     start = ".nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(pinp)={vdd/2} v(pinn)={vdd/2}"
-    inner = start + "\n.nodeset v(x1.cmfb)=0.89 v(x1.cmo)=0.89 v(x1.tail)=1.2"
+    inner = start + (f"\n.nodeset v(x1.cmfb)={nodes['CMFB']:.3f} v(x1.cmo)={nodes['CMO']:.3f} "
+                     f"v(x1.tail)={nodes['TAIL']:.3f}")
     return check.figures(simulate(folder, halved_diode(netlist), "loop.sp", "tt", 27, 1.8, [(start, inner)]),
                          LOOP)
 
 
-@pytest.mark.xfail(reason="miss: the halved diode moves pm_cm by 1.9 deg at tt (1.7 deg on the LVS export), "
-                          "under the 2 deg first set here", strict=False)
 def test_halved_cmfb_diode_moves_pm_cm_by_2_degrees(loop_tt, halved_loop_tt):
     print(f"tt: {loop_tt}, with the CMFB diode halved {halved_loop_tt}")
     assert abs(halved_loop_tt["pm_cm_deg"] - loop_tt["pm_cm_deg"]) > 2
