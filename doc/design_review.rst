@@ -12,7 +12,9 @@ issue that will build it.
 
 The four cases of *Cases from a second review of the plan* held for the plan and are
 rows 10 to 13. Rows 19 and 20 came up while the shielded route was built and
-signed off, and row 21 while the matched resistor was built.
+signed off, and row 21 while the matched resistor was built. Row 22 came from the
+benches written apart from the project's at the review of Release 2, and row 23 from the
+review of the plan for Release 3.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +47,10 @@ signed off, and row 21 while the matched resistor was built.
        ``benches/startup.sp`` releases both outputs from either rail at sf, -20 C, 1.6 V
        and ff, 85 C, 1.98 V, and the common mode settles within 50 mV of VCM in 0.52 to
        4.14 us. With the diode halved the start from VSS at sf takes 1.34 against
-       0.52 us (``make ota-benches`` at d662dd0).
+       0.52 us (``make ota-benches`` at d662dd0). With the tops and diodes at L = 0.5 um for the
+       layout's margin, the worst ``pm_cm`` is 59.31 degrees at fs, 85 C, 1.6 V and the
+       halved diode moves it 3.13 degrees, which meets the 2 degrees that were a listed
+       miss (runs R5 at 8b87538 and B5 at 29eb0c2 of ``doc/ota_fc.md``).
    * - 2
      - Headroom at the real worst corner. The pfet is slowest in the sf library and the
        shared n-well adds body effect, so the tail had 0.113 V at sf, -20 C, 1.6 V and
@@ -316,3 +321,41 @@ signed off, and row 21 while the matched resistor was built.
      - ``tests/test_resistor_bench.py`` holds the array's value within 1% of a hand
        calculation from the continuous model (800421 ohm measured, 798449 ohm by hand,
        ``pytest -s tests/test_resistor_bench.py -k hand``).
+   * - 22
+     - The bias references itself through VCN and VBP and has a second stable state with
+       both off. A supply ramp from 0 to 1.8 V in 10 us, with IREF from a ``pfet_01v8``
+       mirror on the ramped supply, ends with the outputs near VSS, VBP at VDD, the tail
+       off and 40 uA drawn. Every bench started Newton from the outputs at VCM, and the
+       start-up bench released the outputs with the supply already up, so none saw it.
+     - high
+     - The start-up device MSU, an ``nfet_01v8`` unit from VDD to VCN gated by the IREF
+       pin, which rises towards VDD only while MREFC cannot take the reference. It draws
+       a few attoamperes in the live state. ``benches/powerup.sp`` ramps VDD, VCM and
+       the reference from 0 V in 10 and 200 us with no nodeset, and the project's rows
+       ``startup_fast`` and ``startup_slow`` hold its CM error to 50 mV at every corner.
+     - ``make ota-signoff``: both rows met at all 30 points, worst 9.04 mV at ss,
+       -20 C, 1.6 V, and the fault ``startup_removed`` (the schematic without MSU) caught
+       by ``spec:startup_fast/schematic`` with 226 to 989 mV (runs R5 and F2 of
+       ``doc/ota_fc.md``, at 8b87538). On 1722261 the fast ramp at tt ended at -891 mV
+       (run U0). ``tests/test_ota_powerup.py`` holds the deck's measurement to a stand-in
+       with a known CM error (49 and 51 mV of either sign, the crossing of 50 mV to
+       0.05 us) and steps the supply of the running cell between 1.6 and 1.98 V (5.36 and
+       4.46 mV at the read). ``tests/test_ota_schematic.py`` holds MSU's idle current,
+       4.48 aA at tt, 1.8 V, to a hand value from the gm/ID tables, 4.88 aA, within 30%.
+       ``make op-probe`` writes ``doc/reports/op_probe.md``: a plain operating point with
+       no nodeset settles live at tt, 1.6 and 1.8 V before and after MSU, and on the same
+       24 of 40 mismatch samples at 1.6 V, the other 16 voided by the resistor model's
+       overflow in gmin stepping.
+   * - 23
+     - The input pair had 55 units a half, which the two-dimensional ``Pair`` refuses
+       ("units = 55 per half is odd"), because its grid pattern needs a multiple of four.
+       The sweep's input-pair entry is a small stand-in, so no test saw it.
+     - high
+     - ``design/ota_fc/size.py`` rounds each device count to the rule of the primitive
+       that will draw it (``DRAWN_BY``): the input pair to 56, the split sensing pairs to
+       an even count, the branches of an ``Array`` not at all. The schematic was signed
+       off again with 56.
+     - ``tests/test_size.py`` builds a ``Pair`` or a ``Unit`` from every device of
+       ``sizes.toml`` and a ``Resistor`` from the CMFB resistors, and a copy of the input
+       pair with 55 and 54 units must be refused. ``make ota-signoff`` at 8b87538 meets
+       every ``/schematic`` item with 56 (run R5).

@@ -336,3 +336,28 @@ def test_startup_idle_current_against_the_tables(simulation_netlist, tmp_path):
           f"nodes, {written:.3e} A in sizes.toml (VGS {(nodes['VBN'] - nodes['VCN']) * 1e3:.1f} mV)")
     assert hand == pytest.approx(simulated, rel=0.30)
     assert written == pytest.approx(simulated, rel=0.30)
+
+
+def without_startup(netlist):
+    """The export without the start-up device's instance and its continuation line."""
+    lines = netlist.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("XMSU "))
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    return "\n".join(lines[:start] + lines[end:]) + "\n"
+
+
+@pytest.mark.ota_bench
+def test_startup_leaves_the_live_currents(simulation_netlist, tmp_path):
+    # every branch of the live state within 1% with and without MSU, at tt, 1.8 V
+    with_device, supply = check.parse_op(simulate(tmp_path / "with", simulation_netlist, "op.sp", "tt", 27, 1.8))
+    shown = "echo device MSU count 1\nshow m.x1.xmsu.msky130_fd_pr__nfet_01v8 : id vds vdsat\n"
+    bare_cell, bare_supply = check.parse_op(simulate(tmp_path / "without", without_startup(simulation_netlist),
+                                                     "op.sp", "tt", 27, 1.8, plants=[(shown, "")]))
+    assert set(with_device) - set(bare_cell) == {"MSU"}
+    apart = {name: with_device[name][1] / bare_cell[name][1] - 1 for name in bare_cell}
+    name = max(apart, key=lambda key: abs(apart[key]))
+    print(f"tt, 1.8 V: largest current change from MSU {apart[name]:.2e} at {name}, supply {supply:.4f} against "
+          f"{bare_supply:.4f} uA")
+    assert all(abs(share) < 0.01 for share in apart.values()), apart

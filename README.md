@@ -566,8 +566,11 @@ prints them).
 `design/ota_fc/size.py` sizes every device of the OTA from these tables. It writes
 `design/ota_fc/sizes.toml` and prints the devices, the operating point, the current and
 noise budgets and every headroom row. `make sizes` runs it with `--check`, which fails
-when the committed file differs from what the script writes. The design is described in
-`doc/ota_fc.md`.
+when the committed file differs from what the script writes. Each device count is
+rounded to the rule of the primitive that will draw it (`DRAWN_BY` in the script): the
+input pair, a two-dimensional `Pair`, to a multiple of 4 a half, the split sensing pairs
+to an even count, and the branches of an `Array` not at all. `sizes.toml` also holds the
+script's node voltages at tt, 1.6 and 1.8 V. The design is described in `doc/ota_fc.md`.
 
 ## OTA schematic and benches
 
@@ -584,9 +587,12 @@ and it is the one that signoff and the benches simulate. Without one of the two 
 xschem writes the top level's `.subckt` as a comment. `make picture` writes the
 schematic's SVG into `build/xschem/`.
 
-`design/ota_fc/benches.py` writes `benches/op.sp` and `benches/startup.sp`. The op bench
-prints VDS less VDSsat and the drain current of every device (through ngspice's `show`,
-because a vector name cannot hold an instance array's brackets) and the supply current.
+`design/ota_fc/benches.py` writes `benches/op.sp` and `benches/startup.sp`, and the
+`.nodeset` lines of the inner nets in `benches/mc.sp` and `benches/rejection.sp`, from the
+node voltages in `sizes.toml`. The op bench prints VDS less VDSsat and the drain current of
+every device (through ngspice's `show`, because a vector name cannot hold an instance
+array's brackets), the supply current and the voltage of every node that the sizing
+script computes.
 The start-up bench releases both outputs from one rail and prints when the output common
 mode settles within 50 mV of VCM. `design/ota_fc/check.py` reads the export and both logs.
 
@@ -597,6 +603,10 @@ mode settles within 50 mV of VCM. `design/ota_fc/check.py` reads the export and 
 | op at sf and ss (-20 C, 1.6 V), ff and fs (85 C, 1.98 V), and fs at 85 C, 1.6 V, where the op bench of the crossings study once settled on a false point | every device 50 mV above VDSsat |
 | op at tt, 1.8 V | every drain current within 20% of the sizing script's |
 | start-up at sf (-20 C, 1.6 V) and ff (85 C, 1.98 V) from both rails | the common mode within 50 mV of VCM after 20 us; with the CMFB diode halved the settling changes |
+| the nodes of `sizes.toml` at tt, 1.6 and 1.8 V | within 20 mV of the op bench; a copy of the sizes with one node 10 mV off makes the committed `.nodeset` lines stale |
+| the start-up device's idle current at tt, 1.8 V | within 30% of the hand value from the gm/ID tables, the weak-inversion current three decades above the tables' leakage floor carried down at its gm/ID |
+| `benches/powerup.sp` on `tests/cases/powerup_standin.spice`, whose output CM error is a known ramp | a final error of 49 and 51 mV of either sign, the settling time at the interpolated crossing of 50 mV, at the run's end where the error never returns and 0 where it never leaves, the end following the ramp, and the supply current of VDD and IREF |
+| power-up at tt, 1.8 V, and a supply step between 1.6 and 1.98 V once the cell runs, VCM held | the common mode within 50 mV of VCM 110 us after the step |
 
 The runs of the whole OTA take a minute or more on two cores, so they are marked
 `ota_bench` and run in their own stage, `make ota-benches`, after the other tests. Both
@@ -622,13 +632,17 @@ benches are plain ngspice decks in `benches/`:
 | `mc.sp` | unity-gain differential feedback with the drive vd in series with the feedback, 40 mismatch samples at tt, 27 C, 1.6 V | `offset_mv` and `cm_error_mv` at vd = 0; `swing_vpp` from a slow ramp of vd to +0.9 and -0.9 V, walked out from balance until a 20 mV step has under 60 dB of incremental gain (output step over pin step) or puts the output CM more than 50 mV from VCM; the CM at both swing ends; `pass` = 1 when the offset is within 5 mV, the CM error within 50 mV and the swing at least 1.0 Vpp |
 | `rejection.sp` | open loop held as in `ac.sp`, 40 mismatch samples at tt, 1.8 V, 27 C; a differential drive, a common-mode drive and a ripple in series with VDD, one after another | `cmrr_db` at 60 Hz and `psrr_db` at 1 kHz, each against the differential gain at its frequency (stretch rows) |
 | `thd.sp` | the 40 dB loop of `noise.sp`, driven for 1 Vpp at 1 kHz between the outputs, 1.6 V | `thd_pct` from ngspice's `fourier` over the last period (stretch row) |
+| `powerup.sp` | VDD, VCM and the reference ramped from 0 V in `ramp` (10 us or 200 us, set by the row) and held, IREF from a 1:1 `pfet_01v8` mirror on the ramped supply, no nodeset and no `.ic` | `cm_error_mv`, the magnitude of the output CM error 200 us after the ramp ends, for the project's rows `startup_fast` (1.6 and 1.98 V) and `startup_slow` (1.6 V), each at -20 and 85 C; the signed error, `settle_us` (when the error last crossed 50 mV, from the start of the ramp) and `idd_ua` (VDD and IREF of the cell at the read) |
 
 The `mc` deck ramps vd in time rather than sweeping it at DC. On a mismatch sample a DC
 sweep restarted Newton at almost every point and overflowed the resistor model there,
 while the ramp starts every point from its neighbour. The `mc` and `rejection` decks also
-set `.nodeset` values for the main internal nets, taken from the operating point of their
-one corner, because a mismatch sample started from the outputs alone could overflow the
-same model or settle with the input pair off.
+set `.nodeset` values for the main internal nets, the sizing script's operating point at
+their one corner, because a mismatch sample started from the outputs alone could overflow
+the same model or settle with the input pair off. `design/ota_fc/benches.py` writes those
+lines from `sizes.toml`, so they follow the design, and `make generated` fails when they
+are stale. A nodeset only finds the state it points at, so the power-up bench sets none:
+it is the bench that sees the bias start (review row 22).
 
 The loop gain of each mode comes from two AC runs, one with the voltage probes driven and
 one with the current probes, combined as 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) on the half
@@ -640,7 +654,14 @@ which is 3% of a weak-inversion current. We saw the GBW at tt move by 1.4% betwe
 runs of one deck at the default.
 
 The fault `tail_shrunk` (`tests/faults/tail_shrunk.patch`) draws the tail at an eighth of
-its width, 22 fingers in place of 176, and must fail `spec:gbw` with a figure.
+its width, 22 fingers in place of 176, and must fail `spec:gbw` with a figure. The fault
+`startup_removed` (`tests/faults/startup_removed.patch`) leaves the start-up device MSU
+out of the schematic and must fail `spec:startup_fast`.
+
+`make op-probe` runs `scripts/op_probe.py` outside CI. It asks for a plain operating point
+of the OTA in unity-gain feedback with no nodeset (`benches/op_probe.sp`, through
+`signoff/ota_probe.toml`) at tt, 1.6 and 1.8 V and on 40 mismatch samples at 1.6 V, for
+the schematic as it is and as it was at 1722261, and writes `doc/reports/op_probe.md`.
 
 `tests/test_ota_benches.py` holds the benches to hand values and second simulations:
 
@@ -677,9 +698,11 @@ and `python -m rislay bench`. `make test` fails when either is out of date. The 
 `xschem/ota_fc.sch`, `xschem/ota_fc.sym`, `benches/op.sp` and `benches/startup.sp` come
 from `design/ota_fc/schematic.py` and `design/ota_fc/benches.py`, and the CACE
 testbenches `cace/templates/*.sch` from `cace/testbenches.py`; `make generated` checks all
-of them. `doc/ota_fc_datasheet.md`, `doc/crossings.md` and `doc/reports/cmfb_range.md` are
-written by `make datasheet`, `make crossings` and `make cmfb-range` outside CI, and each
-names the commit that made it. `signoff/primitives.limits.toml` and
+of them. The inner `.nodeset` lines of `benches/mc.sp` and `benches/rejection.sp` are
+written by `design/ota_fc/benches.py` too, and the rest of those decks by hand.
+`doc/ota_fc_datasheet.md`, `doc/crossings.md`, `doc/reports/cmfb_range.md` and
+`doc/reports/op_probe.md` are written by `make datasheet`, `make crossings`,
+`make cmfb-range` and `make op-probe` outside CI, and each names the commit that made it. `signoff/primitives.limits.toml` and
 `signoff/ota.limits.toml` are the locked specification, copied with
 `rsync -rl --exclude pending ../shared/lock/ .` and never edited.
 

@@ -6,8 +6,8 @@ the core of the capacitive-feedback preamplifier. Its devices are sized by
 in `design/ota_fc/sizes.toml`. The schematic `xschem/ota_fc.sch` is drawn from those sizes
 by `design/ota_fc/schematic.py`, and `make netlist` exports it as the LVS reference
 `build/xschem/ota_fc.spice`. The figures of the sizing script are predictions from the
-tables (runs Z1 to Z3 below). The operating point and the start-up come from ngspice on the
-export (runs O1 and S1).
+tables (runs Z1 to Z5 below). The operating point and the start-up come from ngspice on the
+export (runs O2, S1 and R5).
 
 ![The OTA schematic](ota_fc.svg)
 
@@ -29,7 +29,7 @@ The input pair (MINP, MINN) is `pfet_01v8_lvt` at L = 1 um with its n-well on it
 source TAIL, fed by the tail MTAIL with 5.48 uA. The pair folds into the nodes FP and FN,
 which the sinks MSINKP and MSINKN pull down with 3.5 uA each. The nfet cascodes MCASP and
 MCASN carry the difference, 0.77 uA, up to OUTN and OUTP, where it meets the top sources
-MTOPP and MTOPN through their cascodes MTCP and MTCN (currents at tt, 1.8 V, 27 C, run Z1).
+MTOPP and MTOPN through their cascodes MTCP and MTCN (currents at tt, 1.8 V, 27 C, run Z4).
 INP drives FP, so a rise at INP lowers OUTN and raises OUTP.
 
 The common mode is sensed by two split-source pairs of `nfet_01v8_lvt`. MS1A has its gate
@@ -38,10 +38,12 @@ half tail of its own (MHT1A to MHT2B, one sink unit each), and the sources of ea
 are joined by 0.8 Mohm (RCMFB1, RCMFB2, eight 13.6 um segments of `res_xhigh_po` each, as
 in the sweep's `res_xhigh_cmfb`). The VCM-side drains meet on the node CMFB, which drives
 the gates of the top sources. Its load is the diode MDIO and, in parallel, the fixed source
-MFIX, which carries most of the sense current. The output-side drains see an exact copy of
+MFIX, which carries most of the sense current. The tops and both diodes are `pfet_01v8` at
+L = 0.5 um, which halves the gate capacitance on CMFB against L = 1 um (see the margin for
+the layout below). The output-side drains see an exact copy of
 that load (MDIOO with MFIXO on node CMO), so both drains of a pair sit at one voltage. A
 top source has 11 fingers against the diode's 2. We get about five times the DC gain of
-the common-mode loop from that ratio (gm_top / gm_diode = 5.13, run Z1) at no cost in
+the common-mode loop from that ratio (gm_top / gm_diode = 5.12, run Z4) at no cost in
 supply current.
 
 The bias is made from IREF. MREF with its cascode MREFC is a wide-swing reference whose
@@ -51,6 +53,14 @@ MBNP, a source on VBP, feeds the diode MVCN that sets VCN. The tail, the fixed s
 MBPD and MBNP are fingers of one `pfet_01v8` source at L = 8 um, four fingers to a source
 unit, so every copy is a ratio of repeated fingers. MBNP has 22 fingers, which is not a
 whole number of units, because it is sized for the 0.70 uA of the VCN diode by the finger.
+
+The bias references itself, because VCN gates MBPK and MREFC while VCN is fed by MBNP, a
+source on VBP, and VBP is set by the current through MBPK. The start-up device MSU, one
+`nfet_01v8` unit of W = 2 um and L = 1 um, has its drain on VDD, its gate on the IREF pin
+and its source on VCN. While the bias is dead MREFC cannot take the reference current, so
+the IREF pin rises towards VDD and MSU lifts VCN until MREFC conducts. In the live state
+the pin sits at VBN, 0.13 V below VCN at tt (run Z4), so MSU is off and carries a few
+attoamperes. It needs no branch current of its own (see the start-up section below).
 
 Every finger is an instance of its own, the gm/ID tables' unit device, drawn as one xschem
 instance array for each device (MTAIL[1:176] and so on). In the kit's models a finger of a
@@ -68,20 +78,20 @@ devices at 1.6 V.
 ## Devices
 
 W is the width of one finger, and every finger is one instance. The currents are the
-sizing script's at tt, 1.8 V, 27 C (run Z1).
+sizing script's at tt, 1.8 V, 27 C (run Z4).
 
 | Device | Role | Model | W (um) | Fingers | L (um) | Current at tt (uA) |
 |---|---|---|---|---|---|---|
-| MINP, MINN | input pair | `pfet_01v8_lvt` | 5 | 55 | 1 | 2.742 |
+| MINP, MINN | input pair | `pfet_01v8_lvt` | 5 | 56 | 1 | 2.742 |
 | MTAIL | tail | `pfet_01v8` | 2 | 176 | 8 | 5.484 |
 | MSINKP, MSINKN | folding sinks | `nfet_01v8` | 2 | 21 | 20 | 3.515 |
 | MCASP, MCASN | nfet cascodes | `nfet_01v8` | 2 | 4 | 1 | 0.773 |
-| MTOPP, MTOPN | top sources | `pfet_01v8` | 2 | 11 | 1 | 0.773 |
+| MTOPP, MTOPN | top sources | `pfet_01v8` | 2 | 11 | 0.5 | 0.773 |
 | MTCP, MTCN | top cascodes | `pfet_01v8` | 2 | 7 | 1 | 0.773 |
 | MS1A, MS1B, MS2A, MS2B | CMFB sensing | `nfet_01v8_lvt` | 5 | 30 | 0.5 | 0.513 |
 | MHT1A, MHT1B, MHT2A, MHT2B | CMFB half tails | `nfet_01v8` | 2 | 3 | 20 | 0.513 |
-| MDIO, MDIOO | CMFB diode and its copy | `pfet_01v8` | 2 | 2 | 1 | 0.151 |
-| MFIX, MFIXO | fixed source and its copy | `pfet_01v8` | 2 | 28 | 8 | 0.875 |
+| MDIO, MDIOO | CMFB diode and its copy | `pfet_01v8` | 2 | 2 | 0.5 | 0.151 |
+| MFIX, MFIXO | fixed source and its copy | `pfet_01v8` | 2 | 28 | 8 | 0.874 |
 | MREF | reference sink | `nfet_01v8` | 2 | 3 | 20 | 0.500 |
 | MREFC | reference cascode | `nfet_01v8` | 2 | 2 | 1 | 0.500 |
 | MBPN, MBCN | bias sinks | `nfet_01v8` | 2 | 3 | 20 | 0.500 |
@@ -90,58 +100,61 @@ sizing script's at tt, 1.8 V, 27 C (run Z1).
 | MVCP | VCP diode | `pfet_01v8` | 2 | 2 | 8 | 0.500 |
 | MBNP | VCN feed | `pfet_01v8` | 2 | 22 | 8 | 0.688 |
 | MVCN | VCN diode | `nfet_01v8` | 2 | 1 | 20 | 0.688 |
+| MSU | start-up | `nfet_01v8` | 2 | 1 | 1 | 4.9e-12 |
 | RCMFB1, RCMFB2 | CMFB degeneration | `res_xhigh_po_0p35` | 0.35 | 8 segments of 13.6 um | | 800.8 kohm |
+
+The input pair has 56 fingers a half, not the 55 that its current density asks for,
+because the two-dimensional `Pair` that will draw it puts a quarter of each half in each
+quadrant and refuses any count that is no multiple of 4 (review row 23). `size.py` rounds
+every count to the rule of its primitive (`DRAWN_BY`), the split sensing pairs to an even
+count and the rest, branches of an `Array`, not at all, and `tests/test_size.py` builds the
+primitive objects from `sizes.toml` and holds each count to them. The extra finger a half
+moved the tail's current density and no figure of the script by more than 0.1%.
 
 The script picks the fingers of the fixed sources and of the tops together, so that at tt,
 1.8 V the diode's current copied into the tops is what the tops must carry. The target
 ratio of 6 would give each top 12 fingers, and the balance settles on 11, with 28 in each
-fixed source. The half tails copy IREF at a higher VDS than the reference (0.51 V against
-0.19 V) and carry 2.5% more (run Z1), and the ratio of the tops to the diode would
-multiply that.
+fixed source. It may not go above the target, because 14 tops with 29 fixed fingers
+balance slightly better at tt but cost 10 degrees of `pm_cm` (attempt 2 below). The half
+tails copy IREF at a higher VDS than the reference (0.51 V against 0.19 V) and carry 2.5%
+more (run Z4), and the ratio of the tops to the diode would multiply that.
 
 ## Operating point
 
 VDS less VDSsat (VSD less VSDsat for p devices) of every device at the four headroom
 corners of the design review, and the drain currents at tt, 1.8 V, 27 C against the
-sizing script's prediction (run O1, predictions from run Z1). Every finger of a device
+sizing script's prediction (run O2, predictions from run Z4). Every finger of a device
 has the same nets and size, so its first one stands for all. The supply current holds
-the 0.5 uA of IREF, which the bench draws from VDD.
+the 0.5 uA of IREF, which the bench draws from VDD. MSU is off, so its margin means
+nothing, and its current is in attoamperes.
 
 | Device | sf, -20 C, 1.6 V | ss, -20 C, 1.6 V | ff, 85 C, 1.98 V | fs, 85 C, 1.98 V | Current at tt, 1.8 V | Predicted |
 |---|---|---|---|---|---|---|
-| MSINKP | 73 mV | 70 mV | 84 mV | 82 mV | 3.510 uA | 3.515 uA |
-| MSINKN | 73 mV | 70 mV | 84 mV | 82 mV | 3.510 uA | 3.515 uA |
+| MSINKP, MSINKN | 73 mV | 70 mV | 84 mV | 82 mV | 3.510 uA | 3.515 uA |
 | MREF | 64 mV | 61 mV | 70 mV | 68 mV | 0.500 uA | 0.500 uA |
-| MHT1A | 295 mV | 242 mV | 530 mV | 476 mV | 0.511 uA | 0.513 uA |
-| MHT1B | 297 mV | 244 mV | 528 mV | 473 mV | 0.511 uA | 0.513 uA |
-| MHT2A | 295 mV | 242 mV | 530 mV | 476 mV | 0.511 uA | 0.513 uA |
-| MHT2B | 297 mV | 244 mV | 528 mV | 473 mV | 0.511 uA | 0.513 uA |
+| MHT1A, MHT2A | 290 mV | 238 mV | 529 mV | 475 mV | 0.511 uA | 0.513 uA |
+| MHT1B, MHT2B | 297 mV | 244 mV | 528 mV | 474 mV | 0.511 uA | 0.513 uA |
 | MBPN | 62 mV | 60 mV | 73 mV | 71 mV | 0.500 uA | 0.500 uA |
 | MBCN | 61 mV | 59 mV | 72 mV | 70 mV | 0.500 uA | 0.500 uA |
-| MCASP | 579 mV | 579 mV | 709 mV | 709 mV | 0.768 uA | 0.773 uA |
-| MCASN | 579 mV | 579 mV | 709 mV | 709 mV | 0.768 uA | 0.773 uA |
+| MCASP, MCASN | 572 mV | 573 mV | 706 mV | 707 mV | 0.768 uA | 0.773 uA |
 | MREFC | 432 mV | 480 mV | 330 mV | 378 mV | 0.500 uA | 0.500 uA |
 | MBPK | 256 mV | 285 mV | 806 mV | 836 mV | 0.500 uA | 0.500 uA |
 | MBCK | 121 mV | 150 mV | 633 mV | 661 mV | 0.500 uA | 0.500 uA |
-| MTAIL | 181 mV | 235 mV | 798 mV | 857 mV | 5.484 uA | 5.484 uA |
+| MTAIL | 181 mV | 236 mV | 798 mV | 858 mV | 5.484 uA | 5.484 uA |
 | MBPD | 1067 mV | 1038 mV | 816 mV | 786 mV | 0.500 uA | 0.500 uA |
 | MBNP | 775 mV | 726 mV | 1150 mV | 1100 mV | 0.688 uA | 0.688 uA |
-| MFIX | 988 mV | 955 mV | 702 mV | 669 mV | 0.875 uA | 0.875 uA |
-| MFIXO | 986 mV | 952 mV | 708 mV | 674 mV | 0.875 uA | 0.875 uA |
-| MTOPP | 106 mV | 110 mV | 142 mV | 145 mV | 0.768 uA | 0.773 uA |
-| MTOPN | 106 mV | 110 mV | 142 mV | 145 mV | 0.768 uA | 0.773 uA |
-| MDIO | 1003 mV | 970 mV | 720 mV | 687 mV | 0.146 uA | 0.151 uA |
-| MDIOO | 1002 mV | 968 mV | 725 mV | 691 mV | 0.151 uA | 0.151 uA |
-| MTCP | 590 mV | 586 mV | 709 mV | 705 mV | 0.768 uA | 0.773 uA |
-| MTCN | 590 mV | 586 mV | 709 mV | 705 mV | 0.768 uA | 0.773 uA |
-| MINP | 1146 mV | 1092 mV | 828 mV | 768 mV | 2.742 uA | 2.742 uA |
-| MINN | 1146 mV | 1092 mV | 828 mV | 768 mV | 2.742 uA | 2.742 uA |
-| MS1A | 115 mV | 201 mV | 469 mV | 555 mV | 0.513 uA | 0.513 uA |
-| MS1B | 112 mV | 197 mV | 478 mV | 563 mV | 0.510 uA | 0.513 uA |
-| MS2A | 115 mV | 201 mV | 469 mV | 555 mV | 0.513 uA | 0.513 uA |
-| MS2B | 112 mV | 197 mV | 478 mV | 563 mV | 0.510 uA | 0.513 uA |
+| MFIX | 936 mV | 898 mV | 611 mV | 574 mV | 0.874 uA | 0.874 uA |
+| MFIXO | 925 mV | 887 mV | 612 mV | 575 mV | 0.874 uA | 0.874 uA |
+| MTOPP, MTOPN | 112 mV | 116 mV | 148 mV | 151 mV | 0.768 uA | 0.773 uA |
+| MDIO | 956 mV | 918 mV | 634 mV | 597 mV | 0.155 uA | 0.151 uA |
+| MDIOO | 946 mV | 909 mV | 635 mV | 598 mV | 0.143 uA | 0.151 uA |
+| MTCP, MTCN | 597 mV | 592 mV | 712 mV | 708 mV | 0.768 uA | 0.773 uA |
+| MINP, MINN | 1145 mV | 1091 mV | 827 mV | 767 mV | 2.742 uA | 2.742 uA |
+| MS1A, MS2A | 182 mV | 270 mV | 567 mV | 656 mV | 0.508 uA | 0.513 uA |
+| MS1B, MS2B | 164 mV | 253 mV | 568 mV | 657 mV | 0.515 uA | 0.513 uA |
 | MVCN | 574 mV | 620 mV | 494 mV | 540 mV | 0.688 uA | 0.688 uA |
 | MVCP | 1122 mV | 1093 mV | 896 mV | 866 mV | 0.500 uA | 0.500 uA |
+| MSU | off | off | off | off | 4.48 aA | 4.87 aA |
 | supply | 11.25 uA | 11.24 uA | 11.26 uA | 11.26 uA | 11.25 uA | 11.27 uA |
 
 The least margin is 58.7 mV, MBCN at ss, -20 C, 1.6 V, against the 50 mV of finding 2.
@@ -149,52 +162,122 @@ At the hot corners MREF has the least, 68.1 mV at fs, 85 C, 1.98 V. The referenc
 two bias sinks sit 9 to 14 mV below the folding sinks at every corner, because their
 cascodes carry more current a finger (0.25 against 0.19 uA) and take more of VCN. Note
 that the sizing script's headroom rows do not include MREF, MBPN and MBCN, so this bench is
-what checks the least margin of the cell.
+what checks the least margin of the cell. Against the design of 1722261 (run O1), the
+shorter tops and diodes need less VSG, so CMFB sits 74 mV higher at tt, 1.8 V (0.961
+against 0.887 V). That gives the VCM-side sense devices 52 mV more at sf, -20 C, 1.6 V
+(164 against 112 mV) and the fixed sources about as much less, and no other margin moved
+by more than 7 mV.
 
-Every drain current at tt is within 0.7% of the prediction except that of MDIO, which is
-3.4% low (0.146 against 0.151 uA). The diode carries what is left of the two VCM-side
-sense currents after the fixed source takes its 0.875 uA, so the 0.5% by which MS1B and
-MS2B fall short of the prediction shows up about seven times larger in the diode.
+Every drain current at tt is within 0.7% of the prediction except those of the two
+diodes, 2.6% high (MDIO) and 5.3% low (MDIOO). A diode carries what is left of two
+sense currents after the fixed source takes its 0.874 uA, so a 0.5% error of the sense
+currents shows up about seven times larger in the diode.
 
-The sizing script's own margins agree with the bench to 0.4 mV at the four corners (MREF
-61.2 mV predicted at ss, -20 C, 1.6 V, run Z2), except for MCASP, MTCP and MS1A, which
-differ by up to 5.3 mV. Their drains are on the outputs or on CMO. The script places the
-outputs exactly at VCM, while in ngspice the output common mode settles up to 3.8 mV from
-VCM (run S1).
+The sizing script writes its node voltages at tt, 1.6 and 1.8 V into `sizes.toml`, and
+`design/ota_fc/benches.py` takes the `.nodeset` values of the inner nets of `mc.sp` and
+`rejection.sp` from there. `tests/test_ota_schematic.py` holds those nodes to the op
+bench, which prints them, within 20 mV at both supplies. The largest difference is CMO,
+5.0 mV at 1.6 V, and every other node is within 0.4 mV (run B5).
 
-Node voltages from the sizing script, in V, outputs at VCM (run Z2):
+Node voltages from the sizing script, in V, outputs at VCM (run Z4):
 
 | Corner | Supply | VCN | VBP | VCP | F | X | TAIL | S | CMFB |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 1.8 V | 0.779 | 0.790 | 0.635 | 0.195 | 1.618 | 1.214 | 0.505 | 0.887 |
-| tt, 27 C | 1.6 V | 0.779 | 0.590 | 0.435 | 0.195 | 1.418 | 1.116 | 0.416 | 0.687 |
-| sf, -20 C | 1.6 V | 0.760 | 0.468 | 0.332 | 0.174 | 1.444 | 1.355 | 0.398 | 0.547 |
-| ss, -20 C | 1.6 V | 0.809 | 0.496 | 0.360 | 0.173 | 1.439 | 1.300 | 0.347 | 0.580 |
-| ff, 85 C | 1.6 V | 0.747 | 0.703 | 0.528 | 0.220 | 1.394 | 0.914 | 0.498 | 0.816 |
-| fs, 85 C | 1.6 V | 0.797 | 0.731 | 0.556 | 0.219 | 1.391 | 0.855 | 0.446 | 0.848 |
+| tt, 27 C | 1.8 V | 0.779 | 0.790 | 0.635 | 0.196 | 1.618 | 1.213 | 0.506 | 0.961 |
+| tt, 27 C | 1.6 V | 0.779 | 0.590 | 0.435 | 0.195 | 1.418 | 1.115 | 0.417 | 0.760 |
 
 F and X are the folding node and the top source's drain of either half, and S is the
 source of a VCM-side sensing device.
 
 ## Common-mode start-up
 
-`benches/startup.sp` releases both outputs from one rail with `.ic` and follows the
-output common mode for 20 us (run S1):
+`benches/startup.sp` releases both outputs from one rail with `.ic`, with the supply
+already up, and follows the output common mode for 20 us (run B5):
 
 | Corner | Start | Within 50 mV of VCM after | Off VCM at 20 us |
 |---|---|---|---|
-| sf, -20 C, 1.6 V | VDD | 3.598 us | -1.49 mV |
-| sf, -20 C, 1.6 V | VSS | 0.522 us | -1.44 mV |
-| ff, 85 C, 1.98 V | VDD | 4.139 us | 3.78 mV |
-| ff, 85 C, 1.98 V | VSS | 1.250 us | 3.81 mV |
+| sf, -20 C, 1.6 V | VDD | 3.521 us | -8.95 mV |
+| sf, -20 C, 1.6 V | VSS | 0.626 us | -8.91 mV |
+| ff, 85 C, 1.98 V | VDD | 3.944 us | 0.37 mV |
+| ff, 85 C, 1.98 V | VSS | 0.568 us | 0.41 mV |
 
 The times are those after which the common mode stays within 50 mV of VCM. With the CMFB
-diode at half its width the start from VSS at sf, -20 C, 1.6 V takes 1.344 us instead of
-0.522 us and ends 8.32 mV off, so the bench follows the common-mode loop (finding 1).
+diode at half its width the start from VSS at sf, -20 C, 1.6 V takes 0.987 us instead of
+0.626 us, so the bench follows the common-mode loop (finding 1).
+
+## Power-up from 0 V
+
+The bias has a second stable state. With VCN low, MBPK and MREFC are off, VBP sits at
+VDD and MBNP is off, so nothing lifts VCN. The start-up bench above cannot see it, because
+its supply is up and its bias runs before the outputs are released. A power-up from 0 V
+can. `benches/powerup.sp` ramps VDD, VCM and the bench's reference together from 0 V,
+in 10 us or in 200 us, and then holds them. IREF comes from a 1:1 `pfet_01v8` mirror on
+the ramped supply, so the pin cannot rise above VDD, as with a real bias source. There
+is no nodeset and no `.ic`, and the operating point at t = 0 has every source at 0 V. The
+bench reads the output CM error and the supply current (VDD and IREF of the cell) 200 us
+after the ramp ends, and prints the time at which the error last crossed 50 mV, counted
+from the start of the ramp.
+
+On the design of 1722261, which has no start-up device, the fast ramp at tt, 27 C, 1.8 V
+ends with the outputs 9 mV above VSS, VBP 8 mV below VDD, the IREF pin at VDD and
+40.1 uA drawn, an error of -891 mV (run U0). The review found 730 to 989 mV at the other
+corners, and the fault `startup_removed` (the schematic without MSU) fails the fast row
+at every one of its 20 points with 226 to 989 mV (run F2).
+
+MSU closes that state. While MREFC is off the reference current has nowhere to go but
+the pin's gate capacitance, so the pin climbs towards VDD, and MSU, a source follower from
+VDD with its gate on the pin, pulls VCN up. MBPK then turns on, VBP falls, MBNP feeds VCN
+and the loop completes itself. MSU turns off once MREFC takes the reference, because the
+pin then settles at VBN, below VCN. Unlike a start-up with a branch of its own, it draws
+no current in the live state and needs no bias. A first try of the review, an nfet gated
+by VBP feeding VCN through a diode, woke the bias only partly (VCN 0.37 V at tt) and left
+the pin at VDD and the outputs latched at VDD. MSU keeps pulling as long as the pin is
+high, so that partial state is no rest point for it.
+
+The project's rows hold the error to 50 mV: `startup_fast` at 1.6 and 1.98 V,
+`startup_slow` at 1.6 V, each at -20 and 85 C and at all five corners (run R5).
+
+| Ramp | Worst CM error | At | Settled within 50 mV by, worst | At | Supply current at the read |
+|---|---|---|---|---|---|
+| 10 us | 9.04 mV | ss, -20 C, 1.6 V | 71.9 us | fs, -20 C, 1.98 V | 10.98 to 13.03 uA |
+| 200 us | 9.04 mV | ss, -20 C, 1.6 V | 194.6 us | fs, -20 C, 1.6 V | 11.21 to 11.24 uA |
+
+After the fast ramp the bias needs 48 to 62 us beyond the ramp's end. The plan counts
+about 36 pF of gate on VBP, which the bias charges through 0.5 uA branches. The 13.03 uA at fs, -20 C, 1.98 V 200 us
+after the fast ramp is a supply current still settling there, not a second state, since the
+error is 2.3 mV. After the slow ramp the common mode follows VCM within 50 mV before the
+ramp ends. The error at the read is the cell's own CM error, the same after either ramp
+to 0.1 uV.
+
+`tests/test_ota_powerup.py` holds the deck's measurement on a stand-in whose output CM
+error is a known ramp. A final error of 49 and 51 mV, of either sign, reads as such, the
+settling time is the interpolated crossing of 50 mV (149.715 us for the 49 mV case), the
+end of the run where the error never comes back and 0 where it never leaves, and the
+supply figure counts the VDD and IREF currents (10.5 uA for 180 kohm at 1.8 V and the
+mirror's 0.5 uA). On the cell, a supply step once it runs, with VCM held at 0.8 V, ends
+5.36 mV off after a step from 1.98 to 1.6 V, back within 50 mV 1.1 us after the step,
+and 4.46 mV off after a step from 1.6 to 1.98 V, which never takes the error past 50 mV
+(run B5).
+
+MSU leaves the live state alone. With and without it, every drain current of the op bench
+at tt, 1.8 V agrees to the printed digits and the supply reads 11.2531 uA both ways
+(run B6). Against the design of 1722261 the diodes' currents moved by 5 to 6% and the
+sense devices' by 1% (runs O1 and O2), which comes from the shorter tops and diodes of the
+margin for the layout, not from MSU.
+
+In the live state MSU's gate sits 130 mV below its source, so its channel carries a few
+attoamperes. The gm/ID tables start at VGS = 0, where they read 12 fA that the gate hardly
+moves (gm/ID of 0.6 S/A), the leakage of the drain junction and not the channel. The hand
+value therefore reads the table where the current is three decades above that floor
+(VGS = 0.375 V at tt, VSB = VCN) and carries it down at the gm/ID found there, 30.6 S/A.
+That gives 4.87 aA at the sizing script's nodes and 4.88 aA at the simulated ones,
+against 4.48 aA from the op bench at tt, 1.8 V, 9% apart (runs Z4 and B5). The script's
+budget counts it, and the worst over the corners is 0.97 fA at ff, 85 C, 1.98 V. With the
+junction's 12 fA both are far below the resolution of the supply row.
 
 ## Current budget
 
-At tt, 1.8 V, 27 C (run Z1):
+At tt, 1.8 V, 27 C (run Z4):
 
 | Branch | Current |
 |---|---|
@@ -202,53 +285,89 @@ At tt, 1.8 V, 27 C (run Z1):
 | Top sources, two branches | 1.55 uA |
 | CMFB sensing pairs, four half tails | 2.05 uA |
 | Bias generation (VBP, VCP and VCN branches) | 1.69 uA |
+| Start-up, idle | 4.9 aA |
 | Reference into IREF | 0.50 uA |
 | Total | 11.27 uA, against the 12 uA row |
 
-The op bench reads 11.25 uA at tt, 1.8 V (run O1).
+The op bench reads 11.25 uA at tt, 1.8 V (run O2), as before the start-up device.
 
 ## Noise budget
 
-Input-referred from 200 Hz to 10 kHz at tt, 1.8 V, 27 C (run Z1). Each line is both
+Input-referred from 200 Hz to 10 kHz at tt, 1.8 V, 27 C (run Z4). Each line is both
 devices of a half-circuit pair, thermal and flicker noise integrated over the band and
-referred to the input by the gm of one input device, 54.2 uS.
+referred to the input by the gm of one input device, 54.3 uS.
 
 | Source | Noise | Of which thermal |
 |---|---|---|
-| Folding sinks | 4.17 uVrms | 3.32 uVrms |
-| Input pair | 2.54 uVrms | 1.72 uVrms |
-| Top sources | 2.42 uVrms | 0.90 uVrms |
-| Input attenuation (571 fF of gate on 20 pF) | x 1.039 | |
-| Total | 5.66 uVrms, against the 7.0 uVrms row | |
+| Folding sinks | 4.16 uVrms | 3.31 uVrms |
+| Top sources | 2.95 uVrms | 0.85 uVrms |
+| Input pair | 2.52 uVrms | 1.72 uVrms |
+| Input attenuation (581 fF of gate on 20 pF) | x 1.039 | |
+| Total | 5.92 uVrms, against the 7.0 uVrms row | |
 
-The worst of the fifteen corner and supply points is 6.27 uVrms at fs, 85 C, 1.6 V, and
-the cold points are lowest (5.18 uVrms at sf, -20 C, 1.98 V, run Z2). The sinks lead
-because the kit's `nfet_01v8` has a thermal noise factor of about 2 at L = 20 um, against
-about 0.5 for the input pair (the tables' drain noise over 4kT gm at tt, 1.8 V, run Z2).
-The cascodes, the CMFB and the bias are left out. The cascodes' noise is divided by the
-gain of their source degeneration, and the CMFB and the bias act on both halves alike, so
-they reach the common mode and not the differential output.
+The worst of the fifteen corner and supply points is 6.51 uVrms at fs, 85 C, 1.6 V. The
+tops at L = 0.5 um have half the gate area of the design of 1722261, so their flicker
+noise rose from 2.42 to 2.95 uVrms and the total from 5.66 to 5.92 uVrms (runs Z1 and
+Z4). That is the price of the common-mode margin below. The sinks lead because the kit's
+`nfet_01v8` has a thermal noise factor of about 2 at L = 20 um, against about 0.5 for the
+input pair (the tables' drain noise over 4kT gm at tt, 1.8 V, run Z2). The cascodes, the
+CMFB and the bias are left out. The cascodes' noise is divided by the gain of their
+source degeneration, and the CMFB and the bias act on both halves alike, so they reach
+the common mode and not the differential output.
 
-With 11.27 uA the noise efficiency factor is 7.40 at tt, 1.8 V, 27 C (run Z1), from
+With 11.27 uA the noise efficiency factor is 7.73 at tt, 1.8 V, 27 C (run Z4), from
 NEF = v_n sqrt(2 I / (pi U_T 4kT BW)) with BW = 9.8 kHz.
 
 ## Speed and the common-mode loop
 
-The input pair's gm of 54.2 uS into 2 pF gives a GBW of 4.31 MHz (run Z1). The `ac`
-bench reads a product \|A\| f of 3.695 MHz and a 0 dB crossing of 3.239 MHz at tt, 1.8 V
-(run B1). The product puts about 2.33 pF on each output, the load and the drains and
+The input pair's gm of 54.3 uS into 2 pF gives a GBW of 4.32 MHz (run Z4). The `ac`
+bench reads a product \|A\| f of 3.687 MHz and a 0 dB crossing of 3.148 MHz at tt, 1.8 V
+(run B5). The product puts about 2.34 pF on each output, the load and the drains and
 gates that sit there, and the crossing falls below it for the reason given under the
 checks below.
 
 Each sensing pair moves 0.93 uS of current into the diode for each volt of output common
-mode, and the diode's current is copied into each top source by gm_top / gm_diode = 5.13.
-The loop therefore has 9.56 uA/V and a unity-gain frequency near 0.76 MHz into 2 pF. The
-node CMFB holds 175 fF, so the diode's own pole sits near 2.32 MHz. These two poles alone
-leave about 72 degrees of phase margin, and the sensing pair's source nodes and the
-folding node add more poles that the script does not count (run Z1). `tests/test_size.py`
-holds the loop gain within 5% to a hand calculation, 2 Gm times the ratio of the top's
-current to the diode's with Gm = gm / (2 + (gm + gmb) R). It prints 9.562 uA/V from the
-script against 9.561 uA/V by hand, with Gm = 931.5 nS and a current ratio of 5.132 (run Z3).
+mode, and the diode's current is copied into each top source by gm_top / gm_diode = 5.12.
+The loop therefore has 9.53 uA/V and a unity-gain frequency near 0.76 MHz into 2 pF.
+From the gate capacitances in the tables, the node CMFB holds 81 fF, which would put the
+diode's own pole near 5.2 MHz (run Z4). The tables carry no junction capacitance, and on
+the simulation netlist the sense drains and the fixed source's drains more than double
+that node (see the margin for the layout below). `tests/test_size.py` holds the loop gain
+within 5% to a hand calculation, 2 Gm times the ratio of the top's current to the diode's
+with Gm = gm / (2 + (gm + gmb) R). It prints 9.530 uA/V from the script against 9.524 uA/V
+by hand, with Gm = 931.0 nS and a current ratio of 5.115 (run Z5).
+
+## Margin for the layout
+
+The common-mode loop was the thinnest row on the schematic, 52.47 degrees at ff, 85 C,
+1.98 V against 50 on the design of 1722261 (run R4). The layout will add wiring
+capacitance on OUTP, OUTN, CMFB and CMO, which lowers the loop's second pole, so the
+loop is given at least 56 degrees at every point on the simulation netlist first.
+
+An open-loop probe of the CM loop at ff, 85 C, 1.98 V (the sense inputs fed through 1 F,
+the outputs held at DC through 1 TH) showed where the phase goes. From SENSEP and SENSEN
+to CMFB the phase is -37.7 degrees at 631 kHz and -52.6 degrees at 1 MHz, a pole near
+0.82 MHz at CMFB itself, while the sensing sources lose under 7 degrees there (run E0).
+The diode's gm is about 2.2 uS there, so the node holds about 0.43 pF: the tops' gates,
+the junctions of 60 sense drains and 28 fixed-source drains, and the diode. Removing the
+drain junctions of the sense devices on CMFB alone gave 56.27 degrees, those of the
+fixed source 53.20 degrees, and tops and diodes of half the width (W = 1 um) 56.68
+degrees (runs E2, E3 and E6), so the tops' gates and the sense drains dominate. The attempts, each at the worst point first:
+
+| # | Change | pm_cm at ff, 85 C, 1.98 V | Cost in other rows | Kept |
+|---|---|---|---|---|
+| 1 | CMFB sense devices at L = 0.25 um, 16 fingers a half (the same W/L at a quarter of the area) | 59.41 deg (run E1) | the half-tail headroom row fails by 16.9 mV at tt, 1.6 V, because the shorter lvt device needs 36 mV more VGS at the same current (run A1) | no |
+| 2 | tops and diodes at L = 0.5 um, fingers as the balance then picked (14 tops, 29 fixed) | 49.20 deg (run E5) | the ratio of 7 raises the loop's unity-gain frequency and takes current from the diode | no |
+| 3 | tops and diodes at L = 0.5 um with 11 tops and 28 fixed, the balance held to the target ratio | 60.15 deg (run E4), 59.31 deg worst over all 45 points (run R5) | noise 6.749 against 6.472 uVrms worst, output CM error of the script 47.5 against 46.1 mV worst, Monte Carlo CM error sigma 7.0 against 4.3 mV (runs R4, R5, Z1, Z4) | yes |
+
+Attempt 3 halves the gate capacitance of the 22 top fingers and of the diodes without
+changing any current or ratio. The worst `pm_cm` over the 45 points is now 59.31 degrees
+at fs, 85 C, 1.6 V, so the layout has 9.3 degrees to spend before the 50 of row 3. With
+the tops' gate area halved, their flicker noise and their mismatch rose. The noise row
+keeps 3.6% (6.749 against 7.0 uVrms at fs, 85 C, 1.6 V), and the sizing script's output CM
+assertion keeps 2.5 mV. Reducing the ratio of tops to diode below 5 would help the phase
+further but breaks that assertion, and a shorter sense device breaks the half-tail
+headroom, so neither was taken.
 
 ## Headroom in the sizing script
 
@@ -256,16 +375,16 @@ The script asserts every headroom row of the architecture from the tables. A dev
 holds 50 mV above VDSsat, VSD for p devices, with VDSsat as the model reports it. The
 output range holds between 0.3 and 1.3 V at 1.6 V, from the folding node plus the nfet
 cascode's VDSsat up to the top cascode's source less its VDSsat. The least margin of each
-row is (run Z1):
+row is (run Z4):
 
 | Row | Device at node | Corner | Supply | Margin over the limit |
 |---|---|---|---|---|
 | output range, low end | MCASP at OUT | ff, 85 C | 1.6 V | 16.7 mV |
-| half tail at OUT 0.50 V | MHT1A at S1A | tt, 27 C | 1.6 V | 18.1 mV |
 | output range, high end | MTCP at OUT | fs, 85 C | 1.6 V | 18.8 mV |
+| half tail at OUT 0.50 V | MHT1A at S1A | tt, 27 C | 1.6 V | 19.0 mV |
 | input pair and sinks | MSINKP at F | fs, 85 C | 1.98 V | 31.6 mV |
-| CMFB at VCM | MS1B at CMFB | sf, -20 C | 1.6 V | 62.2 mV |
-| tail | MTAIL at TAIL | sf, -20 C | 1.6 V | 130.3 mV |
+| CMFB at VCM | MS1B at CMFB | sf, -20 C | 1.6 V | 113.4 mV |
+| tail | MTAIL at TAIL | sf, -20 C | 1.6 V | 131.1 mV |
 
 The half-tail row puts one output at 0.50 V, which is VCM at 1.6 V less 0.25 V of swing
 and less the 50 mV of the common-mode limit. The script solves the split pair
@@ -278,30 +397,34 @@ The script asserts that the output common mode stays within 50 mV of VCM at the 
 systematic top-current error. That error is the corner's own one, from every copy at its
 real VDS and the fixed source's error times the ratio, plus the 10% sink-bias copy of
 review row 8 (0.35 uA), both in one sense. The resistor is taken at the corner's res
-setting, high at ss and low at ff. The worst is 46.1 mV at ss, -20 C, 1.98 V, which
-leaves 3.9 mV to the limit (run Z1).
+setting, high at ss and low at ff. The worst is 47.5 mV at ss, -20 C, 1.6 V, which
+leaves 2.5 mV to the limit (run Z4).
 
 ## Sign-off on the schematic
 
 `signoff run signoff/ota.toml` holds the xschem simulation netlist to binding rows 1 to 5
 of the specification at every point of its corners, -20, 27 and 85 C and 1.6, 1.8 and
 1.98 V (45 points, the supply row at tt, 1.8 V only), and row 6 at tt, 1.6 V over 40
-mismatch samples. The benches are described in the README. Every `/schematic` item
-passes. The rows themselves stay open until the layout exists, and the verdict is
-SIGNOFF OPEN (run R4):
+mismatch samples. The project's own rows `startup_fast` and `startup_slow` hold the
+power-up bench at 20 and 10 points. The benches are described in the README. Every
+`/schematic` item passes. The rows themselves stay open until the layout exists, and the
+verdict is SIGNOFF OPEN (run R5):
 
 | Row | Limit | Worst | At | Range over the points |
 |---|---|---|---|---|
-| dc_gain | at least 60 dB | 72.04 dB | fs, -20 C, 1.6 V | 72.04 to 74.95 dB |
-| gbw | at least 1 MHz | 2.829 MHz | fs, 85 C, 1.6 V | 2.829 to 3.408 MHz |
-| pm_dm | at least 50 deg | 60.41 deg | ss, -20 C, 1.6 V | 60.41 to 63.44 deg |
-| pm_cm | at least 50 deg | 52.47 deg | ff, 85 C, 1.98 V | 52.47 to 63.70 deg |
-| noise | at most 7.0 uVrms | 6.472 uVrms | fs, 85 C, 1.6 V | 5.356 to 6.472 uVrms |
+| dc_gain | at least 60 dB | 71.89 dB | fs, -20 C, 1.6 V | 71.89 to 74.80 dB |
+| gbw | at least 1 MHz | 2.830 MHz | fs, 85 C, 1.6 V | 2.830 to 3.411 MHz |
+| pm_dm | at least 50 deg | 60.38 deg | ss, -20 C, 1.6 V | 60.38 to 63.42 deg |
+| pm_cm | at least 50 deg | 59.31 deg | fs, 85 C, 1.6 V | 59.31 to 71.36 deg |
+| noise | at most 7.0 uVrms | 6.749 uVrms | fs, 85 C, 1.6 V | 5.659 to 6.749 uVrms |
 | supply_current | at most 12 uA | 11.253 uA | tt, 27 C, 1.8 V | |
 | mc_yield | at least 0.95 | 1.0 | tt, 27 C, 1.6 V, 40 samples | |
+| startup_fast | at most 50 mV | 9.04 mV | ss, -20 C, 1.6 V | 0.04 to 9.04 mV |
+| startup_slow | at most 50 mV | 9.04 mV | ss, -20 C, 1.6 V | 2.38 to 9.04 mV |
 
-The thinnest row is the common-mode phase margin, 2.5 degrees over its limit at the fast
-hot corner, and then the noise, 7.5% under its limit at fs, 85 C, 1.6 V.
+The thinnest row is now the noise, 3.6% under its limit at fs, 85 C, 1.6 V, and then the
+common-mode phase margin, 9.3 degrees over its limit. On the design of 1722261 they were
+7.5% and 2.5 degrees (run R4).
 
 Runs R1 to R3 simulated the LVS export, whose devices carry W, L and nf but no drain and
 source areas or perimeters, so the kit's models saw no junction capacitance. CACE's own
@@ -314,13 +437,16 @@ common-mode loop, whose unity-gain frequency at tt fell only 6% (0.623 to 0.587 
 the margin went on phase. signoff and every bench now simulate
 `build/xschem/ota_fc_sim.spice`, and the LVS export is kept for LVS.
 
-The fault `tail_shrunk` draws the tail at an eighth of its width. It is caught by
+The fault `startup_removed` leaves MSU out of a copy of the schematic and is caught by
+`spec:startup_fast/schematic` at every point, as the power-up section says (run R5). The
+fault `tail_shrunk` draws the tail at an eighth of its width. It is caught by
 `spec:gbw/schematic` with 0.486 MHz at fs, 85 C, 1.6 V on the LVS export, and all 45
 points fall between 0.486 and 0.644 MHz, so the run gives a figure everywhere and is
 never voided (run R1). On the simulation netlist it is caught as well (run R4), with
 0 MHz at fs, 27 C, 1.98 V, where the starved copy settles with its outputs near ground
 (output CM 984 mV low, gain -16.7 dB), and 0.484 to 0.642 MHz at the other points.
-The output CM of that copy sits 258 mV low at tt, 1.8 V, where its GBW is 0.566 MHz and
+On the design with MSU it reads 0 MHz at sf, 85 C, 1.98 V and 0.484 to 0.641 MHz at
+the other points (run R5). The output CM of that copy sits 258 mV low at tt, 1.8 V, where its GBW is 0.566 MHz and
 its gain 49.5 dB (run R2), because the CMFB cannot lift the top sources to the current
 that the starved input pair leaves to the cascodes.
 
@@ -337,36 +463,37 @@ range.
 ## Checks against hand values and second simulations
 
 `tests/test_ota_benches.py` at tt, 1.8 V, 27 C, in plain ngspice on the simulation
-netlist (run B4; run B1 gave the figures in brackets on the LVS export):
+netlist (run B5; run B4 gave the figures in brackets on the design of 1722261):
 
 | Check | Bench figure | Second figure | Tolerance |
 |---|---|---|---|
-| GBW, 0 dB crossing against \|A\| f at 20 dB | 3.146 MHz (3.239) | 3.681 MHz (3.695) | 15% |
-| CM unity-gain frequency against 2 g0 (gm_top / G_CMFB) / (2 pi 2 pF) | 0.587 MHz (0.623) | 0.816 MHz (0.816) | 30% |
-| CM step overshoot against the two-pole overshoot of `pm_cm` | 12.43% (7.04%) | 11.69% at 56.71 deg (6.98% at 62.13 deg) | 3 points |
-| noise against the budget of `size.py` | 5.825 uVrms (5.826) | 5.660 uVrms | 20% |
-| `pm_cm` with the CMFB diode at half its width | 56.71 deg (62.13) | 54.82 deg (60.43) | must move |
+| GBW, 0 dB crossing against \|A\| f at 20 dB | 3.148 MHz (3.146) | 3.687 MHz (3.681) | 15% |
+| CM unity-gain frequency against 2 g0 (gm_top / G_CMFB) / (2 pi 2 pF) | 0.585 MHz (0.587) | 0.763 MHz (0.816) | 30% |
+| CM step overshoot against the two-pole overshoot of `pm_cm` | 5.65% (12.43%) | 5.34% at 64.18 deg (11.69% at 56.71 deg) | 3 points |
+| noise against the budget of `size.py` | 6.110 uVrms (5.825) | 5.915 uVrms (5.660) | 20% |
+| `pm_cm` with the CMFB diode at half its width | 64.18 deg (56.71) | 61.05 deg (54.82) | must move, by 2 degrees |
+| start-up idle current against the tables | 4.48 aA | 4.88 aA | 30% |
 
 Every CACE figure is a second simulation too, with testbenches of its own, and agrees
 with its bench within 0.03% or 0.01 dB and degree (run X1, README).
 
-The crossing sits 14.5% below the product because the gain has 33 degrees of phase
-beyond 90 at the crossing, about what one second pole at 1.54 GBW would give (1.7 GBW
+The crossing sits 14.6% below the product because the gain has 33 degrees of phase
+beyond 90 at the crossing, about what one second pole at 1.53 GBW would give (1.7 GBW
 on the LVS export), so the condition of the plan that the second pole be above 3 GBW
-does not hold, and the 15% test has 0.5% of room left. The folding node's pole is
+does not hold, and the 15% test has 0.4% of room left. The folding node's pole is
 the likely one. The differential loop still has 62.7 degrees at its worst, because in
 unity-gain feedback the outputs also carry the input pair's gates. The hand value of the
 CM unity-gain frequency counts 2 pF only, while the measured one sees about 2.6 pF on
-each output (the sensing gates and the cascode drains), which explains most of the 28% (24% on the LVS export, 2 points under the test's 30%).
+each output (the sensing gates and the cascode drains), which explains most of the 23%
+(28% on the design of 1722261, 24% on the LVS export).
 On the simulation netlist the halved copy settled from the outputs alone on a false
 point, with the CMFB node at -0.74 V and both outputs at VDD, so that test starts the
-inner nets from the operating point of tt, 1.8 V.
-With the diode at half its width `pm_cm` moves 1.9 degrees and the CM unity-gain
-frequency 3.2%, while `pm_dm` moves 0.002 degrees (1.7 degrees, 3.7% and 0.001 degrees
-on the LVS export). The diode runs in weak inversion and
-its current is fixed by the sense current less the fixed source's, so its gm hardly
-changes, and the move is smaller than the 2 degrees first asked of it. That case stays
-in the tests as a listed miss.
+inner nets from the sizing script's operating point of tt, 1.8 V.
+With the diode at half its width `pm_cm` moves 3.13 degrees and the CM unity-gain
+frequency 6.0%, while `pm_dm` moves 0.007 degrees. On the design of 1722261 it moved
+1.9 degrees, under the 2 degrees first asked of it, and that case was a listed miss. With
+the diode at L = 0.5 um its halving moves the CMFB pole further against the loop's
+crossing, so the case passes now and is no longer marked as a miss.
 
 ## Monte Carlo yield at 1.6 V
 
@@ -391,29 +518,33 @@ ramp runs at 1 mV/us, slow enough that the loop's lag does not move the pin step
 gain at balance, taken over two steps, reads 73.29 dB against 73.02 dB from the `ac`
 bench at the same point (run B2).
 
-All 40 samples pass, a yield of 1.0 against the 0.95 of row 6 (run R4, read from its 40
-run logs, with the population sigma over them; the gain at balance is from run R3 on the
-LVS export):
+All 40 samples pass, a yield of 1.0 against the 0.95 of row 6 (run R5, read from its 40
+run logs, with the population sigma over them; run R4 gave the figures in brackets on the
+design of 1722261):
 
 | Figure | Least | Greatest | Sigma |
 |---|---|---|---|
-| offset | -2.09 mV | 2.31 mV | 1.05 mV |
-| output CM error | -8.24 mV | 7.31 mV | 4.25 mV |
-| swing | 1.440 Vpp | 1.760 Vpp | 0.084 Vpp |
-| output CM at the high end | 41.5 mV | 49.9 mV | 2.53 mV |
-| output CM at the low end | 34.3 mV | 50.0 mV | 2.95 mV |
-| gain at balance | 72.88 dB | 73.57 dB | 0.16 dB |
+| offset | -3.08 mV (-2.09) | 2.40 mV (2.31) | 1.15 mV (1.05) |
+| output CM error | -21.25 mV (-8.24) | 11.06 mV (7.31) | 7.02 mV (4.25) |
+| swing | 1.739 Vpp (1.440) | 1.799 Vpp (1.760) | 0.013 Vpp (0.084) |
+| output CM at the high end | -48.9 mV (41.5) | 27.8 mV (49.9) | 18.0 mV (2.53) |
+| output CM at the low end | -49.2 mV (34.3) | 28.8 mV (50.0) | 18.1 mV (2.95) |
+| gain at balance | 72.97 dB | 73.61 dB | 0.16 dB |
 
-The junction geometry of the simulation netlist moved none of these by more than a
-rounding digit, because they are DC figures.
+The tops and diodes at L = 0.5 um have half the gate area, so their mismatch, which sets
+the output CM directly, grew, and the CM error's sigma rose from 4.25 to 7.02 mV. The
+worst sample keeps 28.8 mV of the 50 mV limit at rest.
 
-Every sample's swing ends on the common mode, not on the gain. The split sensing pairs
-keep the CMFB's gain only so far from balance, and about 0.39 V from VCM on each output
-the output CM is 50 mV off. The output stage itself has more room. At tt, 1.6 V the
+On the design of 1722261 every sample's swing ended on the common mode, not on the gain:
+the split sensing pairs keep the CMFB's gain only so far from balance, and about 0.39 V
+from VCM on each output the output CM was 50 mV off. On this design 38 of the 40 samples
+reach the end of the deck's ramp, 0.9 V of drive on each side (1.799 Vpp), with the CM
+still within 50 mV, and two end on the CM at 1.739 Vpp. The output stage itself has more room. At tt, 1.6 V the
 cascodes MCASP and MTCP sit 0.551 V and 0.556 V above their VDSsat with the outputs at
 VCM, which would allow about 2.2 Vpp (run B3). So the test that holds the
-swing to the op point's range within 0.1 V fails (1.56 against 2.20 Vpp), and it stays a
-listed miss. The swing measure itself is held by the stand-in, where a CM term cmq vod^2
+swing to the op point's range within 0.1 V fails (1.56 against 2.20 Vpp on the design of
+1722261), and it stays a listed miss. It cannot pass on the deck as it stands, whose
+ramp ends at 1.8 Vpp. The swing measure itself is held by the stand-in, where a CM term cmq vod^2
 ends it just inside and just past 1.0 Vpp (1.040 and 0.960 Vpp), an offset of 4.9 and
 5.1 mV and a CM error of 49 and 51 mV flip `pass`, and a linear CM term ends the two
 sides at 0.40 and 0.90 V in either order. The copy of `tests/faults/cmfb_cut.patch`,
@@ -425,14 +556,23 @@ a 10% and a 20% sink-bias error and with the tail at W/2, W/4 and W/8.
 
 ## Stretch rows
 
-The stretch rows gate nothing and are printed by every run (run R4):
+The stretch rows gate nothing and are printed by every run (run R5):
 
 | Row | Limit | Worst | At | Range |
 |---|---|---|---|---|
-| cmrr at 60 Hz | at least 80 dB | 91.77 dB | tt, 27 C, 1.8 V, sample 13 of 40 | 91.77 to 130.21 dB |
-| psrr at 1 kHz | at least 70 dB | 84.84 dB | tt, 27 C, 1.8 V, sample 4 of 40 | 84.84 to 121.53 dB |
-| thd at 1 kHz, 1 Vpp | at most 1.0% | 0.091% | sf, -20 C, 1.6 V | 0.015 to 0.091% |
+| cmrr at 60 Hz | at least 80 dB | 90.28 dB | tt, 27 C, 1.8 V, sample 5 of 40 | 90.28 to 123.25 dB |
+| psrr at 1 kHz | at least 70 dB | 83.64 dB | tt, 27 C, 1.8 V, sample 23 of 40 | 83.64 to 119.58 dB |
+| thd at 1 kHz, 1 Vpp | at most 1.0% | 0.052% | ss, 27 C, 1.6 V | 0.015 to 0.052% |
 | area | at most 50000 um2 | | | no layout yet |
+
+The THD figure at ss, 27 C, 1.6 V is not a clean one. Its operating point converged only
+through ngspice's transient fallback (signoff notes it), and the 40 dB loop's inputs get
+their DC through the pseudo-resistors, whose conductance near zero bias is of the order
+of ngspice's gmin. The same deck starts its transient with the inputs at 0.811 V and reads
+0.052% with the kit's start-up file, and 0.793 V and 0.018% without it (run T1). An edited
+copy of the deck with the inner nets started from the sizing script's point read 0.30%
+there (run T2). The other 14 points read 0.015 to 0.035%. The bench needs a firmer DC path
+for its inputs before its figures can be trusted to better than that spread.
 
 `benches/rejection.sp` solves a differential drive, a common-mode drive and a ripple on
 VDD one after another in the open loop of the `ac` bench, and the rejections are the
@@ -440,15 +580,15 @@ differential gain over each conversion gain. Without mismatch the conversion gai
 near 0, so they are floored at 1e-12 and a matched circuit reads about 300 dB. The
 `thd` bench scales its drive by the closed-loop gain at 1 kHz, about 97 rather than 100,
 so the outputs carry 1 Vpp, and takes ngspice's `fourier` over the last of two periods.
-At tt, 27 C, 1.6 V its 0.01694% agrees with an FFT in numpy of the same waveform to 0.1%
-(`tests/test_ota_rejection.py`, run B4; 0.0170% in run B2 on the LVS export).
+At tt, 27 C, 1.6 V its 0.01802% agrees with an FFT in numpy of the same waveform to 0.1%
+(`tests/test_ota_rejection.py`, run B5; 0.01694% in run B4 on the design of 1722261).
 
 ## Bode, loop gains and noise
 
 The figures are drawn by `scripts/ota_plots.py` (`make plots`) from the data that the
-decks write in run R4, at tt, 27 C, 1.8 V and at each row's worst point (run P2). The
-common-mode loop's phase dips to about -170 degrees near 3 MHz and recovers, a doublet
-well past its crossing, where the loop gain is already 25 dB under 1.
+decks write in run R5, at tt, 27 C, 1.8 V and at each row's worst point (run P3). The
+common-mode loop's phase dips to about -170 degrees near 5 MHz and recovers a little, a
+doublet well past its crossing, where the loop gain is already about 30 dB under 1.
 
 ![Open-loop gain and phase](ota_fc_bode.png)
 
@@ -484,9 +624,28 @@ well past its crossing, where the loop gain is already 25 dB under 1.
 | X1 | `taskset -c 0-3 make crosscheck` (`make cace`, then `scripts/crosscheck.py`) | ec276e1 |
 | C2 | `taskset -c 2-7 make crossings`, which writes `doc/crossings.md` | 7099d38 |
 | P2 | `make plots` on the run folders of R4 | ec276e1 |
+| A1 | `design/ota_fc/size.py --out` elsewhere, with the sense target at L = 0.25 um and 6.25 nA/um, on the tables already in `build/gmid` | 1722261 with that target |
+| U0 | a first form of `benches/powerup.sp`, with the same sources and mirror, in plain ngspice with the kit's combined library at tt and no start-up file, on the simulation netlist | 1722261 |
+| E0 | an open-loop deck of the CM loop (the sense inputs driven through 1 F, the outputs held through 1 TH) in plain ngspice on the simulation netlist, with signoff's header of ff, 85 C, 1.98 V, printing every node of the loop | 1722261 |
+| E1 to E6 | `signoff sim` of the loop bench at ff, 1.98 V on edited copies of the simulation netlist, through a configuration that names the copy: E1 the sense devices at L = 0.25 um with 16 fingers, E2 no drain junction on the VCM-side sense devices, E3 none on MFIX, E4 tops and diodes at L = 0.5 um, E5 that with 14 tops and 29 fixed fingers, E6 tops and diodes at W = 1 um | 1722261 |
+| Z4 | `.venv/bin/python design/ota_fc/size.py --check`, on the tables already in `build/gmid` | 23d1583 |
+| Z5 | `.venv/bin/python -m pytest -q -s tests/test_size.py -k cm_loop` | 23d1583 |
+| O2 | `benches/op.sp` at the four corners and at tt, 27 C, 1.8 V in plain ngspice on the simulation netlist, read with `parse_op` of `design/ota_fc/check.py` | 23d1583 |
+| U1 | `taskset -c 0-5 signoff sim signoff/ota.toml powerup --schematic`, 30 runs in 36 s | 8b87538 |
+| F2 | `taskset -c 0-5 signoff run signoff/ota.toml --only faults`, both faults caught, 9 min 29 s with the clean copy's whole spec | 8b87538 |
+| R5 | `taskset -c 0-3 signoff run signoff/ota.toml`, ending SIGNOFF OPEN, 7 min 41 s | 8b87538 with the pending rows of 29eb0c2 |
+| T1 | `signoff sim signoff/ota.toml thd --schematic --corner ss --at vdd=1.6`, then its deck of ss, 27 C in plain ngspice with and without the kit's `spinit` as `.spiceinit`, printing the inputs' DC | 23d1583 |
+| T2 | `signoff sim` of the thd bench at its 15 points, through a configuration whose deck is `benches/thd.sp` with the inner `.nodeset` lines of `benches/mc.sp` | 8b87538 |
+| P3 | `make plots` on the run folders of R5 | 23d1583 |
+| B5 | `taskset -c 2-7 .venv/bin/python -m pytest -q -n 6 --dist loadfile -m ota_bench -rA`, the tests of `make ota-benches` | 29eb0c2 |
+| B6 | `.venv/bin/python -m pytest -q -s tests/test_ota_schematic.py -k live_currents` | 4f0c0de |
 
 Runs before R4 other than T were started under `taskset -c 4-7`, and every ngspice run
-used one thread. The Python that drove Z2, O1 and V and the decks of F are not committed. The
+used one thread. The Python that drove Z2, O1, O2 and V, the decks of F, U0 and E0, and the
+edited netlists and configurations of E1 to E6 and T2 are not committed. Run B5 was made
+while the halved-diode case still carried its mark as a listed miss, which it passed.
+The design of 8b87538 and of 23d1583 is the same: the commits between them change tests,
+the op bench's prints, the probe and the idle current's hand value in `sizes.toml`. The
 gm/ID tables already in `build/gmid` were used as they were and not measured again.
 `make netlist` had nothing to rebuild, because the export was newer than the schematic
 and matched `sizes.toml`. The op table comes from O1, not from the prints of the op tests
