@@ -638,7 +638,7 @@ doublet well past its crossing, where the loop gain is already about 30 dB under
 | T2 | `signoff sim` of the thd bench at its 15 points, through a configuration whose deck is `benches/thd.sp` with the inner `.nodeset` lines of `benches/mc.sp` | 8b87538 |
 | P3 | `make plots` on the run folders of R5 | 23d1583 |
 | B5 | `taskset -c 2-7 .venv/bin/python -m pytest -q -n 6 --dist loadfile -m ota_bench -rA`, the tests of `make ota-benches` | 29eb0c2 |
-| B6 | `.venv/bin/python -m pytest -q -s tests/test_ota_schematic.py -k live_currents` | 4f0c0de |
+| B6 | `.venv/bin/python -m pytest -q -s tests/test_ota_schematic.py -k live_currents` | 3a43247 |
 
 Runs before R4 other than T were started under `taskset -c 4-7`, and every ngspice run
 used one thread. The Python that drove Z2, O1, O2 and V, the decks of F, U0 and E0, and the
