@@ -67,7 +67,7 @@ review of the plan for Release 3.
        mirror, resistor and route benches and the OTA's ``ac`` and ``op`` benches at seven
        crossings, with the passives set against the transistors, and every row is met,
        the OTA's least margin 58.6 mV (MBCN at ss, -20 C, 1.6 V) (``make crossings`` at
-       7099d38, ``doc/crossings.md``). ``benches/op.sp`` on the
+       7099d38, and again at 64b83e6 with the start-up device, ``doc/crossings.md``). ``benches/op.sp`` on the
        xschem export puts every device at least 58.7 mV above VDSsat at sf and ss (-20 C,
        1.6 V) and ff and fs (85 C, 1.98 V), the least being MBCN at ss, a bias sink that
        the sizing script does not check (``tests/test_ota_schematic.py``, op runs at

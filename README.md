@@ -424,7 +424,7 @@ operating point, which we take to be any device with more than the supply plus 0
 across drain and source. The tables are
 still written in the last case.
 
-In the study at 7099d38 (`taskset -c 2-7 make crossings`, 42 runs in 76 s, six at a
+In the study at 64b83e6 (`taskset -c 2-7 make crossings`, 42 runs in 94 s, six at a
 time) every row is met at every crossing:
 
 | Bench | Worst | Cell | Crossing |
@@ -434,7 +434,7 @@ time) every row is met at every crossing:
 | mirror | 0.002451 % | `mirror_n_w5_l8_nf2` | sf, 1.6 V, -20 C |
 | resistor | 0.02159 % | `res_xhigh_w0p69_r4` | ff, 1.6 V, 85 C |
 | route | 0.991 | `route_m3_bend` | every crossing |
-| OTA gain | 72.4 dB | `ota_fc` | fs, 1.6 V, 85 C |
+| OTA gain | 72.2 dB | `ota_fc` | fs, 1.6 V, 85 C |
 | OTA GBW | 2.83 MHz | `ota_fc` | fs, 1.6 V, 85 C |
 
 The route's figure does not move because the extracted capacitances do not follow the

@@ -112,13 +112,13 @@ for information. The status names each missed row and any device below its VDSsa
 
 | Crossing | Corner | Supply | Temperature | Gain (at least 60 dB) | GBW (at least 1.0 MHz) | Least VDS - VDSsat | Device | Supply current | Op point found by | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow transistors, low passives, cold | ss_passives_low | 1.6 V | -20 C | 72.8 dB | 3.28 MHz | 58.6 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
-| fast transistors, high passives, hot, low supply | ff_passives_high | 1.6 V | 85 C | 72.6 dB | 2.87 MHz | 69.1 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
-| slow n, fast p, cold | sf | 1.6 V | -20 C | 73.1 dB | 3.35 MHz | 60.8 mV | MBCN | 11.25 uA | Newton | met |
-| slow, cold | ss | 1.6 V | -20 C | 72.8 dB | 3.28 MHz | 58.6 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
-| fast, hot, low supply | ff | 1.6 V | 85 C | 72.6 dB | 2.87 MHz | 69.1 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
-| fast n, slow p, hot, low supply | fs | 1.6 V | 85 C | 72.4 dB | 2.83 MHz | 67.0 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
-| typical, for reference | tt | 1.8 V | 27 C | 73.8 dB | 3.15 MHz | 65.9 mV | MBCN | 11.25 uA | Newton | met |
+| slow transistors, low passives, cold | ss_passives_low | 1.6 V | -20 C | 72.7 dB | 3.28 MHz | 58.6 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
+| fast transistors, high passives, hot, low supply | ff_passives_high | 1.6 V | 85 C | 72.4 dB | 2.88 MHz | 69.1 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
+| slow n, fast p, cold | sf | 1.6 V | -20 C | 73.0 dB | 3.36 MHz | 60.8 mV | MBCN | 11.25 uA | dynamic gmin stepping | met |
+| slow, cold | ss | 1.6 V | -20 C | 72.7 dB | 3.29 MHz | 58.6 mV | MBCN | 11.24 uA | true gmin stepping | met |
+| fast, hot, low supply | ff | 1.6 V | 85 C | 72.4 dB | 2.87 MHz | 69.1 mV | MBCN | 11.24 uA | dynamic gmin stepping | met |
+| fast n, slow p, hot, low supply | fs | 1.6 V | 85 C | 72.2 dB | 2.83 MHz | 67.0 mV | MBCN | 11.24 uA | Newton | met |
+| typical, for reference | tt | 1.8 V | 27 C | 73.7 dB | 3.15 MHz | 65.9 mV | MBCN | 11.25 uA | Newton | met |
 
 The op bench is not in `signoff/ota.toml`, so the study configuration lists it. It
 starts Newton from the outputs at VCM, as the ac bench does, and the last column but one
@@ -133,7 +133,7 @@ study. The study reads each row's status from the figures themselves.
 
 ## Runs
 
-The 42 runs were made at commit 7099d38 and took 76 s, 6 at a time,
+The 42 runs were made at commit 64b83e6 and took 94 s, 6 at a time,
 each `signoff sim` single-threaded in a folder of its own. The primitives run on the
 extracted netlists and the OTA on its schematic:
 

@@ -623,6 +623,7 @@ doublet well past its crossing, where the loop gain is already about 30 dB under
 | B4 | `taskset -c 4-7 .venv/bin/python -m pytest -q -n 4 --dist loadfile -m ota_bench -rA`, the tests of `make ota-benches` on the simulation netlist | 2d18a73 |
 | X1 | `taskset -c 0-3 make crosscheck` (`make cace`, then `scripts/crosscheck.py`) | ec276e1 |
 | C2 | `taskset -c 2-7 make crossings`, which writes `doc/crossings.md` | 7099d38 |
+| C3 | `taskset -c 2-7 make crossings`, which writes `doc/crossings.md` | 64b83e6 |
 | P2 | `make plots` on the run folders of R4 | ec276e1 |
 | A1 | `design/ota_fc/size.py --out` elsewhere, with the sense target at L = 0.25 um and 6.25 nA/um, on the tables already in `build/gmid` | 1722261 with that target |
 | U0 | a first form of `benches/powerup.sp`, with the same sources and mirror, in plain ngspice with the kit's combined library at tt and no start-up file, on the simulation netlist | 1722261 |
