@@ -273,3 +273,35 @@ def test_idle_current_follows_the_weak_inversion_law(sized):
     first = size.idle_current(table, 1.0, -0.10, 1.0, 0.78)
     second = size.idle_current(table, 1.0, -0.16, 1.0, 0.78)
     assert 20 < math.log(first / second) / 0.06 < 40
+
+
+class Flat:
+    """A table whose current rises by factor each 25 mV step above a floor, with gm/ID 30."""
+
+    device, corner = "nfet_01v8", "tt"
+
+    def __init__(self, factor, floor=1e-14):
+        self.factor, self.floor = factor, floor
+
+    def current(self, length, vgs, vds, vsb):
+        return self.floor * self.factor ** round(vgs / 0.025)
+
+    def point(self, length, vgs, vds, vsb):
+        return {"id": self.current(length, vgs, vds, vsb), "gm_id": 30.0}
+
+
+@pytest.mark.parametrize("factor, anchor", [(999.0, 0.05), (1001.0, 0.025)])
+def test_the_idle_anchor_is_the_first_step_three_decades_above_the_floor(factor, anchor):
+    # just under 1000 times the floor at the first step moves the anchor to the second
+    found = size.idle_current(Flat(factor), 1.0, -0.1, 1.0, 0.8)
+    assert found == pytest.approx(1e-14 * factor ** round(anchor / 0.025) * math.exp((-0.1 - anchor) * 30))
+
+
+def test_a_table_without_channel_current_fails():
+    with pytest.raises(size.SizingError, match="no channel current"):
+        size.idle_current(Flat(1.0), 1.0, -0.1, 1.0, 0.8)
+
+
+@pytest.mark.parametrize("current, text", [(1e-10, "0.0001"), (0.99e-10, "9.900e-05"), (3.5e-6, "3.5000")])
+def test_currents_are_written_to_their_figures(current, text):
+    assert size.microamps(current) == text
