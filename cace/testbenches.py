@@ -218,7 +218,8 @@ TESTBENCHES["ota_fc_swing"] = (
         ("devices/vcvs.sym", "EN", "0.5", {"p": "OUTP", "m": "INN", "cp": "DRIVE", "cm": "0"}),
     ],
     ".option itl1=300 reltol=1e-7 vntol=1e-10\n"
-    ".nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}\n" + """\
+    ".nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}\n"
+    "INNER_NODESETS\n" + """\
 .control
 set num_threads=1
 
@@ -379,8 +380,26 @@ def schematic_text(title, parts, control):
     return "\n".join(lines) + "\n"
 
 
+def inner_nodesets():
+    """The .nodeset lines of the inner nets that benches/mc.sp starts from, at the sizing
+    script's operating point of tt, 1.6 V. Without them the swing bench of the design with
+    the start-up device settled on a false point, one resistor node at 217 V."""
+    sys.path.insert(0, str(ROOT / "design" / "ota_fc"))
+    import benches
+
+    try:
+        vdd, nets = benches.NODESETS[ROOT / "benches" / "mc.sp"]
+        return "\n".join(benches.nodeset_lines(benches.load(benches.SIZES), vdd, nets))
+    except benches.SchematicError as error:
+        raise DrawError(str(error)) from None
+
+
 def texts():
-    return {TEMPLATES / f"{name}.sch": schematic_text(*bench) for name, bench in TESTBENCHES.items()}
+    inner = inner_nodesets()
+    drawn = {}
+    for name, (title, parts, control) in TESTBENCHES.items():
+        drawn[TEMPLATES / f"{name}.sch"] = schematic_text(title, parts, control.replace("INNER_NODESETS", inner))
+    return drawn
 
 
 def main(argv=None):

@@ -163,3 +163,17 @@ def test_every_scale_is_its_units_prefix(pair):
     assert pair.unit == FIGURE_UNITS[suffix]
     assert pair.scale == UNIT_SCALES[pair.unit]
 
+
+
+# the CACE swing testbench starts its inner nets where benches/mc.sp does
+
+tb_spec = importlib.util.spec_from_file_location("testbenches", ROOT / "cace" / "testbenches.py")
+testbenches = importlib.util.module_from_spec(tb_spec)
+tb_spec.loader.exec_module(testbenches)
+
+
+def test_the_swing_testbench_holds_the_nodesets_of_the_mc_deck():
+    drawn = testbenches.texts()[testbenches.TEMPLATES / "ota_fc_swing.sch"]
+    deck = [line for line in (ROOT / "benches" / "mc.sp").read_text().splitlines() if line.startswith(".nodeset v(x1.")]
+    assert deck and all(line in drawn for line in deck)
+    assert "INNER_NODESETS" not in "".join(testbenches.texts().values())
