@@ -477,7 +477,13 @@ CACE takes results in base units and scales its limits by the unit, so the testb
 write Hz, V, A and fractions. The swing is compared at 1.6 V, the supply of the Monte
 Carlo row, because at 1.8 V both benches run to the end of their 1.8 Vpp ramp. A DC
 sweep of the drive in 20 mV steps jumped to a second solution with both outputs near
-VDD at about 0.1 V of drive, so the swing testbench ramps in time as `mc.sp` does.
+VDD at about 0.1 V of drive, so the swing testbench ramps in time as `mc.sp` does. Since
+the start-up device and the shorter tops, its operating point started from the outputs
+alone settled on a false point with one resistor node at 217 V, so it now starts its
+inner nets where `mc.sp` does, from the sizing script's point (`cace/testbenches.py` takes
+the lines from `design/ota_fc/benches.py`). On that design the nominal swing reaches the
+end of the ramp at 1.6 V too (1.799 Vpp), so this pair now compares two ramp ends and no
+longer tests where the common mode ends the swing.
 
 `make crosscheck` runs `scripts/crosscheck.py` after `make cace`. It reads CACE's
 `simulation_summary.csv` and `conditions.yaml` of every parameter, runs each bench of
@@ -493,20 +499,21 @@ disagrees. It is a stage of `make test`. `tests/test_crosscheck.py` holds the to
 just inside and just outside in both orders and the failures on missing or garbled CACE
 results, with a CACE run in `tests/fixtures/cace_run/`.
 
-In run X1 of `doc/ota_fc.md` (`make crosscheck`) every pair agrees:
+In run X2 of `doc/ota_fc.md` (`make crosscheck`) every pair agrees (run X1 on the design
+of 1722261 in brackets, CACE's figure):
 
 | CACE | ngspice bench | CACE figure | Bench figure | Difference |
 |---|---|---|---|---|
-| `open_loop.gain_db` | `ac.gain_db` | 73.823 dB | 73.822 dB | 0.001 dB |
-| `open_loop.gbw` | `ac.gbw_mhz` | 3.146 MHz | 3.1457 MHz | 0.011% |
-| `loop_gain.pm_dm` | `loop.pm_dm_deg` | 62.139 deg | 62.131 deg | 0.008 deg |
-| `loop_gain.pm_cm` | `loop.pm_cm_deg` | 56.721 deg | 56.714 deg | 0.007 deg |
-| `noise.vn` | `noise.vn_in_uvrms` | 5.824 uVrms | 5.8254 uVrms | 0.024% |
-| `supply_current.idd` | `supply.idd_ua` | 11.25 uA | 11.253 uA | 0.028% |
-| `swing.swing` | `mc.swing_vpp` | 1.560 Vpp | 1.5595 Vpp | 0.030% |
-| `rejection.cmrr` | `rejection.cmrr_db` | 104.61 dB | 104.61 dB | 0 dB |
-| `rejection.psrr` | `rejection.psrr_db` | 93.543 dB | 93.543 dB | 0.0004 dB |
-| `distortion.thd` | `thd.thd_pct` | 0.009558% | 0.009559% | 0.011% |
+| `open_loop.gain_db` | `ac.gain_db` | 73.675 dB (73.823) | 73.674 dB | 0.001 dB |
+| `open_loop.gbw` | `ac.gbw_mhz` | 3.148 MHz (3.146) | 3.1476 MHz | 0.012% |
+| `loop_gain.pm_dm` | `loop.pm_dm_deg` | 62.116 deg (62.139) | 62.109 deg | 0.007 deg |
+| `loop_gain.pm_cm` | `loop.pm_cm_deg` | 64.191 deg (56.721) | 64.177 deg | 0.014 deg |
+| `noise.vn` | `noise.vn_in_uvrms` | 6.109 uVrms (5.824) | 6.1104 uVrms | 0.023% |
+| `supply_current.idd` | `supply.idd_ua` | 11.25 uA (11.25) | 11.253 uA | 0.028% |
+| `swing.swing` | `mc.swing_vpp` | 1.799 Vpp (1.560) | 1.7994 Vpp | 0.023% |
+| `rejection.cmrr` | `rejection.cmrr_db` | 113 dB (104.61) | 113 dB | 0.006 dB |
+| `rejection.psrr` | `rejection.psrr_db` | 85.814 dB (93.543) | 85.814 dB | 0.0004 dB |
+| `distortion.thd` | `thd.thd_pct` | 0.01006% (0.009558) | 0.010061% | 0.007% |
 
 CACE's summary rounds to four digits, which is most of each difference. The crosscheck
 first failed on three pairs. The CMRR and PSRR differed by 9.4 and 4.7 dB because the

@@ -475,7 +475,7 @@ netlist (run B5; run B4 gave the figures in brackets on the design of 1722261):
 | start-up idle current against the tables | 4.48 aA | 4.88 aA | 30% |
 
 Every CACE figure is a second simulation too, with testbenches of its own, and agrees
-with its bench within 0.03% or 0.01 dB and degree (run X1, README).
+with its bench within 0.03% or 0.02 dB and degree (run X2, README).
 
 The crossing sits 14.6% below the product because the gain has 33 degrees of phase
 beyond 90 at the crossing, about what one second pole at 1.53 GBW would give (1.7 GBW
@@ -623,6 +623,7 @@ doublet well past its crossing, where the loop gain is already about 30 dB under
 | B4 | `taskset -c 4-7 .venv/bin/python -m pytest -q -n 4 --dist loadfile -m ota_bench -rA`, the tests of `make ota-benches` on the simulation netlist | 2d18a73 |
 | X1 | `taskset -c 0-3 make crosscheck` (`make cace`, then `scripts/crosscheck.py`) | ec276e1 |
 | C2 | `taskset -c 2-7 make crossings`, which writes `doc/crossings.md` | 7099d38 |
+| X2 | `taskset -c 2-7 make crosscheck` (`make cace`, then `scripts/crosscheck.py`), 46 s | 659a23d |
 | C3 | `taskset -c 2-7 make crossings`, which writes `doc/crossings.md` | 64b83e6 |
 | P2 | `make plots` on the run folders of R4 | ec276e1 |
 | A1 | `design/ota_fc/size.py --out` elsewhere, with the sense target at L = 0.25 um and 6.25 nA/um, on the tables already in `build/gmid` | 1722261 with that target |
