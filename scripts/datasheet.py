@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from crosscheck import PAIRS, RUNS, CrosscheckError, read_conditions, read_result, run_folder  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
+CONFIG = ROOT / "signoff" / "ota.toml"
 VALUES = ROOT / "build" / "signoff" / "ota" / "spec" / "values.csv"
 DOC = ROOT / "doc" / "ota_fc_datasheet.md"
 
@@ -34,14 +35,20 @@ class DatasheetError(RuntimeError):
     """An input that the datasheet cannot be written from."""
 
 
-def load_rows(path=LIMITS):
-    try:
-        rows = tomllib.loads(Path(path).read_text())["spec"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{path}: {error}")
-    for row in rows:
-        if "name" not in row or ("min" in row) == ("max" in row):
-            raise DatasheetError(f"{path}: a row needs a name and one of min and max: {row}")
+def load_rows(paths=(LIMITS, CONFIG)):
+    """The specification's rows, then the project's own rows of its configuration."""
+    rows = []
+    for path in paths:
+        try:
+            found = tomllib.loads(Path(path).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: {error}")
+        for row in found:
+            if "name" not in row or ("min" in row) == ("max" in row):
+                raise DatasheetError(f"{path}: a row needs a name and one of min and max: {row}")
+        rows += found
+    if not rows:
+        raise DatasheetError(f"no rows in {', '.join(str(path) for path in paths)}")
     return rows
 
 
@@ -99,12 +106,14 @@ def commit():
 
 
 def place(where):
-    """'fs, 85 C, 1.6 V' from signoff's 'fs temp=85 vdd=1.6', and what follows it."""
-    match = re.fullmatch(r"(\S+) temp=(\S+) vdd=([^ ,]+)(.*)", where)
+    """'fs, 85 C, 1.6 V' from signoff's 'fs temp=85 vdd=1.6', a row's other parameters after
+    it ('ramp 10u' from 'ramp=10u'), and what follows them."""
+    match = re.fullmatch(r"(\S+)((?: (?!temp=|vdd=)\w+=\S+)*) temp=(\S+) vdd=([^ ,]+)(.*)", where)
     if not match:
         return where
-    corner, temp, vdd, rest = match.groups()
-    return f"{corner}, {temp} C, {vdd} V{rest}"
+    corner, extra, temp, vdd, rest = match.groups()
+    parameters = "".join(f", {name} {value}" for name, value in re.findall(r" (\w+)=(\S+)", extra))
+    return f"{corner}, {temp} C, {vdd} V{parameters}{rest}"
 
 
 def point(conditions):

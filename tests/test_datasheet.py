@@ -69,6 +69,10 @@ def test_the_table_puts_cace_beside_signoff():
     assert "| swing 1.56 Vpp, nominal sample | tt, 27 C, 1.6 V |" in line(text, "mc_yield")
     assert "seed 7" in line(text, "cmrr")
     assert line(text, "area").endswith("| not measured | | | open (stretch) |")
+    # the project's own rows, with their ramp, and no CACE figure
+    assert line(text, "startup_fast") == ("| startup_fast | at most 50 mV | not measured |  | 9.04 mV | "
+                                          "ss, -20 C, 1.6 V, ramp 10u | 0.04 to 9.04, 2 points | met on the schematic |")
+    assert "ss, -20 C, 1.6 V, ramp 200u" in line(text, "startup_slow")
 
 
 def test_a_missed_row_says_so(tmp_path):
@@ -96,6 +100,25 @@ def test_a_missing_cace_result_fails(tmp_path):
 def test_every_row_but_area_has_a_cace_figure():
     sources = {row["name"]: datasheet.typical_pair(row) for row in datasheet.load_rows()}
     assert sources.pop("area") is None
+    # CACE has no power-up testbench
+    assert sources.pop("startup_fast") is None and sources.pop("startup_slow") is None
     assert all(sources.values())
     assert (sources["mc_yield"].parameter, sources["mc_yield"].result) == ("swing", "swing")
     assert (sources["gbw"].parameter, sources["gbw"].scale) == ("open_loop", 1e-6)
+
+
+@pytest.mark.parametrize("where, shown", [
+    ("fs temp=85 vdd=1.6", "fs, 85 C, 1.6 V"),
+    ("ss ramp=200u temp=-20 vdd=1.6", "ss, -20 C, 1.6 V, ramp 200u"),
+    ("tt temp=27 vdd=1.8 sample 13", "tt, 27 C, 1.8 V sample 13"),
+    ("somewhere else", "somewhere else"),
+])
+def test_points_are_written_out(where, shown):
+    assert datasheet.place(where) == shown
+
+
+def test_a_configuration_without_rows_fails(tmp_path):
+    path = tmp_path / "empty.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(datasheet.DatasheetError, match="no rows"):
+        datasheet.load_rows((path,))
