@@ -275,6 +275,17 @@ against 4.48 aA from the op bench at tt, 1.8 V, 9% apart (runs Z4 and B5). The s
 budget counts it, and the worst over the corners is 0.97 fA at ff, 85 C, 1.98 V. With the
 junction's 12 fA both are far below the resolution of the supply row.
 
+A plain operating point is a mode change of its own: a user's first deck asks for one
+with no nodeset. `make op-probe` holds the OTA in unity-gain feedback with an ideal IREF
+source and ngspice's default options (`doc/reports/op_probe.md`, run Q1). At tt, 27 C,
+1.6 and 1.8 V the nominal design settles live through gmin stepping before and after MSU.
+On the 40 mismatch samples at 1.6 V the same 24 samples settle live both times, and the
+same 16 are voided by the `res_xhigh_po` model's overflow ("out of range for ^") during
+gmin stepping, so MSU neither helps nor hurts there. The third solution of review row 22,
+the outputs 24 mV below VDD with the input pair off, did not appear in this deck at
+either supply. The benches keep their nodesets on the outputs, and on the inner nets where
+a mismatch sample needs them, because of those 16 samples.
+
 ## Current budget
 
 At tt, 1.8 V, 27 C (run Z4):
@@ -623,6 +634,7 @@ doublet well past its crossing, where the loop gain is already about 30 dB under
 | B4 | `taskset -c 4-7 .venv/bin/python -m pytest -q -n 4 --dist loadfile -m ota_bench -rA`, the tests of `make ota-benches` on the simulation netlist | 2d18a73 |
 | X1 | `taskset -c 0-3 make crosscheck` (`make cace`, then `scripts/crosscheck.py`) | ec276e1 |
 | C2 | `taskset -c 2-7 make crossings`, which writes `doc/crossings.md` | 7099d38 |
+| Q1 | `taskset -c 0,1 make op-probe`, which writes `doc/reports/op_probe.md` | dc976f8 |
 | X2 | `taskset -c 2-7 make crosscheck` (`make cace`, then `scripts/crosscheck.py`), 46 s | 659a23d |
 | C3 | `taskset -c 2-7 make crossings`, which writes `doc/crossings.md` | 64b83e6 |
 | P2 | `make plots` on the run folders of R4 | ec276e1 |

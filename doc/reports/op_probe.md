@@ -17,15 +17,15 @@ below VDD, and railed when the outputs sit within 0.1 V of a rail.
 | before, at 1722261 | 1.6 V | nominal | 1 live, by gmin stepping |
 | before, at 1722261 | 1.8 V | nominal | 1 live, by gmin stepping |
 | before, at 1722261 | 1.6 V | 40 mismatch samples | 24 live, by gmin stepping, 16 void: resistor model overflow |
-| after, at f1e5daa | 1.6 V | nominal | 1 live, by gmin stepping |
-| after, at f1e5daa | 1.8 V | nominal | 1 live, by gmin stepping |
-| after, at f1e5daa | 1.6 V | 40 mismatch samples | 24 live, by gmin stepping, 16 void: resistor model overflow |
+| after, at dc976f8 | 1.6 V | nominal | 1 live, by gmin stepping |
+| after, at dc976f8 | 1.8 V | nominal | 1 live, by gmin stepping |
+| after, at dc976f8 | 1.6 V | 40 mismatch samples | 24 live, by gmin stepping, 16 void: resistor model overflow |
 
 The runs were:
 
-    signoff sim signoff/ota_probe.toml op_probe --schematic --corner tt --at vdd=1.6 -j 4 --out build/probe/before/nominal_1.6 -D netlist=build/probe/before/ota_fc_sim.spice
-    signoff sim signoff/ota_probe.toml op_probe --schematic --corner tt --at vdd=1.8 -j 4 --out build/probe/before/nominal_1.8 -D netlist=build/probe/before/ota_fc_sim.spice
-    signoff sim signoff/ota_probe.toml op_probe --schematic --corner tt --at vdd=1.6 -j 4 --out build/probe/before/mc_1.6 -D netlist=build/probe/before/ota_fc_sim.spice --samples 40
-    signoff sim signoff/ota_probe.toml op_probe --schematic --corner tt --at vdd=1.6 -j 4 --out build/probe/after/nominal_1.6 -D netlist=build/xschem/ota_fc_sim.spice
-    signoff sim signoff/ota_probe.toml op_probe --schematic --corner tt --at vdd=1.8 -j 4 --out build/probe/after/nominal_1.8 -D netlist=build/xschem/ota_fc_sim.spice
-    signoff sim signoff/ota_probe.toml op_probe --schematic --corner tt --at vdd=1.6 -j 4 --out build/probe/after/mc_1.6 -D netlist=build/xschem/ota_fc_sim.spice --samples 40
+    signoff sim signoff/ota_probe.toml op_probe --schematic --corner tt --at vdd=1.6 -j 2 --out build/probe/before/nominal_1.6 -D netlist=build/probe/before/ota_fc_sim.spice
+    signoff sim signoff/ota_probe.toml op_probe --schematic --corner tt --at vdd=1.8 -j 2 --out build/probe/before/nominal_1.8 -D netlist=build/probe/before/ota_fc_sim.spice
+    signoff sim signoff/ota_probe.toml op_probe --schematic --corner tt --at vdd=1.6 -j 2 --out build/probe/before/mc_1.6 -D netlist=build/probe/before/ota_fc_sim.spice --samples 40
+    signoff sim signoff/ota_probe.toml op_probe --schematic --corner tt --at vdd=1.6 -j 2 --out build/probe/after/nominal_1.6 -D netlist=build/xschem/ota_fc_sim.spice
+    signoff sim signoff/ota_probe.toml op_probe --schematic --corner tt --at vdd=1.8 -j 2 --out build/probe/after/nominal_1.8 -D netlist=build/xschem/ota_fc_sim.spice
+    signoff sim signoff/ota_probe.toml op_probe --schematic --corner tt --at vdd=1.6 -j 2 --out build/probe/after/mc_1.6 -D netlist=build/xschem/ota_fc_sim.spice --samples 40
