@@ -32,7 +32,12 @@ let magnitude = abs(error)
 let last = length(magnitude) - 1
 let offset_mv = 1000 * error[last]
 let cm_error_mv = 1000 * magnitude[last]
-let idd_ua = 1e6 * (i(vdd_meter)[last] + i(viref_meter)[last])
+
+* the supply current as the mean of the last 20 us: the trapezoidal rule rings in a
+* source's current from step to step while every node stands still (9.0 to 12.5 uA around
+* a mean of 10.8 uA at fs, -20 C, 1.98 V), so one sample is no reading
+let first = last - 40
+let idd_ua = 1e6 * mean(i(vdd_meter)[first,last] + i(viref_meter)[first,last])
 
 * the time at which the error last crossed 50 mV: the end of the run where it never
 * came back within 50 mV, 0 where it never left

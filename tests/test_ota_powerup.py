@@ -59,6 +59,13 @@ def test_supply_current_counts_vdd_and_iref(tmp_path):
     assert figures["idd_ua"] == pytest.approx(10.0 + 0.5, abs=0.1)
 
 
+def test_supply_current_is_the_mean_of_the_last_20_us(tmp_path):
+    # 10 uA more from 200 us on: 20 of the 41 samples from 190 to 210 us carry it, where
+    # the last sample alone would read the whole 10 uA
+    figures = powerup(tmp_path, standin(istep="10u"))
+    assert figures["idd_ua"] == pytest.approx(10.5 + 10 * 20 / 41, abs=0.1)
+
+
 @pytest.mark.parametrize("text, words", [
     ("cm_offset_mv = 1\nsettle_us = 2\nidd_ua = 3\n", "0 lines of cm_error_mv"),
     ("cm_error_mv = 1\ncm_error_mv = 1\ncm_offset_mv = 1\nsettle_us = 2\nidd_ua = 3\n", "2 lines of cm_error_mv"),
