@@ -639,7 +639,7 @@ benches are plain ngspice decks in `benches/`:
 | `mc.sp` | unity-gain differential feedback with the drive vd in series with the feedback, 40 mismatch samples at tt, 27 C, 1.6 V | `offset_mv` and `cm_error_mv` at vd = 0; `swing_vpp` from a slow ramp of vd to +0.9 and -0.9 V, walked out from balance until a 20 mV step has under 60 dB of incremental gain (output step over pin step) or puts the output CM more than 50 mV from VCM; the CM at both swing ends; `pass` = 1 when the offset is within 5 mV, the CM error within 50 mV and the swing at least 1.0 Vpp |
 | `rejection.sp` | open loop held as in `ac.sp`, 40 mismatch samples at tt, 1.8 V, 27 C; a differential drive, a common-mode drive and a ripple in series with VDD, one after another | `cmrr_db` at 60 Hz and `psrr_db` at 1 kHz, each against the differential gain at its frequency (stretch rows) |
 | `thd.sp` | the 40 dB loop of `noise.sp`, driven for 1 Vpp at 1 kHz between the outputs, 1.6 V | `thd_pct` from ngspice's `fourier` over the last period (stretch row) |
-| `powerup.sp` | VDD, VCM and the reference ramped from 0 V in `ramp` (10 us or 200 us, set by the row) and held, IREF from a 1:1 `pfet_01v8` mirror on the ramped supply, no nodeset and no `.ic` | `cm_error_mv`, the magnitude of the output CM error 200 us after the ramp ends, for the project's rows `startup_fast` (1.6 and 1.98 V) and `startup_slow` (1.6 V), each at -20 and 85 C; the signed error, `settle_us` (when the error last crossed 50 mV, from the start of the ramp) and `idd_ua` (VDD and IREF of the cell at the read) |
+| `powerup.sp` | VDD, VCM and the reference ramped from 0 V in `ramp` (10 us or 200 us, set by the row) and held, IREF from a 1:1 `pfet_01v8` mirror on the ramped supply, no nodeset and no `.ic` | `cm_error_mv`, the magnitude of the output CM error 200 us after the ramp ends, for the project's rows `startup_fast` (1.6 and 1.98 V) and `startup_slow` (1.6 V), each at -20 and 85 C; the signed error, `settle_us` (when the error last crossed 50 mV, from the start of the ramp) and `idd_ua` (VDD and IREF of the cell, the mean over the last 20 us, because a source's current rings from step to step in a transient) |
 
 The `mc` deck ramps vd in time rather than sweeping it at DC. On a mismatch sample a DC
 sweep restarted Newton at almost every point and overflowed the resistor model there,

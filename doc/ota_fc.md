@@ -235,17 +235,22 @@ the pin at VDD and the outputs latched at VDD. MSU keeps pulling as long as the 
 high, so that partial state is no rest point for it.
 
 The project's rows hold the error to 50 mV: `startup_fast` at 1.6 and 1.98 V,
-`startup_slow` at 1.6 V, each at -20 and 85 C and at all five corners (run R5).
+`startup_slow` at 1.6 V, each at -20 and 85 C and at all five corners (run R5, with the
+supply currents of run U2).
 
 | Ramp | Worst CM error | At | Settled within 50 mV by, worst | At | Supply current at the read |
 |---|---|---|---|---|---|
-| 10 us | 9.04 mV | ss, -20 C, 1.6 V | 71.9 us | fs, -20 C, 1.98 V | 10.98 to 13.03 uA |
+| 10 us | 9.04 mV | ss, -20 C, 1.6 V | 71.9 us | fs, -20 C, 1.98 V | 11.21 to 11.32 uA |
 | 200 us | 9.04 mV | ss, -20 C, 1.6 V | 194.6 us | fs, -20 C, 1.6 V | 11.21 to 11.24 uA |
 
 After the fast ramp the bias needs 48 to 62 us beyond the ramp's end. The plan counts
-about 36 pF of gate on VBP, which the bias charges through 0.5 uA branches. The 13.03 uA at fs, -20 C, 1.98 V 200 us
-after the fast ramp is a supply current still settling there, not a second state, since the
-error is 2.3 mV. After the slow ramp the common mode follows VCM within 50 mV before the
+about 36 pF of gate on VBP, which the bias charges through 0.5 uA branches. The supply
+current is the mean over the last 20 us of the hold. A single sample read 10.98 to
+13.03 uA in run R5, because under the trapezoidal rule the current of a voltage source
+rings from step to step while every node stands still: at fs, -20 C, 1.98 V it moved
+between 9.0 and 12.5 uA around a mean of 10.8 uA with every node steady to 20 uV, and
+every device current equal to the op bench's within 1%. The mean, 11.32 uA there, is the
+op bench's 11.27 uA plus the mirror's IREF, a little above 0.5 uA. After the slow ramp the common mode follows VCM within 50 mV before the
 ramp ends. The error at the read is the cell's own CM error, the same after either ramp
 to 0.1 uV.
 
@@ -648,6 +653,7 @@ doublet well past its crossing, where the loop gain is already about 30 dB under
 | U1 | `taskset -c 0-5 signoff sim signoff/ota.toml powerup --schematic`, 30 runs in 36 s | 8b87538 |
 | F2 | `taskset -c 0-5 signoff run signoff/ota.toml --only faults`, both faults caught, 9 min 29 s with the clean copy's whole spec | 8b87538 |
 | R5 | `taskset -c 0-3 signoff run signoff/ota.toml`, ending SIGNOFF OPEN, 7 min 41 s | 8b87538 with the pending rows of 29eb0c2 |
+| U2 | `taskset -c 2-7 signoff sim signoff/ota.toml powerup --schematic`, with the supply current as a mean | 5835cfd |
 | T1 | `signoff sim signoff/ota.toml thd --schematic --corner ss --at vdd=1.6`, then its deck of ss, 27 C in plain ngspice with and without the kit's `spinit` as `.spiceinit`, printing the inputs' DC | 23d1583 |
 | T2 | `signoff sim` of the thd bench at its 15 points, through a configuration whose deck is `benches/thd.sp` with the inner `.nodeset` lines of `benches/mc.sp` | 8b87538 |
 | P3 | `make plots` on the run folders of R5 | 23d1583 |
