@@ -612,7 +612,7 @@ mode settles within 50 mV of VCM. `design/ota_fc/check.py` reads the export and 
 | start-up at sf (-20 C, 1.6 V) and ff (85 C, 1.98 V) from both rails | the common mode within 50 mV of VCM after 20 us; with the CMFB diode halved the settling changes |
 | the nodes of `sizes.toml` at tt, 1.6 and 1.8 V | within 20 mV of the op bench; a copy of the sizes with one node 10 mV off makes the committed `.nodeset` lines stale |
 | the start-up device's idle current at tt, 1.8 V | within 30% of the hand value from the gm/ID tables, the weak-inversion current three decades above the tables' leakage floor carried down at its gm/ID |
-| `benches/powerup.sp` on `tests/cases/powerup_standin.spice`, whose output CM error is a known ramp | a final error of 49 and 51 mV of either sign, the settling time at the interpolated crossing of 50 mV, at the run's end where the error never returns and 0 where it never leaves, the end following the ramp, and the supply current of VDD and IREF |
+| `benches/powerup.sp` on `tests/cases/powerup_standin.spice`, whose output CM error is a known ramp | a final error of 49 and 51 mV of either sign, the settling time at the interpolated crossing of 50 mV, at the run's end where the error never returns and 0 where it never leaves, the end following the ramp, and the supply current of VDD and IREF as the mean of the last 20 us, where the last sample alone would read a step's whole height |
 | power-up at tt, 1.8 V, and a supply step between 1.6 and 1.98 V once the cell runs, VCM held | the common mode within 50 mV of VCM 110 us after the step |
 
 The runs of the whole OTA take a minute or more on two cores, so they are marked

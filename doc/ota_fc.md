@@ -665,7 +665,10 @@ used one thread. The Python that drove Z2, O1, O2 and V, the decks of F, U0 and 
 edited netlists and configurations of E1 to E6 and T2 are not committed. Run B5 was made
 while the halved-diode case still carried its mark as a listed miss, which it passed.
 The design of 8b87538 and of 23d1583 is the same: the commits between them change tests,
-the op bench's prints, the probe and the idle current's hand value in `sizes.toml`. The
+the op bench's prints, the probe and the idle current's hand value in `sizes.toml`. Later
+commits change the CACE swing testbench's start (659a23d), the datasheet script and the
+power-up bench's reading of the supply current (5835cfd), which moves `idd_ua` and no
+figure of a row. The
 gm/ID tables already in `build/gmid` were used as they were and not measured again.
 `make netlist` had nothing to rebuild, because the export was newer than the schematic
 and matched `sizes.toml`. The op table comes from O1, not from the prints of the op tests
