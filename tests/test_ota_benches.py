@@ -347,8 +347,8 @@ def test_mc_gain_at_balance_against_the_ac_bench(netlist, mc_tt, tmp_path):
     assert mc_tt["balance_gain_db"] == pytest.approx(ac["gain_db"], abs=1)
 
 
-@pytest.mark.xfail(reason="miss: the swing ends where the output CM leaves 50 mV, about 0.6 Vpp inside the "
-                          "output range of the op point", strict=False)
+@pytest.mark.xfail(reason="miss: the swing ends at the deck's 0.9 V ramp (1.8 Vpp) or where the output CM "
+                          "leaves 50 mV, about 0.4 Vpp inside the output range of the op point", strict=False)
 def test_mc_swing_against_the_output_range_of_the_op_point(netlist, mc_tt, tmp_path):
     margins, _ = check.parse_op(simulate(tmp_path, netlist, "op.sp", "tt", 27, 1.6))
     # each output can move by the least cascode margin either way, the pair in antiphase

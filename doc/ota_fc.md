@@ -559,7 +559,7 @@ still within 50 mV, and two end on the CM at 1.739 Vpp. The output stage itself 
 cascodes MCASP and MTCP sit 0.551 V and 0.556 V above their VDSsat with the outputs at
 VCM, which would allow about 2.2 Vpp (run B3). So the test that holds the
 swing to the op point's range within 0.1 V fails (1.56 against 2.20 Vpp on the design of
-1722261), and it stays a listed miss. It cannot pass on the deck as it stands, whose
+1722261, 1.799 against 2.185 Vpp on this one, run B7), and it stays a listed miss. It cannot pass on the deck as it stands, whose
 ramp ends at 1.8 Vpp. The swing measure itself is held by the stand-in, where a CM term cmq vod^2
 ends it just inside and just past 1.0 Vpp (1.040 and 0.960 Vpp), an offset of 4.9 and
 5.1 mV and a CM error of 49 and 51 mV flip `pass`, and a linear CM term ends the two
@@ -659,6 +659,7 @@ doublet well past its crossing, where the loop gain is already about 30 dB under
 | P3 | `make plots` on the run folders of R5 | 23d1583 |
 | B5 | `taskset -c 2-7 .venv/bin/python -m pytest -q -n 6 --dist loadfile -m ota_bench -rA`, the tests of `make ota-benches` | 29eb0c2 |
 | B6 | `.venv/bin/python -m pytest -q -s tests/test_ota_schematic.py -k live_currents` | 3a43247 |
+| B7 | `.venv/bin/python -m pytest -q -rx -s tests/test_ota_benches.py -k output_range`, the listed miss with its reason brought up to date | 4244ebb with that reason |
 
 Runs before R4 other than T were started under `taskset -c 4-7`, and every ngspice run
 used one thread. The Python that drove Z2, O1, O2 and V, the decks of F, U0 and E0, and the
