@@ -189,9 +189,9 @@ def bare(folder, netlist_text, deck, plants=(), vdd=1.8):
     return result.stdout
 
 
-def stand_in(**values):
-    """The behavioural stand-in of tests/cases/ota_fc_ideal.spice with some .param values set."""
-    text = (CASES / "ota_fc_ideal.spice").read_text()
+def stand_in(case="ota_fc_ideal.spice", **values):
+    """A behavioural stand-in of tests/cases (the OTA's, by default) with some .param values set."""
+    text = (CASES / case).read_text()
     for name, value in values.items():
         text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
         assert count == 1

@@ -1,23 +1,16 @@
 import importlib.util
-import re
 
 import pytest
 
-from conftest import CASES, ROOT, export, simulate
+from conftest import ROOT, export, simulate, stand_in
 
 spec = importlib.util.spec_from_file_location("check", ROOT / "design" / "ota_fc" / "check.py")
 check = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(check)
 
-STANDIN = (CASES / "powerup_standin.spice").read_text()
-
 
 def standin(**values):
-    text = STANDIN
-    for name, value in values.items():
-        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
-        assert count == 1
-    return text
+    return stand_in("powerup_standin.spice", **values)
 
 
 def powerup(tmp_path, netlist, plants=(), vdd=1.8, corner="tt", temp=27):
