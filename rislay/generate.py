@@ -2,7 +2,7 @@
 
 from decimal import Decimal
 
-from . import mirror_bench, resistor_bench
+from . import array_bench, mirror_bench, resistor_bench
 from .primitives.pair import Pair
 from .primitives.shield import ShieldedRoute
 from .tech import um
@@ -29,7 +29,19 @@ FAULTS = [
     ("unit_shift", "proofs", "FAIL centroid"),
     ("via_cut", "proofs", "FAIL vias"),
     ("resistor_segment_step", "proofs", "FAIL size"),
+    ("array_branch_swap", "proofs", "FAIL centroid"),
 ]
+
+# the project's own row for the arrays, beside the locked rows of the primitives
+PROJECT_ROWS = """\
+[[spec]]
+name = "array_copy_error"
+figure = "array.copy_error_pct"
+max = 1.0
+unit = "%"
+about = "magnitude of the deviation of each matched array branch's current from its designed ratio to the first branch, every gate and drain held at the first branch's gate and drain voltage, without mismatch"
+at = {vdd = [1.6, 1.8, 1.98], temp = [-20, 27, 85]}
+"""
 
 # bench bias of each pair: tail current per um of gate width of one half
 CURRENT_PER_UM = Decimal("0.5e-6")
@@ -54,6 +66,7 @@ def config_text(cells):
                   f'ports = "{" ".join(cell.ports)}"',
                   f'parasitics = "{cell.parasitics}"',
                   ""]
+    lines += [PROJECT_ROWS]
     for name, deck, as_printed, _ in BENCHES:
         lines += ["[[bench]]", f'name = "{name}"', f'deck = "{deck}"']
         if as_printed:
@@ -181,6 +194,7 @@ BENCHES = [
     ("route", "benches/route.sp", [], route_text),
     # a matched array's ratio error sits near 1e-10 %, which would read as a missing prefix
     ("resistor", "benches/resistor.sp", ["ratio_error_pct"], resistor_bench.bench_text),
+    ("array", "benches/array.sp", [], array_bench.bench_text),
 ]
 
 

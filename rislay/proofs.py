@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
+from . import array_request
 from .tech import (GRID_NM, LAYERS, SIZE_GRID_NM, SIZE_STEPS, SizeError, device as device_kind,
                    to_grid)
 
@@ -130,7 +131,7 @@ def extract(gds_path):
 
     layout, top, dbu_nm, labels, l2n, region = flat_netlister(
         gds_path, LABEL_LAYERS, ("nwell", "diff", "tap", "poly", "licon", "li", "mcon",
-                                 "met1", "via1", "met2", "via2", "met3", "lvtn"))
+                                 "met1", "via1", "met2", "via2", "met3", "via3", "met4", "lvtn"))
     pdiff = region["diff"] & region["nwell"]
     ndiff = region["diff"] - region["nwell"]
     for polarity, diff in (("p", pdiff), ("n", ndiff)):
@@ -143,7 +144,7 @@ def extract(gds_path):
         extractor = db.DeviceExtractorMOS3Transistor(f"MOS_{polarity}")
         l2n.extract_devices(extractor, {"SD": source_drain, "G": gate, "P": region["poly"]})
 
-    stack = ["licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3"]
+    stack = ["licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
     for name in ["poly", "tap", "sd_p", "sd_n"] + stack:
         l2n.connect(region[name])
     for lower in ("poly", "tap", "sd_p", "sd_n"):
@@ -526,6 +527,161 @@ def prove_mirror(name, entry, extraction):
         report("vias", same, f"{net_a} and {net_b}, {units_a} and {units_b} units: {detail}")
 
     return results + ring_if_asked(name, entry, extraction, gates)
+
+
+# the proofs of a matched array
+
+def classify_array(gates, branches):
+    roles = {(branch["gate"], frozenset((branch["source"], branch["drain"]))): branch["name"]
+             for branch in branches}
+    roles[("DUM", frozenset(("DUM",)))] = "D"
+    for gate in gates:
+        gate.role = roles.get((gate.gate, gate.diffusions), "?")
+
+
+def units_of(row, nf):
+    """A row's fingers in units of nf, each with its role, '?' for a mixed unit."""
+    found = []
+    for start in range(0, len(row), nf):
+        unit = row[start:start + nf]
+        roles = {gate.role for gate in unit}
+        found.append((roles.pop() if len(roles) == 1 and len(unit) == nf else "?", unit))
+    return found
+
+
+def unit_centre(unit):
+    """Twice the middle of a unit, in database units, from its outer gate edges."""
+    return (unit[0].box.left + unit[-1].box.right, unit[0].box.bottom + unit[0].box.top)
+
+
+def pitches(rows, nf):
+    """The unit pitch along the rows and the pitch of the rows, twice, or None where a row
+    holds one unit or the block one row."""
+    along = set()
+    for row in rows:
+        centres = [unit_centre(unit)[0] for _, unit in units_of(row, nf)]
+        along |= {after - before for before, after in zip(centres, centres[1:])}
+    heights = [unit_centre(row[:1])[1] for row in rows]
+    across = {above - below for below, above in zip(heights[::-1], heights[::-1][1:])}
+    return along, across
+
+
+def array_centroid(name, branch, gates, centre, pitch, row_pitch, dbu_nm):
+    """The centroid proof of one branch, as (passed, detail)."""
+    found = [gate for gate in gates if gate.role == branch["name"]]
+    if not found:
+        return False, f"{branch['name']} has no fingers"
+    x, y = centroid(gate.polygon for gate in found)
+    dx, dy = x - centre[0], y - centre[1]
+    offset = f"({nm(dx, dbu_nm)}, {nm(dy, dbu_nm)}) nm"
+    units = branch["units"]
+    if not branch["matched"]:
+        return True, f"{branch['name']}, {units} units, unmatched, so exempt: offset {offset}"
+    if dx == 0 and dy == 0:
+        return True, f"{branch['name']}, {units} units, on the centre"
+    if units % 2 == 0:
+        return False, f"{branch['name']}, {units} units, an even count, is off the centre by {offset}"
+    half_x = Fraction(pitch, 2)
+    half_y = Fraction(row_pitch, 2) if row_pitch is not None else Fraction(0)
+    within = abs(dx) <= half_x and abs(dy) <= half_y
+    limit = f"half pitches {nm(half_x, dbu_nm)} and {nm(half_y, dbu_nm)} nm"
+    return within, (f"{branch['name']}, {units} units, an odd count, is off the centre by {offset}, "
+                    f"{'within' if within else 'beyond'} the {limit}")
+
+
+def prove_array(name, entry, extraction):
+    request = array_request.read(entry)
+    results = []
+    dbu_nm = extraction.dbu_nm
+
+    def report(proof, passed, detail):
+        results.append(Result(name, proof, passed, detail))
+
+    branches = request["branches"]
+    results.append(labels_result(name, array_request.ports(request), extraction))
+    gates = extraction.gates
+    classify_array(gates, branches)
+    results += net_and_device_results(name, request["device"], gates, "a branch or of the dummies")
+
+    # fingers of every branch
+    nf = request["nf"]
+    counts = {branch["name"]: sum(gate.role == branch["name"] for gate in gates) for branch in branches}
+    wrong = [branch for branch in branches if counts[branch["name"]] != branch["units"] * nf]
+    listing = ", ".join(f"{branch['name']} {counts[branch['name']]}" for branch in branches)
+    if wrong:
+        report("fingers", False, f"{listing}; {wrong[0]['name']} needs {wrong[0]['units'] * nf}")
+    else:
+        report("fingers", True, f"{listing}, as requested")
+
+    # rows: the cascode row is the highest
+    cascode = [branch for branch in branches if branch["row"] == "cascode"]
+    rows = rows_of(gates)
+    wanted_rows = request["rows"] + (1 if cascode else 0)
+    if len(rows) != wanted_rows:
+        report("rows", False, f"{len(rows)} rows of fingers, {wanted_rows} requested")
+        return results + ring_if_asked(name, {"ring": True, **request}, extraction, gates)
+    row_groups = {"main": rows[len(rows) - request["rows"]:], "cascode": rows[:1] if cascode else []}
+    groups = {kind: [gate for row in found for gate in row] for kind, found in row_groups.items()}
+    report("rows", True, f"{wanted_rows} rows of fingers"
+           + (", the highest the cascode row" if cascode else ""))
+
+    # sizes
+    w = steps_to_dbu(to_grid(request["w"], "w"), dbu_nm, "w")
+    for kind, length in (("main", request["l"]), ("cascode", request["cascode_l"])):
+        fingers = [gate for gate in groups[kind] if gate.role not in ("D", "?")]
+        if kind == "cascode" and not cascode:
+            continue
+        l = steps_to_dbu(to_grid(length, "l"), dbu_nm, "l")
+        passed, detail = size_detail(fingers, w, l, dbu_nm, f"{kind} row")
+        report("size", passed and bool(fingers), detail)
+
+    # dummies at both ends of every row
+    ends = request["dummies"]
+    read = [[role for role, _ in units_of(row, nf)] for row in rows]
+    bad = [number for number, roles in enumerate(read)
+           if roles[:ends] != ["D"] * ends or roles[-ends:] != ["D"] * ends or len(roles) <= 2 * ends]
+    inner = sum(roles[ends:-ends].count("D") for roles in read)
+    report("dummies", not bad and not inner,
+           f"{len(rows)} rows, {ends} dummy units wanted at each end"
+           + (f", row {bad[0]} from the top has not" if bad else "")
+           + (f", {inner} dummy units inside the rows" if inner else ""))
+
+    # centroids, each row group about its own centre
+    for kind in ("main", "cascode"):
+        members = [branch for branch in branches if branch["row"] == kind]
+        if not members:
+            continue
+        kind_rows = row_groups[kind]
+        everything = groups[kind]
+        left = min(gate.box.left for gate in everything)
+        right = max(gate.box.right for gate in everything)
+        bottom = min(gate.box.bottom for gate in everything)
+        top = max(gate.box.top for gate in everything)
+        centre = (Fraction(left + right, 2), Fraction(bottom + top, 2))
+        along, across = pitches(kind_rows, nf)
+        if len(along) > 1 or len(across) > 1:
+            report("centroid", False, f"{kind} units sit at uneven pitches (twice: "
+                   f"{sorted(along)} along, {sorted(across)} across, database units)")
+            continue
+        pitch = Fraction(along.pop(), 2) if along else Fraction(0)
+        row_pitch = Fraction(across.pop(), 2) if across else None
+        for branch in members:
+            report("centroid", *array_centroid(name, branch, everything, centre, pitch, row_pitch, dbu_nm))
+
+    # drains of their own, compared unit for unit
+    shared = {branch["gate"] for branch in branches} | {branch["source"] for branch in branches}
+    own = [branch for branch in branches if branch["drain"] not in shared]
+    per_unit = {branch["name"]: tuple(Fraction(extraction.cuts[branch["drain"]][layer], branch["units"])
+                                      for layer in CUT_LAYERS) for branch in own}
+    detail = ", ".join(f"{branch['name']} " + " and ".join(f"{nm(value, 1)}" for value in per_unit[branch["name"]])
+                       for branch in own)
+    if len(own) < 2:
+        report("vias", False, f"fewer than two branches have drains of their own to compare ({detail or 'none'})")
+    else:
+        report("vias", len(set(per_unit.values())) == 1,
+               f"via1 and via2 cuts a unit on the drains of their own: {detail}")
+
+    return results + ring_if_asked(name, {"ring": True, "device": request["device"]}, extraction, gates)
 
 
 # the proof of a ring
@@ -1158,6 +1314,8 @@ def prove(name, entries, build):
             return prove_ring_cell(name, entry, extraction, port=RING_PORT)
         if kind == "mirror":
             return prove_mirror(name, entry, extraction)
+        if kind == "array":
+            return prove_array(name, entry, extraction)
     except (SizeError, KeyError, TypeError) as error:
         raise ProofError(f"{name}: sweep entry unusable ({error})")
     raise ProofError(f"{name}: no proofs for cells of kind {kind}")

@@ -3,6 +3,7 @@
 import tomllib
 from pathlib import Path
 
+from .primitives.array import Array
 from .primitives.mirror import CascodeMirror
 from .primitives.pair import Pair
 from .primitives.resistor import Resistor
@@ -11,7 +12,7 @@ from .primitives.shield import ShieldedRoute
 from .tech import SizeError
 
 KINDS = {"pair": Pair, "ring": GuardRing, "mirror": CascodeMirror, "route": ShieldedRoute,
-         "resistor": Resistor}
+         "resistor": Resistor, "array": Array}
 
 
 def load(path):
