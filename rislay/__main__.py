@@ -96,6 +96,8 @@ def timing(args):
 
     units = sum(len(row) for cell in cells if kind_name(cell) == "pair" for row in cell.rows)
     units += sum(2 * len(cell.row) for cell in cells if kind_name(cell) == "mirror")
+    units += sum(len(names) for cell in cells if kind_name(cell) == "array"
+                 for _, names in cell.rows_with_dummies())
     segments = sum(len(cell.row) for cell in cells if kind_name(cell) == "resistor")
     rings = sum(kind_name(cell) == "ring" for cell in cells)
     print(f"sweep build: {len(cells)} cells, {units} units, {segments} resistor segments and "

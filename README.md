@@ -182,6 +182,68 @@ than `nfet_01v8` and `pfet_01v8`, a ratio, units or dummies count that is not a 
 number of at least 1, a units and ratio pair with no palindrome, and a `cascode_l` off
 the 10 nm grid, below 0.15 um or above 20 um.
 
+## Matched array
+
+`Array` holds any number of branches of one unit (device, W, L and nf), spread about a
+common centre in one or more rows, with dummy units at every row end, an optional cascode
+row above and a guard ring around it all. The OTA's sources, sinks, cascodes and tops are
+drawn with it, and the pair and the mirror stay as its two-branch cases. Each branch has
+its own drain and names its own gate and source nets, which default to the array's `G`
+and `S`. A diode branch has its drain on its gate. A cascode branch names its source,
+which is the drain of the branch below it.
+
+| Key | Meaning |
+|---|---|
+| device, w, l, nf | the unit (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` or `pfet_01v8_lvt`) |
+| rows | rows of the main branches (1 unless given) |
+| dummies | dummy units at each row end (1 unless given) |
+| gate, source | the main branches' common gate and source (G and S) |
+| branches | a list of `{name, units, drain, gate, source, diode, matched}`; drain is `D` and the name unless given, matched is true unless given |
+| cascode_l, cascode_gate, cascodes | the cascode row's length, common gate (GC) and branches, each with its source |
+| sizes, branches, cascodes, unmatched | in place of the unit and the branch tables: device names of a sizes file, from which the unit, counts and nets are taken |
+
+The ports are every net of the branches, drains, gates and sources of the main rows and
+then of the cascode row, followed by B (the ring, the body) and DUM (every terminal of
+every dummy).
+
+Units are placed in point-symmetric pairs about the centre of the rows, so every branch
+with an even count has its centroid exactly there. A branch with an odd count keeps one
+lone unit. The lone units go to the places nearest the centre, the branch with the fewest
+units first, and a branch's centroid is then off the centre by its lone unit's offset
+over its count. The generator holds every matched branch to at most half a pitch on
+each axis (the unit pitch along a row, the row pitch across) and refuses the size
+otherwise. A branch marked `matched = false`, such as a single bias diode, is placed the
+same way and only exempt from that bound. The remaining pairs are spread over the upper
+half of the rows, each branch's share evenly along it, and mirrored into the lower half.
+Rows hold as even a share as they can, rows that mirror each other hold the same count,
+and an odd total of units needs an odd number of rows. The OTA's sink array has ten odd
+counts, so it has five rows, and its worst matched branch sits a third of a pitch off the
+centre (`python -m rislay.proofs array_ota_sinks`).
+
+| Array | Unit | Rows | Branches (units) |
+|---|---|---|---|
+| array_ota_sources | `pfet_01v8` W 2, L 8 | 8 | MTAIL 176, MFIX 28, MFIXO 28, MBNP 22, MBPD 16, MVCP 2 |
+| array_ota_sinks | `nfet_01v8` W 2, L 20 | 5 | MSINKP 21, MSINKN 21, MREF 3, MHT1A to MHT2B 3 each, MBPN 3, MBCN 3, MVCN 1 (unmatched) |
+| array_ota_cascodes | `nfet_01v8` W 2, L 1 | 1 | MCASP 4, MCASN 4, MREFC 2, MBPK 2, MBCK 2, MSU 1 (unmatched) |
+| array_ota_tops | `pfet_01v8` W 2, L 0.5, cascodes L 1 | 1 and a cascode row | MTOPP 11, MTOPN 11, MDIO 2, MDIOO 2, with MTCP 7, MTCN 7 above |
+
+Every row has its own metal 3 tracks, one drain track a branch, the sources and DUM
+below it and the gates and DUM above it, reached on metal 2 stubs with one via2 each as
+in the pair. Each net has a metal 4 column at the left of the rows, joined to its tracks
+in every row by via3, so a net's tracks in all rows and on both sides of a row are one
+net. Between rows sit short tap islands on a metal 1 bar, joined to the ring at both
+ends, which keeps every unit well inside the 15 um of LU.2 and LU.3. A tap along the
+whole row gave Magic's resistance extraction about 100,000 resistors on the body net of
+the L 8 pfet sources.
+
+Sizes that the library refuses, besides those of the pair's devices: a rows, units, nf or
+dummies count that is not a whole number of at least 1, an odd total of units on an even
+number of rows, more rows than units, a matched branch whose centroid the placement cannot
+hold within half a pitch, two branches with one drain, a branch named DUM, a net named B
+or DUM, a diode whose drain is not its gate, a cascode branch without a source or a
+cascode row without `cascode_l`, and, from a sizes file, devices of different units or
+bodies in one array.
+
 ## Matched poly resistor
 
 `Resistor` draws one to four matched resistors from equal segments of the kit's
@@ -364,6 +426,21 @@ A route has proofs of its own, read against the requested path and widths.
 | plate | the plate metal on SHIELD covers the signal, both gaps and both shield wires along the whole path |
 | stitches | every via cut lies on a shield wire's centre line, cuts on each wire are exactly a pitch apart, and neither end of a wire is a pitch or more from its nearest cut |
 
+An array has the proofs of the pair, read against its branches.
+
+| Proof | Holds when |
+|---|---|
+| labels | every port of the array is labelled in the top cell |
+| nets | every finger is on the gate, source and drain of one branch, or all on DUM |
+| device | every finger has the polarity and threshold implant of the requested device |
+| fingers | every branch has units times nf fingers |
+| rows | there are the requested rows, and one more for a cascode row, which is the highest |
+| size | every branch finger is exactly W by L (`cascode_l` in the cascode row), one shape a row kind |
+| dummies | every row starts and ends with the requested dummy units and holds none inside |
+| centroid | for each branch, its exact gate centroid against the centre of the gates of its row kind: on it for a matched even count, within half the unit pitch along and half the row pitch across for a matched odd count (both pitches read from the GDS, the offset printed), and printed only for an unmatched branch |
+| vias | the drains of their own (no branch's gate or source) carry the same via1 and via2 cuts per unit; fewer than two such drains fail, as nothing can be compared |
+| ring | as for the pair, on B |
+
 A resistor array has proofs of its own as well. A segment is the poly (66/20) under the
 poly resistor marker (66/13), and its type is the implant marker over it: urpm (79/20)
 for `res_xhigh_po` and rpm (86/20) for `res_high_po`. The poly beyond the marker at each
@@ -394,11 +471,14 @@ GDS, a missing label, a sweep entry that is missing or unusable, or a sweep that
 parse. There is no tolerance anywhere: a finger 5 nm wider than the rest, or one unit moved
 by one grid step, fails.
 
-Eight planted faults in `tests/faults/` are listed in `signoff/primitives.toml` and must
+Nine planted faults in `tests/faults/` are listed in `signoff/primitives.toml` and must
 each fail in a copy of the project: `spacing_cut` fails DRC, and `gate_width_step_object`,
-`gate_width_step_drawing`, `dummy_removed`, `ring_broken`, `unit_shift`, `via_cut` and
-`resistor_segment_step` fail the proofs. The last draws one resistor segment 10 nm longer
-than its netlist says, which LVS cannot see because it does not compare resistor bodies.
+`gate_width_step_drawing`, `dummy_removed`, `ring_broken`, `unit_shift`, `via_cut`,
+`resistor_segment_step` and `array_branch_swap` fail the proofs. `resistor_segment_step`
+draws one resistor segment 10 nm longer than its netlist says, which LVS cannot see
+because it does not compare resistor bodies. `array_branch_swap` trades the first units
+of the first two branches of every array's lowest row in the drawing only, which LVS
+cannot see either, because the swapped units stay on their own nets.
 
 ## Crossings study
 
