@@ -56,10 +56,36 @@ def wide(**changes):
     (dict(path=[["0", "0"], ["0", "-0.775"], ["20", "-0.775"]]), ["leg 1", "0.775"]),
     (dict(path=[["0", "0"], ["10", "10"]]), ["path", "at an angle"]),
     (dict(path=[["1", "2"], ["1", "2"]]), ["path", "repeats a point"]),
-    (dict(path=[["0", "0"], ["10", "0"], ["20", "0"]]), ["path", "right angle", "two points"]),
-    (dict(path=[["0", "0"], ["10", "0"], ["5", "0"]]), ["path", "right angle"]),
-    (dict(path=[["0", "0"], ["10", "0"], ["10", "10"], ["0", "10"]]), ["path", "two points", "three"]),
-    (dict(path=[["0", "0"]]), ["path", "two points"]),
+    (dict(path=[["0", "0"], ["10", "0"], ["20", "0"]]), ["path", "right angle at (10, 0)"]),
+    (dict(path=[["0", "0"], ["10", "0"], ["5", "0"]]), ["path", "right angle at (10, 0)"]),
+    (dict(path=[["0", "0"], ["10", "0"], ["10", "10"], ["10", "20"]]), ["path", "right angle at (10, 10)"]),
+    (dict(path=[["0", "0"], ["10", "0"], ["10", "10"], ["10", "4"]]), ["path", "right angle at (10, 10)"]),
+    (dict(path=[["0", "0"], ["10", "0"], ["10", "10"], ["10", "10"]]), ["path", "repeats a point"]),
+    (dict(path=[["0", "0"], ["10", "0"], ["10", "10"], ["15", "15"]]), ["path", "at an angle"]),
+    (dict(path=[["0", "0"]]), ["path", "two or more points"]),
+    # a leg between two corners needs the route's width, 1.56 um, and an end leg half of it
+    (dict(path=[["0", "0"], ["10", "0"], ["10", "1.555"], ["20", "1.555"]]),
+     ["leg 2 of 1.555", "1.56 um", "between two corners"]),
+    (dict(path=[["0", "0"], ["10", "0"], ["10", "1.555"], ["0", "1.555"]]), ["leg 2 of 1.555", "1.56 um"]),
+    (dict(path=[["0", "0"], ["10", "0"], ["10", "10"], ["20", "10"], ["20", "11.555"], ["30", "11.555"]]),
+     ["leg 4 of 1.555"]),
+    (dict(path=[["0", "0"], ["0.775", "0"], ["0.775", "10"], ["10", "10"]]), ["leg 1 of 0.775", "0.78 um"]),
+    (dict(path=[["0", "0"], ["10", "0"], ["10", "10"], ["10.775", "10"]]), ["leg 3 of 0.775", "0.78 um"]),
+    # a U-turn needs the route's width and the metal 3 spacing between its legs, 1.86 um
+    (dict(path=[["0", "0"], ["10", "0"], ["10", "1.855"], ["0", "1.855"]]),
+     ["legs 1 and 3", "0.295 um", "0.3 um", "met3.2", "touch itself"]),
+    (dict(path=[["0", "0"], ["0", "10"], ["1.855", "10"], ["1.855", "0"]]), ["legs 1 and 3", "0.295 um"]),
+    (dict(layer=2, width="0.14", space="0.14", shield_width="0.26", pitch="0.64",
+          path=[["0", "0"], ["6", "0"], ["6", "1.075"], ["0", "1.075"]]), ["legs 1 and 3", "met2.2"]),
+    # a plate wider than 3 um needs the wide spacing of its metal
+    (dict(layer=4, width="1", shield_width="1",
+          path=[["0", "0"], ["10", "0"], ["10", "3.995"], ["0", "3.995"]]),
+     ["legs 1 and 3", "0.395 um", "0.4 um", "met3.3d"]),
+    # a spiral that comes round onto its first leg
+    (dict(path=[["0", "0"], ["10", "0"], ["10", "10"], ["0", "10"], ["0", "1.855"], ["8", "1.855"]]),
+     ["legs 1 and 4", "0.295 um"]),
+    # a path that crosses itself
+    (dict(path=[["0", "0"], ["10", "0"], ["10", "10"], ["5", "10"], ["5", "-5"]]), ["legs 1 and 4", "0 um"]),
     (dict(path=[["0", "0", "0"], ["10", "0"]]), ["path point", "[x, y]"]),
     (dict(path=[["0", "0"], ["10.0025", "0"]]), ["path", "5 nm grid"]),
     (dict(path="east"), ["path = 'east'"]),
@@ -94,6 +120,14 @@ def test_path_too_short_for_one_stitch(layer, length, margin, tmp_path):
     dict(layer=2, width="0.14", space="0.14", shield_width="0.26", pitch="0.64"),
     dict(layer=2, width="0.14", space="0.14", shield_width="0.26", pitch="0.64",
          path=[["0", "0"], ["0.485", "0"]]),
+    dict(path=[["0", "0"], ["10", "0"], ["10", "1.56"], ["20", "1.56"]]),
+    dict(path=[["0", "0"], ["10", "0"], ["10", "1.86"], ["0", "1.86"]]),
+    dict(path=[["0", "0"], ["0.78", "0"], ["0.78", "10"], ["10", "10"]]),
+    dict(path=[["0", "0"], ["10", "0"], ["10", "1.56"], ["11.56", "1.56"], ["11.56", "10"]]),
+    dict(path=[["0", "0"], ["10", "0"], ["10", "10"], ["0", "10"], ["0", "1.86"], ["8", "1.86"]]),
+    dict(layer=2, width="0.14", space="0.14", shield_width="0.26", pitch="0.64",
+         path=[["0", "0"], ["6", "0"], ["6", "1.08"], ["0", "1.08"]]),
+    dict(layer=4, width="1", shield_width="1", path=[["0", "0"], ["10", "0"], ["10", "4"], ["0", "4"]]),
 ])
 def test_just_inside_builds(changes, tmp_path):
     need("magic")
@@ -144,6 +178,50 @@ def test_stitches_turn_the_corner_of_a_bend():
         assert any(x == to_grid("10", "x") - offset for x, _ in points)
 
 
+def along(line, point):
+    """Distance along a polyline to a point on it."""
+    travelled = 0
+    for (x0, y0), (x1, y1) in zip(line, line[1:]):
+        if min(x0, x1) <= point[0] <= max(x0, x1) and min(y0, y1) <= point[1] <= max(y0, y1):
+            return travelled + abs(point[0] - x0) + abs(point[1] - y0)
+        travelled += abs(x1 - x0) + abs(y1 - y0)
+    raise AssertionError(f"{point} is off the line")
+
+
+@pytest.mark.parametrize("path, corners", [
+    ([["0", "0"], ["8", "0"], ["8", "6"], ["16", "6"]], [(8, 0), (8, 6)]),
+    ([["0", "0"], ["8", "0"], ["8", "6"], ["2", "6"], ["2", "12"]], [(8, 0), (8, 6), (2, 6)]),
+])
+def test_stitches_go_round_every_corner(path, corners):
+    cell = route(path=path, pitch="1.5")
+    pitch = to_grid("1.5", "pitch")
+    for offset in cell.shield_offsets():
+        line = cell.route.line(offset)
+        # the centre line turns where the path does, an offset in from each corner
+        assert len(line) == len(corners) + 2
+        for (x, y), point in zip(corners, line[1:-1]):
+            assert abs(point[0] - to_grid(x, "x")) == abs(offset) == abs(point[1] - to_grid(y, "y"))
+        positions = [along(line, point) for point in cell.stitches(offset)]
+        assert [after - before for before, after in zip(positions, positions[1:])] == \
+            [pitch] * (len(positions) - 1)
+        assert positions[0] < pitch and cell.route.length(offset) - positions[-1] < pitch
+        # every leg holds a stitch, and no two stitches come closer than two contacts
+        for start, end in zip(line, line[1:]):
+            assert any(along(line, start) <= place <= along(line, end) for place in positions)
+        points = cell.stitches(offset)
+        for first, second in zip(points, points[1:]):
+            assert max(abs(first[0] - second[0]), abs(first[1] - second[1])) >= pitch // 2
+
+
+def test_turns_follow_the_path():
+    cell = route(path=[["0", "0"], ["8", "0"], ["8", "6"], ["2", "6"], ["2", "12"]])
+    assert cell.route.turns == (1, 1, -1)
+    left, right = cell.shield_offsets()
+    # the left wire runs inside the first two corners and outside the third
+    assert cell.route.legs_at(left) == [to_grid(length, "leg") for length in ("7.385", "4.77", "6", "6.615")]
+    assert cell.route.legs_at(right) == [to_grid(length, "leg") for length in ("8.615", "7.23", "6", "5.385")]
+
+
 # built routes
 
 @pytest.fixture(scope="module")
@@ -180,11 +258,11 @@ def test_netlist_has_two_ports_and_no_device():
 def test_sweep_holds_the_planned_routes():
     routes = [cell for cell in sweep.load("cells/sweep.toml") if isinstance(cell, ShieldedRoute)]
     on_metal3 = [cell for cell in routes if cell.layer == 3]
-    assert any(not cell.route.turn for cell in on_metal3)
-    assert any(cell.route.turn for cell in on_metal3)
+    assert {len(cell.route.turns) for cell in on_metal3} >= {0, 1, 2, 3}
     assert any(cell.route.length() >= to_grid("100", "length") for cell in on_metal3)
     assert any(cell.layer == 4 for cell in routes)
-    assert {cell.route.turn for cell in routes if cell.route.turn} == {1, -1}
+    assert {turn for cell in routes for turn in cell.route.turns} == {1, -1}
+    assert any(set(cell.route.turns) == {1, -1} for cell in on_metal3 if len(cell.route.turns) == 3)
 
 
 def test_sweep_entry_needs_every_key():

@@ -158,7 +158,7 @@ def test_route_without_plate_reads_clearly_lower(extracted, tmp_path, monkeypatc
     # the route, so both wires stay stitched to SHIELD and only the plate under the
     # signal and the gaps is gone.
     cell = next(cell for cell in routes() if cell.name == "route_m3_straight")
-    assert cell.route.points[0] == (0, 0) and not cell.route.turn
+    assert cell.route.points[0] == (0, 0) and not cell.route.turns
 
     def plate(self):
         outer = self.w // 2 + self.s + self.sw

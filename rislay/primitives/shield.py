@@ -75,6 +75,19 @@ STACKS = {
 }
 WIDE = to_grid("3", "rule")
 
+# metal 1 carries no route, but lies under a metal 2 one as its plate
+METAL1_SPACING = (_r("0.14"), "met1.2", _r("0.28"), "met1.3ab")
+
+
+def spacing(layer, wide):
+    """A metal's spacing and its rule, next to a shape wider than 3 um or not."""
+    if layer == 1:
+        space, rule, wide_space, wide_rule = METAL1_SPACING
+    else:
+        stack = STACKS[layer]
+        space, rule, wide_space, wide_rule = stack.space, stack.space_rule, stack.wide_space, stack.wide_rule
+    return (wide_space, wide_rule) if wide else (space, rule)
+
 
 def stack_of(layer):
     if isinstance(layer, bool) or layer not in STACKS:
@@ -93,9 +106,10 @@ def centred(value, name):
 
 
 def read_path(path):
-    """Points in grid steps: two for a straight path, three for one right-angle bend."""
-    if not isinstance(path, (list, tuple)) or len(path) not in (2, 3):
-        raise SizeError(f"path = {path!r} must be two points (straight) or three (one right-angle bend)")
+    """Points in grid steps: two or more, each leg along x or y, a right-angle bend at every inner point."""
+    if not isinstance(path, (list, tuple)) or len(path) < 2:
+        raise SizeError(f"path = {path!r} must be two or more points, with a right-angle bend at "
+                        "every point between the ends")
     points = []
     for point in path:
         if not isinstance(point, (list, tuple)) or len(point) != 2:
@@ -109,9 +123,10 @@ def read_path(path):
             raise SizeError(f"path from {point_um(start)} to {point_um(end)} {what}: every leg "
                             "must run along x or along y")
         directions.append(((dx > 0) - (dx < 0), (dy > 0) - (dy < 0)))
-    if len(directions) == 2 and cross(*directions) == 0:
-        raise SizeError(f"path {' '.join(point_um(point) for point in points)} does not bend at a "
-                        "right angle: give a straight path as two points")
+    for corner, before, after in zip(points[1:], directions, directions[1:]):
+        if cross(before, after) == 0:
+            raise SizeError(f"path does not bend at a right angle at {point_um(corner)}: every point "
+                            "between the ends must turn the path left or right")
     return tuple(points)
 
 
@@ -133,7 +148,14 @@ class Route:
             length = abs(end[0] - start[0]) + abs(end[1] - start[1])
             direction = ((end[0] - start[0]) // length, (end[1] - start[1]) // length)
             self.legs.append((start, direction, length))
-        self.turn = cross(self.legs[0][1], self.legs[1][1]) if len(self.legs) == 2 else 0
+        # a turn at each corner, 1 to the left and -1 to the right
+        self.turns = tuple(cross(before[1], after[1]) for before, after in zip(self.legs, self.legs[1:]))
+
+    def ends(self, index):
+        """Turns at the start and the end of a leg, 0 at an end of the path."""
+        before = self.turns[index - 1] if index > 0 else 0
+        after = self.turns[index] if index < len(self.turns) else 0
+        return before, after
 
     @staticmethod
     def at(start, direction, along, offset):
@@ -142,13 +164,13 @@ class Route:
                 start[1] + along * direction[1] + offset * normal[1])
 
     def strip(self, low, high):
-        """Boxes of the strip between two offsets, square at the bend and flush at the ends."""
+        """Boxes of the strip between two offsets, a box a leg, square at corners and flush at the ends."""
         boxes = []
-        last = len(self.legs) - 1
         for index, (start, direction, length) in enumerate(self.legs):
-            # at the bend each offset line ends where it meets the next leg's
-            begin = min(self.turn * low, self.turn * high) if index > 0 else 0
-            end = length + max(-self.turn * low, -self.turn * high) if index < last else length
+            before, after = self.ends(index)
+            # at a corner each offset line ends where it meets the next leg's
+            begin = min(before * low, before * high)
+            end = length + max(-after * low, -after * high)
             corners = [self.at(start, direction, along, offset)
                        for along in (begin, end) for offset in (low, high)]
             xs = [x for x, _ in corners]
@@ -159,9 +181,8 @@ class Route:
     def line(self, offset):
         """The polyline at one offset, as its points."""
         points = [self.at(*self.legs[0][:2], 0, offset)]
-        if self.turn:
-            start, direction, length = self.legs[0]
-            points.append(self.at(start, direction, length - self.turn * offset, offset))
+        for (start, direction, length), turn in zip(self.legs, self.turns):
+            points.append(self.at(start, direction, length - turn * offset, offset))
         start, direction, length = self.legs[-1]
         points.append(self.at(start, direction, length, offset))
         return points
@@ -170,9 +191,41 @@ class Route:
         return sum(self.legs_at(offset))
 
     def legs_at(self, offset):
-        if not self.turn:
-            return [self.legs[0][2]]
-        return [length - self.turn * offset for _, _, length in self.legs]
+        return [length - sum(self.ends(index)) * offset
+                for index, (_, _, length) in enumerate(self.legs)]
+
+
+def subtract(box, cutters):
+    """What is left of a box once every cutter is taken out of it, as boxes."""
+    pieces = [box]
+    for left, bottom, right, top in cutters:
+        kept = []
+        for x1, y1, x2, y2 in pieces:
+            if left >= x2 or right <= x1 or bottom >= y2 or top <= y1:
+                kept.append((x1, y1, x2, y2))
+                continue
+            if y1 < bottom:
+                kept.append((x1, y1, x2, bottom))
+            if top < y2:
+                kept.append((x1, top, x2, y2))
+            low, high = max(y1, bottom), min(y2, top)
+            if x1 < left:
+                kept.append((x1, low, left, high))
+            if right < x2:
+                kept.append((right, low, x2, high))
+        pieces = kept
+    return pieces
+
+
+def gap(first, second):
+    """Closest approach of two boxes, as the larger of the gaps in x and y.
+
+    Corner to corner this is shorter than the deck's euclidean measure, so it never passes
+    a pair that DRC would fail.
+    """
+    gap_x = max(first[0] - second[2], second[0] - first[2], 0)
+    gap_y = max(first[1] - second[3], second[1] - first[3], 0)
+    return max(gap_x, gap_y)
 
 
 def point_along(points, distance):
@@ -233,13 +286,18 @@ class ShieldedRoute:
     def check_length(self):
         stack = self.stack
         metal = f"metal{stack.layer}"
-        if self.route.turn:
-            half = self.w // 2 + self.s + self.sw
-            for number, (_, _, length) in enumerate(self.route.legs, start=1):
-                if length < half:
-                    raise SizeError(f"path leg {number} of {um(length)} um is shorter than "
-                                    f"{um(half)} um, half the route's width: the inner shield wire "
-                                    "would reach past the end of the path")
+        half = self.half_width()
+        for number, (_, _, length) in enumerate(self.route.legs, start=1):
+            corners = sum(turn != 0 for turn in self.route.ends(number - 1))
+            if corners == 1 and length < half:
+                raise SizeError(f"path leg {number} of {um(length)} um is shorter than "
+                                f"{um(half)} um, half the route's width: the inner shield wire "
+                                "would reach past the end of the path")
+            if corners == 2 and length < 2 * half:
+                raise SizeError(f"path leg {number} of {um(length)} um is shorter than "
+                                f"{um(2 * half)} um, the route's width, between two corners: the "
+                                "inner shield wire of one corner would reach past the other")
+        self.check_clear()
         shortest = min(self.route.length(offset) for offset in self.shield_offsets())
         if shortest < 2 * stack.end_margin:
             raise SizeError(f"path is too short for one {stack.via} stitch: a shield wire of "
@@ -252,6 +310,28 @@ class ShieldedRoute:
                 raise SizeError(f"path is too short: the {what} of {area:g} um2 is below the {metal} "
                                 f"minimum area {stack.area / STEPS_PER_UM ** 2:g} um2 ({stack.area_rule})")
 
+    def check_clear(self):
+        """Refuse a path whose route would run into itself, as in a tight U-turn or a spiral."""
+        half = self.half_width()
+        bands = self.route.strip(-half, half)
+        clearance, rule = max(self.clearances(), key=lambda found: found[0])
+        pairs = [(first, second) for first in range(len(bands)) for second in range(first + 2, len(bands))]
+        for first, second in pairs:
+            # Take out what the legs between cover, corners included, so that two legs
+            # that leave a short leg on opposite sides (an S) are not held to its width.
+            between = bands[first + 1:second]
+            gaps = [gap(one, other) for one in subtract(bands[first], between)
+                    for other in subtract(bands[second], between)]
+            if gaps and min(gaps) < clearance:
+                raise SizeError(f"path legs {first + 1} and {second + 1} come within {um(min(gaps))} um "
+                                f"of each other, below the {um(clearance)} um spacing ({rule}): the "
+                                "route would touch itself")
+
+    def clearances(self):
+        """Spacing that two legs of the route need, on the signal metal and on the plate."""
+        half = self.half_width()
+        return [spacing(self.layer, max(self.w, self.sw) > WIDE), spacing(self.layer - 1, 2 * half > WIDE)]
+
     @classmethod
     def from_entry(cls, entry):
         check_keys("route", entry, FIELDS, FIELDS)
@@ -262,6 +342,10 @@ class ShieldedRoute:
         return PORTS
 
     # geometry, in grid steps
+
+    def half_width(self):
+        """Path to the outer edge of a shield wire, and of the plate."""
+        return self.w // 2 + self.s + self.sw
 
     def shield_offsets(self):
         """Centre lines of the two shield wires, left then right of the path."""
@@ -276,7 +360,7 @@ class ShieldedRoute:
         return [self.route.strip(inner, inner + self.sw), self.route.strip(-inner - self.sw, -inner)]
 
     def plate(self):
-        outer = self.w // 2 + self.s + self.sw
+        outer = self.half_width()
         return self.route.strip(-outer, outer)
 
     def stitches(self, offset):
