@@ -645,17 +645,24 @@ def route_request(entry, dbu_nm):
         return steps_to_dbu(to_grid(entry[key], key), dbu_nm, key)
 
     path = entry["path"]
-    if (not isinstance(path, list) or len(path) not in (2, 3)
+    if (not isinstance(path, list) or len(path) < 2
             or any(not isinstance(point, list) or len(point) != 2 for point in path)):
-        raise SizeError(f"path = {path!r} is neither two nor three [x, y] points")
+        raise SizeError(f"path = {path!r} is not two or more [x, y] points")
     points = [tuple(steps_to_dbu(to_grid(value, "path"), dbu_nm, "path") for value in point)
               for point in path]
+    # the centre lines below need every leg along x or y and a right angle at every corner
+    legs = list(zip(points, points[1:]))
+    if any(start == end or (start[0] != end[0] and start[1] != end[1]) for start, end in legs):
+        raise SizeError(f"path = {path!r} repeats a point or has a leg at an angle")
+    along_x = [start[1] == end[1] for start, end in legs]
+    if any(before == after for before, after in zip(along_x, along_x[1:])):
+        raise SizeError(f"path = {path!r} runs on or doubles back at a corner")
     return {"width": length("width"), "space": length("space"), "shield": length("shield_width"),
             "pitch": length("pitch"), "points": points}
 
 
 def band(points, width):
-    """The strip of a given width centred on the path, square at the bend, flush at the ends."""
+    """The strip of a given width centred on the path, square at the corners, flush at the ends."""
     import klayout.db as db
 
     return db.Region(db.Path([db.Point(*point) for point in points], width).polygon())
@@ -758,6 +765,15 @@ def prove_route(name, entry, extraction):
         problems.append(f"{len(absent)} of {len(wires)} shield wires not wholly on SHIELD")
     report("shield", not problems, "; ".join(problems) if problems else
            f"SHIELD is one net: {len(wires)} shield wires on {metal} and the {plate} plate")
+
+    # no metal of the signal layer in either gap, on any net
+    intruding = everything[metal] & (inner - signal)
+    if intruding.is_empty():
+        report("gap", True, f"both gaps are clear of {metal}, {nm(space, dbu)} nm wide along the path")
+    else:
+        box = intruding.bbox()
+        report("gap", False, f"{area(intruding)} of {metal} lies in the gaps, first at "
+               f"({nm(box.left, dbu)}, {nm(box.bottom, dbu)}) nm")
 
     # the plate lies under the signal and both shield wires along the whole path
     gap = outer - on_shield[plate]

@@ -27,11 +27,42 @@ BEND_LINES = {"left": [(0, CENTRE), (10000 - CENTRE, CENTRE), (10000 - CENTRE, 8
               "right": [(0, -CENTRE), (10000 + CENTRE, -CENTRE), (10000 + CENTRE, 8000)]}
 
 
-def entry(bend=False):
+# an S (left, then right) and a U with a right turn at its end (left, left, right)
+TWO_BENDS = [[0, 0], [8000, 0], [8000, 6000], [16000, 6000]]
+THREE_BENDS = [[0, 0], [8000, 0], [8000, 6000], [2000, 6000], [2000, 12000]]
+
+# Boxes of both by hand, a leg each, as signal, left shield wire, right shield wire and
+# plate. An inner strip stops where it meets the next leg's and an outer one runs on to
+# the corner.
+BENT = {
+    "two_bends": {
+        "met3": [(0, -150, 8150, 150), (7850, -150, 8150, 6150), (7850, 5850, 16000, 6150),
+                 (0, 450, 7550, 780), (7220, 450, 7550, 6780), (7220, 6450, 16000, 6780),
+                 (0, -780, 8780, -450), (8450, -780, 8780, 5550), (8450, 5220, 16000, 5550)],
+        "met2": [(0, -780, 8780, 780), (7220, -780, 8780, 6780), (7220, 5220, 16000, 6780)],
+        "lines": {"left": [(0, 615), (7385, 615), (7385, 6615), (16000, 6615)],
+                  "right": [(0, -615), (8615, -615), (8615, 5385), (16000, 5385)]},
+    },
+    "three_bends": {
+        "met3": [(0, -150, 8150, 150), (7850, -150, 8150, 6150), (1850, 5850, 8150, 6150),
+                 (1850, 5850, 2150, 12000),
+                 (0, 450, 7550, 780), (7220, 450, 7550, 5550), (1220, 5220, 7550, 5550),
+                 (1220, 5220, 1550, 12000),
+                 (0, -780, 8780, -450), (8450, -780, 8780, 6780), (2450, 6450, 8780, 6780),
+                 (2450, 6450, 2780, 12000)],
+        "met2": [(0, -780, 8780, 780), (7220, -780, 8780, 6780), (1220, 5220, 8780, 6780),
+                 (1220, 5220, 2780, 12000)],
+        "lines": {"left": [(0, 615), (7385, 615), (7385, 5385), (1385, 5385), (1385, 12000)],
+                  "right": [(0, -615), (8615, -615), (8615, 6615), (2615, 6615), (2615, 12000)]},
+    },
+}
+PATHS = {"straight": STRAIGHT, "bend": BEND, "two_bends": TWO_BENDS, "three_bends": THREE_BENDS}
+
+
+def entry(shape="straight"):
     """The sweep entry that each drawing answers, lengths in um as the sweep gives them."""
-    path = BEND if bend else STRAIGHT
     return {"layer": 3, "width": "0.3", "space": "0.3", "shield_width": "0.33", "pitch": "2",
-            "path": [[str(x / 1000), str(y / 1000)] for x, y in path]}
+            "path": [[str(x / 1000), str(y / 1000)] for x, y in PATHS[shape]]}
 
 
 def walk(line, distance):
@@ -43,9 +74,14 @@ def walk(line, distance):
     raise ValueError("past the end")
 
 
-def draw(path, bend=False, signal_gap=None, width=WIDTH, missing=(), shift=None, plate_gap=None,
-         plate_top=OUTER, short=False, labels=("SIG", "SHIELD"), sig_label_x=50):
-    """Write a route; missing lists (side, number) stitches to leave out, shift moves some."""
+def draw(path, shape="straight", signal_gap=None, width=WIDTH, missing=(), shift=None, plate_gap=None,
+         plate_top=OUTER, short=False, labels=("SIG", "SHIELD"), sig_label_x=50, plate_hole=None,
+         metal=()):
+    """Write a route; missing lists (side, number) stitches to leave out, shift moves some.
+
+    plate_hole is a box taken out of the plate of a bent shape, and metal lists metal 3 boxes
+    to add to any shape.
+    """
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("case")
@@ -56,7 +92,17 @@ def draw(path, bend=False, signal_gap=None, width=WIDTH, missing=(), shift=None,
         top.shapes(layer[name]).insert(db.Box(x1, y1, x2, y2))
 
     half = width // 2
-    if bend:
+    if shape in BENT:
+        for shape_box in BENT[shape]["met3"]:
+            box("met3", *shape_box)
+        plate = db.Region()
+        for shape_box in BENT[shape]["met2"]:
+            plate.insert(db.Box(*shape_box))
+        if plate_hole:
+            plate -= db.Region(db.Box(*plate_hole))
+        top.shapes(layer["met2"]).insert(plate)
+        lines = BENT[shape]["lines"]
+    elif shape == "bend":
         box("met3", 0, -half, 10000 + half, half)
         box("met3", 10000 - half, -half, 10000 + half, 8000)
         box("met3", 0, INNER, 10000 - INNER, OUTER)
@@ -91,6 +137,8 @@ def draw(path, bend=False, signal_gap=None, width=WIDTH, missing=(), shift=None,
 
     if short:
         box("met3", 5000, half, 5300, INNER)
+    for metal_box in metal:
+        box("met3", *metal_box)
     text = {"SIG": (sig_label_x, 0), "SHIELD": (50, CENTRE)}
     for name in labels:
         top.shapes(layer["met3_label"]).insert(db.Text(name, db.Trans(db.Point(*text[name]))))

@@ -54,7 +54,7 @@ fails = ["plate"]
 [[case]]
 name = "short"
 short = true
-fails = ["signal", "isolation"]
+fails = ["signal", "isolation", "gap"]
 
 [[case]]
 name = "sig_label_in_the_middle"
