@@ -324,6 +324,15 @@ width (the inner shield wire would reach past the path's end), when a leg runs a
 angle or repeats a point, when three points do not make one right-angle bend, and for any
 other layer or a number off the 5 nm grid.
 
+A path can take any number of right-angle bends, each to the left or to the right, and
+every corner is drawn like the single bend above. Each leg must run on for half the
+route's width past each of its corners, so a leg between two corners needs the whole
+width (1.56 um for the smallest metal 3 route). Two legs that do not share a corner must
+keep their plates apart by the metal spacing, or by the wide spacing when the plate or a
+shield wire is wider than 3 um. With the smallest metal 3 sizes a U-turn therefore needs a
+middle leg of 1.86 um, and a spiral that comes round onto an earlier leg is refused in the
+same way. A point where the path runs straight on or doubles back is refused as well.
+
 Routes are extracted with capacitance only (`parasitics = "c"`), and their LVS is a
 `tool:` row like a lone ring's, with the route proof below standing in.
 
