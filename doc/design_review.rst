@@ -13,8 +13,8 @@ issue that will build it.
 The four cases of *Cases from a second review of the plan* held for the plan and are
 rows 10 to 13. Rows 19 and 20 came up while the shielded route was built and
 signed off, and row 21 while the matched resistor was built. Row 22 came from the
-benches written apart from the project's at the review of Release 2, and row 23 from the
-review of the plan for Release 3.
+benches written apart from the project's at the review of Release 2, and rows 23 to 25
+from the review of the plan for Release 3.
 
 .. list-table::
    :header-rows: 1
@@ -359,3 +359,34 @@ review of the plan for Release 3.
        ``sizes.toml`` and a ``Resistor`` from the CMFB resistors, and a copy of the input
        pair with 55 and 54 units must be refused. ``make ota-signoff`` at 8b87538 meets
        every ``/schematic`` item with 56 (run R5).
+   * - 24
+     - ``Array`` as first planned had one common source and one common gate. MVCP, MVCN
+       and MDIOO have gates of their own among VBP-, IREF- and CMFB-gated branches, the
+       nfet cascodes have five sources, and the diodes need a drain-to-gate tie, so LVS
+       would have failed with VCP on VBP, VCN on IREF, CMO on CMFB and FP on FN.
+     - high
+     - Each branch of an ``Array`` names its own gate and source nets (the array's G and
+       S unless given) and can be a diode, whose drain is its gate. Every net has a metal
+       4 column that joins its tracks in every row.
+     - The four OTA arrays of ``cells/sweep.toml`` take their branches and nets from
+       ``sizes.toml``, and ``tests/test_array.py`` holds every branch to its device there.
+       ``signoff run signoff/primitives.toml`` passes LVS of all nine arrays, and the
+       nets proof of ``make proofs`` puts every finger on its own branch's gate, source
+       and drain.
+   * - 25
+     - A single-unit branch (MVCN) sits half a pitch from the centre of any even row,
+       and ten odd-count branches share the sink array, so a centroid bound of "under half
+       a pitch" would refuse the OTA's own array.
+     - medium
+     - Branches are marked matched or unmatched. A matched branch with an even count sits
+       exactly on the centre, one with an odd count within half a pitch on each axis,
+       and an unmatched one is held only to its size and nets. The generator refuses a
+       placement that misses the bound.
+     - The sink array (five rows) proves with its worst matched branch a third of a pitch
+       off the centre on each axis (MHT2B, MBPN and MBCN at 7027 nm of the 10540 nm half
+       pitch along the rows and 5927 nm of the 8890 nm half pitch across), and MVCN is
+       printed as exempt (``python -m rislay.proofs array_ota_sinks``).
+       ``tests/test_array.py`` refuses a fifth three-unit branch in a row of fifteen and
+       takes four in a row of twelve, two of them exactly half a pitch off.
+       ``tests/test_array_proofs.py`` holds the proof's verdict on odd branches to offsets
+       worked out in the test.

@@ -370,9 +370,21 @@ class Array:
     def script(self, geometry, cascode_geometry=None):
         placements, shapes, labels, ring = self.plan(geometry, cascode_geometry)
         tcl = magic.Tcl(self.name)
+
+        # The kit's generator draws each unit once; the other units of that size are
+        # placed as instances of the same cell, which takes Magic a tenth of the time.
+        made = {}
         for instance, unit, x, y in placements:
+            if unit.key in made:
+                tcl.box(x, y, x, y)
+                tcl.add(f"getcell ${made[unit.key]} child ll")
+                continue
             for line in unit.gencell(instance, x, y):
                 tcl.add(line)
+            made[unit.key] = f"unit_cell{len(made)}"
+            tcl.add(f"select cell {instance}")
+            tcl.add(f"set {made[unit.key]} [instance list celldef {instance}]")
+            tcl.add("select clear")
         return tcl.finish(shapes, labels, ring)
 
     def bare(self):

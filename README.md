@@ -355,7 +355,7 @@ generator.
 | `space` | signal edge to shield wire edge |
 | `shield_width` | width of each shield wire, on the 10 nm grid |
 | `pitch` | stitch to stitch along each shield wire |
-| `path` | the signal's centre line: two points, or three with one right-angle bend |
+| `path` | the signal's centre line: two or more points, a right-angle bend at every inner point |
 
 | Port | Net |
 |---|---|
@@ -383,7 +383,7 @@ The pitch holds two contacts and two cut spacings, because two stitches either s
 bend can each sit half a pitch from its corner. The path is also refused when a wire falls
 below its metal's minimum area, when a leg of a bend is shorter than half the route's
 width (the inner shield wire would reach past the path's end), when a leg runs at an
-angle or repeats a point, when three points do not make one right-angle bend, and for any
+angle or repeats a point, and for any
 other layer or a number off the 5 nm grid.
 
 A path can take any number of right-angle bends, each to the left or to the right, and
@@ -432,6 +432,7 @@ A route has proofs of its own, read against the requested path and widths.
 | signal | the SIG net on the signal metal is exactly the requested strip along the whole path, and reaches no other layer |
 | isolation | SIG and SHIELD are different nets |
 | shield | every other shape of the plate, via and signal layers is on SHIELD, and both shield wires are wholly on it |
+| gap | no metal of the signal layer, on any net, lies in either gap between the signal and its shield wires, along the whole path and round every corner |
 | plate | the plate metal on SHIELD covers the signal, both gaps and both shield wires along the whole path |
 | stitches | every via cut lies on a shield wire's centre line, cuts on each wire are exactly a pitch apart, and neither end of a wire is a pitch or more from its nearest cut |
 
@@ -865,6 +866,9 @@ The tests extract with Magic themselves and tie `VSUBS` to ground in the same wa
 | route_m3_bend | metal 3, 12 um and 8 um, left turn | 0.9910 |
 | route_m3_long | metal 3, 100 um straight | 0.9991 |
 | route_m4_bend | metal 4, 10 um and 15 um, right turn | 0.9947 |
+| route_m3_two_bends | metal 3, U-turn of 15, 5 and 15 um | 0.9967 |
+| route_m3_three_bends | metal 3, 12, 8, 8 and 12 um, left, left and right | 0.9955 |
+| route_m2_two_bends | metal 2, S of 6, 4 and 8 um | 0.9973 |
 
 The figures are from `signoff sim signoff/primitives.toml route --corner tt`. Nearly
 all of what is left unshielded is the fringe of the signal's two open ends, so a longer
