@@ -7,8 +7,8 @@ layout gets a SPICE netlist written beside it from the same Python objects, and 
 are judged by the `signoff` command.
 
 The primitives so far are the common-centroid differential pair with dummies (with a
-shared source or a source for each half), the cascode current mirror, the matched poly
-resistor, the guard ring and the shielded route. Their sizes are listed in
+shared source or a source for each half), the cascode current mirror, the matched array
+of many branches, the matched poly resistor, the guard ring and the shielded route. Their sizes are listed in
 `cells/sweep.toml`, and every entry is built and judged by `signoff run`. The lone
 rings and routes hold no device, and signoff refuses LVS of such a cell, so their LVS
 items stay open in `signoff/pending`.
@@ -234,7 +234,9 @@ in every row by via3, so a net's tracks in all rows and on both sides of a row a
 net. Between rows sit short tap islands on a metal 1 bar, joined to the ring at both
 ends, which keeps every unit well inside the 15 um of LU.2 and LU.3. A tap along the
 whole row gave Magic's resistance extraction about 100,000 resistors on the body net of
-the L 8 pfet sources.
+the L 8 pfet sources. The kit's generator draws the first unit of each size, and the other
+units are placed as instances of that cell, which builds the sources array in about 1.3 s
+against 9.5 s with a generator call a unit (`python -m rislay build array_ota_sources`).
 
 Sizes that the library refuses, besides those of the pair's devices: a rows, units, nf or
 dummies count that is not a whole number of at least 1, an odd total of units on an even
