@@ -61,17 +61,20 @@ def instance_lines(array, index, kind):
     held, on_rail, reference, compared, skipped = plan(array, kind)
     current = unit_current(array, kind) * reference["units"]
     drain = node(reference["drain"], tag)
+    feed = f"{tag}_feed"
     lines = [f"* {array.name}, {kind} row: {reference['name']} fed {current:.4e} A"]
     lines.append(f"x{tag} {' '.join(node(net, tag) for net in array.ports)} {array.name}")
     if n:
-        lines += [f"iin_{tag} vdd ia_{tag} {current:.4e}", f"vin_{tag} ia_{tag} {drain} 0"]
+        lines += [f"iin_{tag} vdd {feed} {current:.4e}", f"vin_{tag} {feed} {drain} 0"]
     else:
-        lines += [f"iin_{tag} ia_{tag} 0 {current:.4e}", f"vin_{tag} {drain} ia_{tag} 0"]
+        lines += [f"iin_{tag} {feed} 0 {current:.4e}", f"vin_{tag} {drain} {feed} 0"]
     for net in held:
         if net == reference["drain"]:
             continue
-        lines += [f"e{node(net, tag)} f{node(net, tag)} 0 {drain} 0 1",
-                  f"vm{node(net, tag)} f{node(net, tag)} {node(net, tag)} 0"]
+        # every net node ends in the tag, so the follower's own node cannot meet one
+        follower = f"{node(net, tag)}_f"
+        lines += [f"e{node(net, tag)} {follower} 0 {drain} 0 1",
+                  f"vm{node(net, tag)} {follower} {node(net, tag)} 0"]
     for net in on_rail:
         lines.append(f"vr{node(net, tag)} {node(net, tag)} {rail} 0")
     return lines, tag, reference, compared, skipped
@@ -93,7 +96,8 @@ def bench_text(cells):
     lines += [".control", "set num_threads=1", "op"]
     for index, (array, parts) in enumerate(measures):
         worst = f"worst_a{index}"
-        lines.append(f"let {worst} = 0")
+        # tied to the operating point, so that a failed one prints no figure
+        lines.append(f"let {worst} = 0 * abs(i(vin_{parts[0][0]}))")
         for tag, reference, compared, skipped in parts:
             per_unit = f"abs(i(vin_{tag})) / {reference['units']}"
             for branch in compared:
@@ -106,7 +110,7 @@ def bench_text(cells):
             for branch in compared:
                 lines.append(f"echo branch {branch['name']} error_pct $&err_{tag}_{branch['name'].lower()}")
             for branch in skipped:
-                lines.append(f"echo branch {branch['name']} not compared, its source "
+                lines.append(f"echo branch {branch['name']} not compared: its source "
                              f"{branch['source']} is a held net")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

@@ -848,6 +848,35 @@ cascode fingers, and the copy error is 50 mV/r over twice the input current. At 
 `.venv/bin/python -m pytest -s tests/test_mirror_bench.py -k raised`, and the test asks
 for 20%. It also checks that the raised drain draws more current than twice the input.
 
+## Array copy-error bench
+
+`benches/array.sp` measures every row kind of every array on an instance of its own. The
+first branch of the row is a diode fed its design current (1 uA per square of unit for
+nfet and 0.3 uA for pfet), and every other gate and drain net of the row follows its
+drain voltage through an ammeter. Every unit of the row therefore sees one gate and one
+drain voltage, with sources, body and dummies on the rail. In the instance of the main
+rows the cascode gates and drains follow the same voltage as their sources, and in the
+instance of the cascode row every main-row net is on the rail, so the other row carries
+no current. `copy_error_pct` is the worst branch's |I / (n I1 / n1) - 1| in percent,
+with n the branch's units and I1 and n1 those of the first branch, and each branch's
+figure is printed below it. A branch whose source is a held net (the start-up device MSU,
+whose source is VCN) carries no current there and is printed as not compared. The
+project's own row `array_copy_error` in `signoff/primitives.toml` holds it to 1% at the 45
+points of the mirror row.
+
+At those points the worst figure is 0.0715%, from the cascode row of array_n_cascode at
+ff, -20 C, every supply (`signoff run signoff/primitives.toml` at 1bd2d34). Among the
+OTA's arrays the sinks are worst, 0.0205%. On the schematic netlists every array reads
+below 1e-8%, but array_ota_tops, where each held cascode unit leaks about 1 pA from its
+source junction onto XP, the reference's drain, so MDIO and MDIOO read 5.4e-5%.
+
+`tests/test_array_bench.py` holds the measurement to hand values on copies of the
+schematic netlists. With one MFIX unit of the sources taken out (27 of 28) the bench reads
+3.57143%, which is 100/28 by hand, and with one MTCN unit of the tops' cascode row
+taken out it reads 14.2857%, or 100/7. Trading the drains of MSINKN and MREF in the sinks
+reads 600%, the hand value of 21 units where 3 were designed. A failed operating point or
+a missing cell prints no figure, and the deck's own nodes cannot meet a net of the cell.
+
 ## Route shielding bench
 
 `benches/route.sp` drives the SIG of every route with ac 1 V at 1 MHz (on a DC level of
