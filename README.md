@@ -791,9 +791,9 @@ into their run folders (`ac_bode.txt`, `loop_gains.txt`, `noise_density.txt`) in
 
 ## Generated files
 
-`signoff/primitives.toml`, `benches/pair.sp`, `benches/mirror.sp`, `benches/route.sp` and
-`benches/resistor.sp` are generated from `cells/sweep.toml` by `python -m rislay config`
-and `python -m rislay bench`. `make test` fails when either is out of date. The OTA's
+`signoff/primitives.toml` (with the project's row `array_copy_error`), `benches/pair.sp`,
+`benches/mirror.sp`, `benches/route.sp`, `benches/resistor.sp` and `benches/array.sp` are
+generated from `cells/sweep.toml` by `python -m rislay config` and `python -m rislay bench`. `make test` fails when either is out of date. The OTA's
 `xschem/ota_fc.sch`, `xschem/ota_fc.sym`, `benches/op.sp` and `benches/startup.sp` come
 from `design/ota_fc/schematic.py` and `design/ota_fc/benches.py`, and the CACE
 testbenches `cace/templates/*.sch` from `cace/testbenches.py`; `make generated` checks all
