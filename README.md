@@ -865,7 +865,7 @@ project's own row `array_copy_error` in `signoff/primitives.toml` holds it to 1%
 points of the mirror row.
 
 At those points the worst figure is 0.0715%, from the cascode row of array_n_cascode at
-ff, -20 C, every supply (`signoff run signoff/primitives.toml` at 1bd2d34). Among the
+ff, -20 C, every supply (`signoff run signoff/primitives.toml` at 572f5a8). Among the
 OTA's arrays the sinks are worst, 0.0205%. On the schematic netlists every array reads
 below 1e-8%, but array_ota_tops, where each held cascode unit leaks about 1 pA from its
 source junction onto XP, the reference's drain, so MDIO and MDIOO read 5.4e-5%.
@@ -901,7 +901,9 @@ The tests extract with Magic themselves and tie `VSUBS` to ground in the same wa
 | route_m3_three_bends | metal 3, 12, 8, 8 and 12 um, left, left and right | 0.9955 |
 | route_m2_two_bends | metal 2, S of 6, 4 and 8 um | 0.9973 |
 
-The figures are from `signoff sim signoff/primitives.toml route --corner tt`. Nearly
+The figures are from `signoff sim signoff/primitives.toml route --corner tt`, and those
+of the three routes with several bends from `signoff run signoff/primitives.toml` at
+572f5a8, which reads the same figures for the other four. Nearly
 all of what is left unshielded is the fringe of the signal's two open ends, so a longer
 route scores higher.
 
