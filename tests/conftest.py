@@ -118,6 +118,17 @@ def parse_figures(output, figure):
     return found
 
 
+def printed(output, names):
+    """Numbers printed by 'print NAME' lines of the control script."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)} = (\S+)$", output, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise ValueError(f"{name} was not printed")
+        found[name] = float(match.group(1))
+    return found
+
+
 # the OTA's xschem export and plain ngspice runs of a bench on it
 
 def export(folder, schematic=ROOT / "xschem" / "ota_fc.sch", simulation=False):

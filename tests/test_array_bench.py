@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, kit_root, need, parse_figures, run_schematic_bench
+from conftest import ROOT, kit_root, need, parse_figures, printed, run_schematic_bench
 from rislay import array_bench, generate, sweep
 from rislay.array_bench import unit_current
 from rislay.primitives.array import Array
@@ -32,17 +32,6 @@ def run_bench(folder, plants=(), extra=(), drop=None, cell_plants=()):
 
 def parse(output):
     return parse_figures(output, "copy_error_pct")
-
-
-def values(output, names):
-    """Numbers printed by 'print NAME' lines of the control script."""
-    found = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)} = (\S+)$", output, re.MULTILINE | re.IGNORECASE)
-        if not match:
-            raise ValueError(f"{name} was not printed")
-        found[name] = float(match.group(1))
-    return found
 
 
 def section(output, cell):
@@ -143,7 +132,7 @@ def test_tops_diodes_read_the_cascode_leakage(tmp_path):
     assert sources
     result, _ = run_bench(tmp_path, extra=[f"print {name}" for name in sources + [f"i(vin_{tag})"]])
     assert result.returncode == 0, result.stdout[-2000:]
-    found = values(result.stdout, sources + [f"i(vin_{tag})"])
+    found = printed(result.stdout, sources + [f"i(vin_{tag})"])
     hand = 100 * sum(abs(found[name]) for name in sources) / abs(found[f"i(vin_{tag})"])
 
     bare = [branch["name"] for branch in cell.main[1:]
@@ -167,7 +156,7 @@ def test_reference_carries_its_design_current(tmp_path):
     names = [name for fingers, _ in expected.values() for name in fingers]
     result, _ = run_bench(tmp_path, extra=[f"print {name}" for name in names])
     assert result.returncode == 0, result.stdout[-2000:]
-    found = values(result.stdout, names)
+    found = printed(result.stdout, names)
     for (name, kind), (fingers, design) in expected.items():
         measured = sum(abs(found[finger]) for finger in fingers)
         print(f"{name}, {kind} row: {measured:.6e} A in the reference, {design:.6e} A by design")

@@ -1,8 +1,6 @@
-import re
-
 import pytest
 
-from conftest import ROOT, parse_figures, run_schematic_bench
+from conftest import ROOT, parse_figures, printed, run_schematic_bench
 from rislay import sweep
 from rislay.mirror_bench import input_current
 from rislay.primitives.mirror import CascodeMirror
@@ -18,17 +16,6 @@ def run_bench(folder, plants=(), extra=(), drop=None):
 
 def parse(output):
     return parse_figures(output, "copy_error_pct")
-
-
-def values(output, names):
-    """Numbers printed by 'print NAME' lines of the control script."""
-    found = {}
-    for name in names:
-        match = re.search(rf"^{re.escape(name)} = (\S+)$", output, re.MULTILINE | re.IGNORECASE)
-        if not match:
-            raise ValueError(f"{name} was not printed")
-        found[name] = float(match.group(1))
-    return found
 
 
 def raise_output(tag, volts):
@@ -66,7 +53,7 @@ def test_raised_output_against_output_conductance(tmp_path):
     extra = [f"print {name}" for name in names] + [f"print i(voutb_{tag}) i(vina_{tag})"]
     result, errors = run_bench(tmp_path, plants=[raise_output(tag, "0.05")], extra=extra)
     assert result.returncode == 0, result.stdout[-2000:]
-    found = values(result.stdout, names)
+    found = printed(result.stdout, names)
 
     g2 = sum(found[parameter(finger, "gds")] for finger in fingers["M"])
     g4 = sum(found[parameter(finger, "gds")] for finger in fingers["C"])
@@ -78,7 +65,7 @@ def test_raised_output_against_output_conductance(tmp_path):
     assert errors[mirror.name] > 1e-4
 
     # a higher drain draws more current: the sense of the error
-    currents = values(result.stdout, [f"i(voutb_{tag})", f"i(vina_{tag})"])
+    currents = printed(result.stdout, [f"i(voutb_{tag})", f"i(vina_{tag})"])
     assert currents[f"i(voutb_{tag})"] > mirror.ratio * currents[f"i(vina_{tag})"]
 
 
