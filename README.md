@@ -200,7 +200,7 @@ which is the drain of the branch below it.
 | gate, source | the main branches' common gate and source (G and S) |
 | branches | a list of `{name, units, drain, gate, source, diode, matched}`; drain is `D` and the name unless given, matched is true unless given |
 | cascode_l, cascode_gate, cascodes | the cascode row's length, common gate (GC) and branches, each with its source |
-| sizes, branches, cascodes, unmatched | in place of the unit and the branch tables: device names of a sizes file, from which the unit, counts and nets are taken |
+| sizes, branches, cascodes, unmatched | in place of the unit and the branch tables: a sizes file (a path from the project's root, where every command runs) and device names in it, from which the unit, counts and nets are taken |
 
 The ports are every net of the branches, drains, gates and sources of the main rows and
 then of the cascode row, followed by B (the ring, the body) and DUM (every terminal of
