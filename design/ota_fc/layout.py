@@ -47,6 +47,24 @@ SUPPLY_GAP = to_grid("2", "supply")
 ROUTE = {"layer": 4, "width": "0.4", "space": "0.3", "shield_width": "0.4", "pitch": "2"}
 
 
+# Metal 1 and metal 2 of a supply ring are stitched in short patches, because a via1
+# array along the whole ring gave Magic's resistance extraction tens of thousands of
+# resistors and made every bench run several times slower.
+STITCH = to_grid("2", "stitch")
+STITCH_PITCH = to_grid("40", "stitch")
+
+
+def stitches(bar):
+    """via1 patches along a supply bar, one at each end and one every STITCH_PITCH."""
+    x1, y1, x2, y2 = bar
+    along_x = x2 - x1 >= y2 - y1
+    low, high = (x1, x2) if along_x else (y1, y2)
+    starts = list(range(low, high - STITCH, STITCH_PITCH)) + [high - STITCH]
+    if along_x:
+        return [("via1", (start, y1, start + STITCH, y2)) for start in starts]
+    return [("via1", (x1, start, x2, start + STITCH)) for start in starts]
+
+
 def load(path=SIZES):
     return tomllib.loads(Path(path).read_text())
 
@@ -252,7 +270,7 @@ class Plan:
             for bar in bars:
                 self.shapes.append(("metal1", bar))
                 self.shapes.append(("metal2", bar))
-                self.shapes.append(("via1", bar))
+                self.shapes += stitches(bar)
             rings[net] = (outer, inner)
             self.labels.append((net, "metal2", ((outer[0] + outer[2]) // 2, (outer[1] + inner[1]) // 2)))
         self.outline = rings["VSS"][0]
