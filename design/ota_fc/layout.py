@@ -37,6 +37,7 @@ PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "SENSEP", "SENSEN", "VCM", 
 TIER_GAP = to_grid("2", "gap")          # block to the first stub of its band, and last stub to the band's top
 TIER_SPACE = to_grid("4", "gap")        # a band's top to the next tier
 ROUTE_ROOM = to_grid("10", "route")     # the input routes' height above the input pair
+TIER_RINGS = False
 BLOCK_GAP = to_grid("4", "gap")         # blocks side by side in a tier
 RING_MARGIN = to_grid("1.5", "ring")    # a tier ring's opening past its blocks and bands
 CHANNEL_GAP = to_grid("3", "channel")   # tier rings to the first bus line
@@ -80,8 +81,12 @@ def blocks(sizes):
         cell = Array.from_entry({"name": name, "sizes": relative, "branches": branches, **extra})
         nets = {port: port for port in cell.ports}
         rail = "VSS" if cell.polarity == "n" else "VDD"
-        nets.update({"B": None, "DUM": rail})
+        nets.update({"B": body.get(name), "DUM": rail})
         return cell, nets
+
+    # Each PMOS array's n-well ring and the sinks' p-tap ring are tied to their supply on
+    # their own; the other NMOS bodies reach VSS through the substrate.
+    body = {"ota_fc_sinks": "VSS", "ota_fc_tops": "VDD", "ota_fc_sources": "VDD"}
 
     def pair(name, first, second, **extra):
         a, b = devices[first], devices[second]
@@ -213,7 +218,7 @@ class Plan:
         nmos = [span for span in self.tier_spans[:2]]
         pmos = [span for span in self.tier_spans[3:]]
         ring_boxes = []
-        for kind, spans, net in (("ptap", nmos, "VSS"), ("nwell", pmos, "VDD")):
+        for kind, spans, net in (("ptap", nmos, "VSS"), ("nwell", pmos, "VDD")) if TIER_RINGS else ():
             boxes = [item.box for span in spans for item in span[3]]
             x1 = min(box[0] for box in boxes) - RING_MARGIN
             x2 = max(box[2] for box in boxes) + RING_MARGIN
@@ -240,7 +245,7 @@ class Plan:
         for net, x, y in self.stubs:
             self.shapes.append(horizontal(3, y, self.bus[net], x))
             self.shapes += via_stack(self.bus[net], y, 3, 4)
-        self.bottom = min(y for _, _, y in self.stubs) - to_grid("4", "bus")
+        self.bottom = min([y for _, _, y in self.stubs] + [item.box[1] for item in self.placed]) - to_grid("4", "bus")
         self.top = max(span[2] for span in self.tier_spans) + to_grid("4", "bus")
         for net, x in self.bus.items():
             ys = [y for name, _, y in self.stubs if name == net]
