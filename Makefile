@@ -10,7 +10,7 @@ GMID_DEVICES = nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 GMID_CORNERS = tt sf_cold ss_cold ff_hot fs_hot
 GMID := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)_$(corner)/dc.pkl))
 
-.PHONY: all cells gmid sizes netlist picture layout layout-picture ota-benches generated proofs signoff ota-signoff plots test pytest pending timing crossings cmfb-range op-probe cace crosscheck datasheet clean
+.PHONY: all cells gmid sizes netlist picture layout layout-check layout-picture ota-benches generated proofs signoff ota-signoff plots test pytest pending timing crossings cmfb-range op-probe cace crosscheck datasheet clean
 .DELETE_ON_ERROR:
 
 all: proofs signoff ota-signoff
@@ -69,12 +69,15 @@ build/xschem/ota_fc.svg: xschem/ota_fc.sch xschem/ota_fc.sym xschem/xschemrc
 	$(XSCHEM) --svg --plotfile $(abspath $@) ota_fc.sch
 	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
 
-# The OTA's layout from its sizes and the primitives, and its picture, outside CI until
-# the rows move onto its extraction
+# The OTA's layout from its sizes and the primitives. CI holds it to DRC, LVS and
+# extraction; its rows stay on the schematic until they move onto the extraction.
 layout: build/layout/ota_fc.gds
 
 build/layout/ota_fc.gds: design/ota_fc/layout.py design/ota_fc/sizes.toml $(SOURCES) $(VENV)/installed
 	$(PYTHON) design/ota_fc/layout.py --out build/layout
+
+layout-check: build/layout/ota_fc.gds netlist
+	signoff run signoff/ota_layout.toml --only drc,lvs,pex
 
 layout-picture: build/layout/ota_fc.gds
 	$(PYTHON) scripts/layout_picture.py build/layout/ota_fc.gds doc/ota_fc_layout.png --width 800 --height 830
@@ -157,6 +160,7 @@ test:
 	$(STAGE) proofs $(MAKE) --no-print-directory proofs
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	$(STAGE) ota-signoff $(MAKE) --no-print-directory ota-signoff
+	$(STAGE) layout $(MAKE) --no-print-directory layout-check
 	$(STAGE) crosscheck $(MAKE) --no-print-directory crosscheck
 	$(STAGE) timing $(MAKE) --no-print-directory timing
 	@$(MAKE) --no-print-directory pending

@@ -25,7 +25,8 @@ command that CI calls: it builds every cell and the gm/ID tables from source, ch
 committed OTA sizes against the sizing script, exports the OTA schematic and its
 picture, runs pytest with one worker a core (pytest-xdist, each worker in its own
 temporary folders) and then the OTA's own ngspice benches, runs
-`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml` whole, runs CACE
+`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml` whole, builds the
+OTA's layout and holds it to DRC, LVS and extraction (`make layout-check`), runs CACE
 on the OTA and holds every CACE figure to the plain ngspice bench (`make crosscheck`),
 prints the time of each stage and prints `signoff/pending`. `.ci/run` installs the apt packages and the Python environment
 first, then calls `make test`.
@@ -788,6 +789,48 @@ and a weaker tail.
 `doc/ota_fc_noise.png` with `scripts/ota_plots.py` from the files that the decks write
 into their run folders (`ac_bode.txt`, `loop_gains.txt`, `noise_density.txt`) in the last
 `make ota-signoff`. The results are in `doc/ota_fc.md`.
+
+## OTA layout
+
+`design/ota_fc/layout.py` (`make layout`) lays out `ota_fc` from `sizes.toml` and the
+library's primitives alone, into `build/layout/ota_fc.gds`. The blocks stand in five tiers
+about a vertical axis, from the bottom:
+
+| Tier | Blocks |
+|---|---|
+| 1 | the sinks, an `Array` of five rows |
+| 2 | the two CMFB sense pairs (split-source `Pair`), the cascodes with MSU (`Array`) and the CMFB resistors (`Resistor` of two) |
+| 3 | the input pair, a two-row `Pair` in an n-well ring of its own on TAIL, with its dummies on TAIL |
+| 4 | the tops with their cascode row (`Array`) |
+| 5 | the sources, an `Array` of eight rows |
+
+Every port of a block that another block or the cell needs rises on metal 4 into the band
+above its tier: an array's metal 4 column runs on up, and a pair's or resistor's track gets
+a via stack at a place of its own along it. In the band each riser turns onto a metal 3
+stub of its own height, which runs left to a metal 4 bus line of its net in the channel at
+the left of all tiers. `rislay/place.py` reads each built block's outline and ports from
+its GDS, and `rislay/route.py` writes the via stacks and wires. VDD and VSS run round the
+cell on metal 1 and metal 2, stitched in patches, and their bus lines end on them. INP and
+INN come in from the right edge on shielded routes (metal 4 over a metal 3 plate, the
+shield on VSS), which end on short risers down to the input pair's gate tracks.
+
+The sources' and the tops' n-well rings are each tied to VDD and the sinks' p-tap ring to
+VSS by a riser of their own. The other NMOS bodies reach VSS through the substrate. A
+p-tap ring round the NMOS tiers and an n-well ring round the PMOS tiers, as the plan draws
+them, gave Magic's resistance extraction about 40,000 more resistors (the merged n-well and
+the rings' contact rows), which made each bench run several times slower, so they were
+taken out again.
+
+The cell measures 387.33 um by 402.025 um, 155,700 um2, three times the 50,000 um2 of the
+stretch row `area`. `make layout-check`, a stage of `make test`, runs `signoff run
+signoff/ota_layout.toml --only drc,lvs,pex` on a configuration with the layout and the
+xschem LVS export, and both DRC and LVS pass (run L1 of `doc/ota_fc.md`). Its last line is
+SIGNOFF PARTIAL, which is no sign-off. The rows of `signoff/ota.toml` are still judged
+on the schematic, because one run on the extraction takes several times as long (the cost
+table of `doc/ota_fc.md`). `make layout-picture` renders `doc/ota_fc_layout.png` with the
+klayout module (`scripts/layout_picture.py`).
+
+![ota_fc layout](doc/ota_fc_layout.png)
 
 ## Generated files
 
