@@ -718,9 +718,9 @@ generators are checked by `make generated`. The figures are in `doc/ota_fc.md`.
 the cell `ota_fc` with no layout yet (`layout = ""`) and the xschem simulation netlist as
 its schematic, with the ports in the port table's order. Until 2219f8e the schematic was
 the LVS export, which has no junction geometry, and that made the common-mode phase
-margin look 5 degrees better than it is (`doc/ota_fc.md`). Until the layout exists, signoff
-judges each row's `ROW/schematic` item on the export, and the row itself stays open in
-`signoff/pending` as "not built yet: the OTA layout". `make ota-signoff` runs it. The
+margin look 5 degrees better than it is (`doc/ota_fc.md`). Until the rows move onto the
+layout's extraction, signoff judges each row's `ROW/schematic` item on the export, and the
+row itself stays open in `signoff/pending` with that reason. `make ota-signoff` runs it. The
 benches are plain ngspice decks in `benches/`:
 
 | Bench | Circuit | Figures |
