@@ -612,6 +612,60 @@ doublet well past its crossing, where the loop gain is already about 30 dB under
 
 ![Input-referred noise density](ota_fc_noise.png)
 
+## Layout
+
+The layout (`design/ota_fc/layout.py`, described in the README) is clean in DRC and LVS
+against the xschem LVS export, and Magic extracts it with `parasitics = "rc"` (run L1).
+The cell is 387.33 um by 402.025 um, 155,700 um2. The rows are still judged on the
+schematic, because a run on the extraction costs several times a schematic run.
+
+### Cost of the extraction
+
+| Netlist | Transistors | Resistors | Capacitors | Nodes |
+|---|---|---|---|---|
+| xschem simulation netlist | 623 | 16 | 0 | 53 |
+| Magic's RC extraction | 663 | 22,869 | 1,399 | 3,247 |
+
+The extraction has 40 more transistors (the arrays' dummies, which the export leaves out),
+and its resistors are almost all between the contacts of the tap regions. Magic's
+resistance extraction joins every contact of a tap region to every other one, so the
+resistors grow as the square of the contacts. On 3,247 nodes there are 22,851 distinct
+node pairs with a resistor. The first form of the layout had a p-tap ring round the NMOS
+tiers and an n-well ring round the PMOS tiers, and its extraction held 62,818 resistors
+(the extraction of run L1 on 9f8829f), so those rings were taken out again.
+
+One run of each bench at tt, 1.8 V, 27 C, ngspice alone on one core, as signoff wrote the
+deck and with `.option klu` added (run L2):
+
+| Bench | Schematic | Schematic, KLU | Extraction | Extraction, KLU | Figure on the schematic | On the extraction |
+|---|---|---|---|---|---|---|
+| ac | 7.1 s | 6.7 s | 24.8 s | 10.7 s | gbw 3.148 MHz, gain 73.674 dB | gbw 2.304 MHz, gain 73.663 dB |
+| loop | 9.6 s | 7.1 s | 62.3 s | 16.6 s | pm_dm 62.11 deg, pm_cm 64.18 deg | pm_dm 50.46 deg, pm_cm 81.49 deg |
+| noise | 6.3 s | no figure | 21.1 s | no figure | 6.110 uVrms | 6.178 uVrms |
+| supply | 5.5 s | 6.2 s | 9.6 s | 7.7 s | 11.2531 uA | 11.2529 uA |
+| rejection, one sample | 4.7 s | 4.4 s | 18.0 s | 7.9 s | | |
+| thd | 10.2 s | 8.3 s | | | 0.0101% | no value |
+| powerup, 10 us ramp | 7.0 s | 6.8 s | 74.1 s | 16.5 s | 3.345 mV | 3.299 mV |
+
+KLU gives the same figures to the printed digits for ac, loop, supply and powerup, and
+within 0.08% for the rejection sample. ngspice 45 refuses a noise analysis under KLU ("Noise
+simulation is not (yet) supported with 'option KLU'"), so the noise deck prints no figure
+with it. On the extraction the THD run stops in ngspice with a number out of range
+(4.669e+247) and gives no value.
+
+Counted against the OTA's runs in CI (ac, loop, noise and supply at 45 points, rejection at
+40 samples, powerup at 30 points, with KLU wherever it runs), one pass of the rows on this
+extraction comes to about 6,000 core-seconds before the Monte Carlo and THD runs and the
+faults, against 1,800 s for the whole stage on two cores. The rows therefore stay on the
+schematic until the extraction is smaller. The tap regions' contact rows are the place to
+start, because they give most of the resistors.
+
+The extraction also moves the figures. At tt the GBW falls by 27% and pm_dm by 11.7
+degrees, to 50.46 degrees against the row's 50, while pm_cm rises to 81.49 degrees. The
+long metal 4 bus lines and metal 3 stubs load the outputs and the folding nodes FP and FN
+with wiring capacitance. Moving the rows onto the extraction will need a floorplan with
+shorter FP, FN and output nets.
+
 ## Runs
 
 | Run | Command | Commit |
@@ -674,3 +728,5 @@ gm/ID tables already in `build/gmid` were used as they were and not measured aga
 `make netlist` had nothing to rebuild, because the export was newer than the schematic
 and matched `sizes.toml`. The op table comes from O1, not from the prints of the op tests
 in B1.
+| L1 | `taskset -c 2-5 make layout-check` (`signoff run signoff/ota_layout.toml --only drc,lvs,pex`), ending SIGNOFF PARTIAL with drc, lvs and pex passed; the counts of its extracted netlist and of `build/xschem/ota_fc_sim.spice` | 1523a26 |
+| L2 | `signoff sim signoff/ota_layout.toml BENCH --corner tt --at vdd=1.8 --at temp=27` and the same with `signoff/ota.toml ... --schematic`, then `ngspice -b` on each run folder's `run.sp` on one core, as written and with `.option klu` before `.control` | 1523a26 |
