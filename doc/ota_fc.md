@@ -714,6 +714,8 @@ shorter FP, FN and output nets.
 | B5 | `taskset -c 2-7 .venv/bin/python -m pytest -q -n 6 --dist loadfile -m ota_bench -rA`, the tests of `make ota-benches` | 29eb0c2 |
 | B6 | `.venv/bin/python -m pytest -q -s tests/test_ota_schematic.py -k live_currents` | 3a43247 |
 | B7 | `.venv/bin/python -m pytest -q -rx -s tests/test_ota_benches.py -k output_range`, the listed miss with its reason brought up to date | 4244ebb with that reason |
+| L1 | `taskset -c 2-5 make layout-check` (`signoff run signoff/ota_layout.toml --only drc,lvs,pex`), ending SIGNOFF PARTIAL with drc, lvs and pex passed; the counts of its extracted netlist and of `build/xschem/ota_fc_sim.spice` | 1523a26 |
+| L2 | `signoff sim signoff/ota_layout.toml BENCH --corner tt --at vdd=1.8 --at temp=27` and the same with `signoff/ota.toml ... --schematic`, then `ngspice -b` on each run folder's `run.sp` on one core, as written and with `.option klu` before `.control` | 1523a26 |
 
 Runs before R4 other than T were started under `taskset -c 4-7`, and every ngspice run
 used one thread. The Python that drove Z2, O1, O2 and V, the decks of F, U0 and E0, and the
@@ -728,5 +730,3 @@ gm/ID tables already in `build/gmid` were used as they were and not measured aga
 `make netlist` had nothing to rebuild, because the export was newer than the schematic
 and matched `sizes.toml`. The op table comes from O1, not from the prints of the op tests
 in B1.
-| L1 | `taskset -c 2-5 make layout-check` (`signoff run signoff/ota_layout.toml --only drc,lvs,pex`), ending SIGNOFF PARTIAL with drc, lvs and pex passed; the counts of its extracted netlist and of `build/xschem/ota_fc_sim.spice` | 1523a26 |
-| L2 | `signoff sim signoff/ota_layout.toml BENCH --corner tt --at vdd=1.8 --at temp=27` and the same with `signoff/ota.toml ... --schematic`, then `ngspice -b` on each run folder's `run.sp` on one core, as written and with `.option klu` before `.control` | 1523a26 |
