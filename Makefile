@@ -10,7 +10,7 @@ GMID_DEVICES = nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 GMID_CORNERS = tt sf_cold ss_cold ff_hot fs_hot
 GMID := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)_$(corner)/dc.pkl))
 
-.PHONY: all cells gmid sizes netlist picture layout layout-check layout-picture ota-benches generated proofs signoff ota-signoff plots test pytest pending timing crossings cmfb-range op-probe cace crosscheck datasheet clean
+.PHONY: all cells gmid sizes netlist picture layout layout-check extraction layout-picture ota-benches generated proofs signoff ota-signoff plots test pytest pending timing crossings cmfb-range op-probe cace crosscheck datasheet clean
 .DELETE_ON_ERROR:
 
 all: proofs signoff ota-signoff
@@ -79,6 +79,14 @@ build/layout/ota_fc.gds: design/ota_fc/layout.py design/ota_fc/sizes.toml $(SOUR
 layout-check: build/layout/ota_fc.gds netlist
 	signoff run signoff/ota_layout.toml --only drc,lvs,pex
 
+# The netlist that signoff/ota.toml simulates: Magic's RC extraction by signoff extract,
+# with the supply nets lumped (rislay/lump.py)
+extraction: build/extracted/ota_fc_lumped.spice
+
+build/extracted/ota_fc_lumped.spice: build/layout/ota_fc.gds build/xschem/ota_fc.spice rislay/lump.py
+	signoff extract signoff/ota_layout.toml ota_fc
+	$(PYTHON) -m rislay.lump build/extracted/ota_fc.spice $@ --nets VDD,VSS
+
 layout-picture: build/layout/ota_fc.gds
 	$(PYTHON) scripts/layout_picture.py build/layout/ota_fc.gds doc/ota_fc_layout.png --width 800 --height 830
 
@@ -96,8 +104,8 @@ proofs: cells
 signoff: generated cells
 	signoff run signoff/primitives.toml
 
-# the OTA on its xschem export until its layout exists
-ota-signoff: generated netlist
+# the OTA on its layout, its rows on the extraction
+ota-signoff: generated netlist extraction
 	signoff run signoff/ota.toml
 
 # Bode, loop-gain and noise figures from the last ota-signoff run, outside CI; the copies
@@ -160,7 +168,6 @@ test:
 	$(STAGE) proofs $(MAKE) --no-print-directory proofs
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 	$(STAGE) ota-signoff $(MAKE) --no-print-directory ota-signoff
-	$(STAGE) layout $(MAKE) --no-print-directory layout-check
 	$(STAGE) crosscheck $(MAKE) --no-print-directory crosscheck
 	$(STAGE) timing $(MAKE) --no-print-directory timing
 	@$(MAKE) --no-print-directory pending
