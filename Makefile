@@ -10,7 +10,7 @@ GMID_DEVICES = nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 GMID_CORNERS = tt sf_cold ss_cold ff_hot fs_hot
 GMID := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)_$(corner)/dc.pkl))
 
-.PHONY: all cells gmid sizes netlist picture layout layout-check extraction layout-picture ota-benches generated proofs signoff ota-signoff plots test pytest pending timing crossings cmfb-range op-probe cace crosscheck datasheet clean
+.PHONY: all cells gmid sizes netlist picture layout layout-check extraction lump-compare layout-picture ota-benches generated proofs signoff ota-signoff plots test pytest pending timing crossings cmfb-range op-probe cace crosscheck datasheet clean
 .DELETE_ON_ERROR:
 
 all: proofs signoff ota-signoff
@@ -147,6 +147,11 @@ timing: $(VENV)/installed
 # this process may use (taskset narrows it)
 crossings: generated cells netlist
 	$(PYTHON) scripts/crossings.py
+
+# the OTA's benches at tt on the full and the lumped extraction, outside CI; it rewrites
+# doc/reports/lump_compare.md
+lump-compare: netlist extraction
+	$(PYTHON) scripts/lump_compare.py
 
 # the CMFB range copies of the OTA export, outside CI; it rewrites doc/reports/cmfb_range.md
 cmfb-range: netlist

@@ -12,12 +12,14 @@ cloadn outn 0 2p
 * KLU: ngspice's KLU solver gives this deck's figures to the printed digits on the
 * extraction in a fraction of the default solver's time (doc/ota_fc.md, run L3)
 .option klu
-* noopiter: on the extraction Newton's first attempt can drive a CMFB resistor's voltage
-* coefficient out of range, and ngspice's error voids the run even where gmin stepping
-* then converges; the operating point is sought by gmin stepping from the start
-.option noopiter
 .option itl1=300 reltol=1e-5
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
+* inner nets at the sizing script's operating point of tt, 27 C, 1.8 V: on the extraction
+* Newton started from the outputs alone can overflow the resistor model's voltage
+* coefficient. design/ota_fc/benches.py writes the lines of x1's nets from sizes.toml.
+.nodeset v(x1.vcn)=0.779 v(x1.vbp)=0.789 v(x1.vcp)=0.635 v(x1.fp)=0.196 v(x1.fn)=0.196
+.nodeset v(x1.xp)=1.618 v(x1.xn)=1.618 v(x1.tail)=1.213 v(x1.cmfb)=0.961 v(x1.cmo)=0.962
+.nodeset v(x1.s1a)=0.506 v(x1.s1b)=0.506 v(x1.s2a)=0.506 v(x1.s2b)=0.506
 
 * the DC point is held by unity-gain feedback through 1 Tohm, whose loop gain is below
 * 1e-6 from 0.1 Hz up; the drive comes in through 1 F on each input

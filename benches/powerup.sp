@@ -22,10 +22,6 @@ x1 vdd_cell 0 vcm vcm outp outn outp outn vcm iref ota_fc
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* KLU: ngspice's KLU solver gives this deck's figures to the printed digits on the
-* extraction in a fraction of the default solver's time (doc/ota_fc.md, run L3)
-.option klu
-
 * no nodeset and no .ic: the operating point at t = 0 has every source at 0 V
 .control
 set num_threads=1

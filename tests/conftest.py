@@ -192,6 +192,10 @@ def bare(folder, netlist_text, deck, plants=(), vdd=1.8):
     for old, new in plants:
         assert old in text
         text = text.replace(old, new)
+    # The decks' .nodeset lines name the OTA's inner nets, which the stand-in lacks; ngspice's
+    # default solver adds such a node to the matrix, but KLU refuses it ("KLU mode cannot
+    # create a new element") and the analysis aborts, so the stand-in runs without KLU.
+    text = text.replace(".option klu\n", "")
     title, body = text.split("\n", 1)
     (folder / "run.sp").write_text(f"{title}\n.temp 27\n.param vdd={vdd}\n.include ota_fc.spice\n{body}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,

@@ -283,10 +283,7 @@ MC = ["offset_mv", "cm_error_mv", "swing_vpp", "cm_at_high_end_mv", "cm_at_low_e
 
 
 def bare_mc(folder, netlist_text):
-    # The deck's .nodeset lines name the OTA's inner nets, which the stand-in lacks; ngspice's
-    # default solver adds such a node to the matrix, KLU refuses it ("KLU mode cannot create a
-    # new element") and the transient aborts, so the stand-in runs without KLU.
-    return check.figures(bare(folder, netlist_text, "mc.sp", vdd=1.6, plants=[(".option klu\n", "")]), MC)
+    return check.figures(bare(folder, netlist_text, "mc.sp", vdd=1.6), MC)
 
 
 @pytest.mark.parametrize("values, passes, swing", [

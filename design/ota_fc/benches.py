@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes the OTA's operating-point and start-up benches (benches/op.sp, benches/startup.sp)
-and the inner-net .nodeset lines of benches/mc.sp and benches/rejection.sp from
+and the inner-net .nodeset lines of benches/mc.sp, rejection.sp, ac.sp, loop.sp, noise.sp
+and thd.sp from
 design/ota_fc/sizes.toml; --check fails when the committed decks differ."""
 
 import argparse
@@ -18,6 +19,11 @@ NODESETS = {
     ROOT / "benches" / "mc.sp": (1.6, [("vcn", "VCN"), ("vbp", "VBP"), ("vcp", "VCP"), ("fp", "F"), ("fn", "F"),
                                       ("xp", "X"), ("xn", "X"), ("tail", "TAIL"), ("cmfb", "CMFB"), ("cmo", "CMO"),
                                       ("s1a", "S"), ("s1b", "S"), ("s2a", "S"), ("s2b", "S")]),
+    **{ROOT / "benches" / f"{deck}.sp": (1.8, [("vcn", "VCN"), ("vbp", "VBP"), ("vcp", "VCP"), ("fp", "F"),
+                                              ("fn", "F"), ("xp", "X"), ("xn", "X"), ("tail", "TAIL"),
+                                              ("cmfb", "CMFB"), ("cmo", "CMO"), ("s1a", "S"), ("s1b", "S"),
+                                              ("s2a", "S"), ("s2b", "S")])
+       for deck in ("ac", "loop", "noise", "thd")},
     ROOT / "benches" / "rejection.sp": (1.8, [("tail", "TAIL"), ("fp", "F"), ("fn", "F"), ("xp", "X"), ("xn", "X"),
                                              ("cmfb", "CMFB"), ("cmo", "CMO"), ("vbp", "VBP"), ("vcn", "VCN"),
                                              ("vcp", "VCP")]),

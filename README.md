@@ -25,8 +25,8 @@ command that CI calls: it builds every cell and the gm/ID tables from source, ch
 committed OTA sizes against the sizing script, exports the OTA schematic and its
 picture, runs pytest with one worker a core (pytest-xdist, each worker in its own
 temporary folders) and then the OTA's own ngspice benches, runs
-`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml` whole, builds the
-OTA's layout and holds it to DRC, LVS and extraction (`make layout-check`), runs CACE
+`signoff run signoff/primitives.toml` and `signoff run signoff/ota.toml` whole (the OTA
+on its layout: DRC, LVS, extraction and every row on the extracted netlist), runs CACE
 on the OTA and holds every CACE figure to the plain ngspice bench (`make crosscheck`),
 prints the time of each stage and prints `signoff/pending`. `.ci/run` installs the apt packages and the Python environment
 first, then calls `make test`.
@@ -712,15 +712,23 @@ The runs of the whole OTA take a minute or more on two cores, so they are marked
 `ota_bench` and run in their own stage, `make ota-benches`, after the other tests. Both
 generators are checked by `make generated`. The figures are in `doc/ota_fc.md`.
 
-## OTA sign-off on the schematic
+## OTA sign-off on the layout
 
 `signoff/ota.toml` includes the locked specification `signoff/ota.limits.toml` and holds
-the cell `ota_fc` with no layout yet (`layout = ""`) and the xschem simulation netlist as
-its schematic, with the ports in the port table's order. Until 2219f8e the schematic was
-the LVS export, which has no junction geometry, and that made the common-mode phase
-margin look 5 degrees better than it is (`doc/ota_fc.md`). Until the rows move onto the
-layout's extraction, signoff judges each row's `ROW/schematic` item on the export, and the
-row itself stays open in `signoff/pending` with that reason. `make ota-signoff` runs it. The
+the cell `ota_fc` with its layout (`build/layout/ota_fc.gds`, section "OTA layout"), the
+xschem LVS export as the schematic that LVS compares, `parasitics = "rc"`, and the ports in
+the port table's order. `make ota-signoff` runs DRC, LVS and extraction, then every row on
+the extracted netlist. That netlist is Magic's RC extraction, written by `signoff extract
+signoff/ota_layout.toml ota_fc`, with the supply nets VDD and VSS lumped by `rislay/lump.py`
+(`make extraction`, into `build/extracted/ota_fc_lumped.spice`, which the configuration
+names as `extracted`). Every other net keeps its resistors, and every capacitor stays but
+those between two pieces of one supply net. The supplies' resistor networks run through
+every tap, well and contact row: they hold three quarters of the extraction's resistors,
+made each run several times slower and, with ngspice's default solver, numerically
+fragile, and they move no figure at tt by more than 0.1% except near-zero errors
+(`make lump-compare`, which writes `doc/reports/lump_compare.md`; run L3 of
+`doc/ota_fc.md`). Until 2219f8e the rows ran on the LVS export, which has no junction
+geometry; from then until the layout they ran on the xschem simulation netlist. The
 benches are plain ngspice decks in `benches/`:
 
 | Bench | Circuit | Figures |
@@ -749,14 +757,26 @@ one with the current probes, combined as 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) on 
 circuit of that mode. Every deck starts Newton from the outputs at VCM with `.nodeset`
 and 300 iterations before gmin stepping, because gmin stepping from zero can overflow the
 voltage coefficient of the `res_xhigh_po` model ("out of range for ^"), which voids the
-run. `reltol` is 1e-5, because the default 1e-3 leaves the DC point about 1 mV loose,
+run. On the extraction it was the other way round: Newton's first attempt overflowed the
+same model at some corners (ac at ss, 27 C, 1.98 V; loop at tt, 85 C, 1.6 V; noise at ss,
+-20 C, 1.6 V) and gmin stepping then converged, but the printed error voided the run. So
+`ac.sp`, `loop.sp`, `noise.sp` and `thd.sp` set `.option noopiter`, which goes to gmin
+stepping at once. `ac.sp`, `loop.sp`, `supply.sp`, `mc.sp` and `powerup.sp` set `.option
+klu`: KLU gives their figures to the printed digits at tt on the lumped extraction in a
+fraction of the time (run L4 of `doc/ota_fc.md`). `noise.sp` cannot use it (ngspice 45 has
+no noise analysis under KLU), `thd.sp` moved by 2.5% under it, and `rejection.sp` was not
+compared, so those three keep the default solver. `reltol` is 1e-5, because the default 1e-3 leaves the DC point about 1 mV loose,
 which is 3% of a weak-inversion current. We saw the GBW at tt move by 1.4% between two
 runs of one deck at the default.
 
-The fault `tail_shrunk` (`tests/faults/tail_shrunk.patch`) draws the tail at an eighth of
-its width, 22 fingers in place of 176, and must fail `spec:gbw` with a figure. The fault
-`startup_removed` (`tests/faults/startup_removed.patch`) leaves the start-up device MSU
-out of the schematic and must fail `spec:startup_fast`.
+The OTA's faults, each in a copy of the project:
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| `tail_shrunk` | the tail at an eighth of its width, 22 fingers in place of 176, in the schematic and in `sizes.toml`, so in the layout too | `spec:gbw`, with a figure |
+| `layout_drift` | the sinks array's unit, whose devices are the folding sinks MSINKP and MSINKN and the bias devices of their size, at L = 19.75 um in place of 20 um in `design/ota_fc/layout.py` only, 1.25% past LVS's 1% | `lvs` |
+| `startup_removed` | the start-up device MSU out of the schematic alone; the layout keeps it, so the two no longer match | `lvs` |
+| `startup_removed_layout` | MSU out of the schematic and out of `layout.py` together, so the extraction has no start-up branch (review row 26) | `spec:startup_fast` |
 
 `make op-probe` runs `scripts/op_probe.py` outside CI. It asks for a plain operating point
 of the OTA in unity-gain feedback with no nodeset (`benches/op_probe.sp`, through
