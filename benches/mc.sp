@@ -10,7 +10,7 @@ cloadn outn 0 2p
 * reltol and vntol resolve well under a microvolt at the pins, where a 20 mV output step
 * at 60 dB is 20 uV
 * KLU: ngspice's KLU solver gives this deck's figures to the printed digits on the
-* extraction in a fraction of the default solver's time (doc/ota_fc.md, run L3)
+* extraction in a fraction of the default solver's time (doc/ota_fc.md, run L4)
 .option klu
 .option itl1=300 reltol=1e-7 vntol=1e-10
 * inner nets at the sizing script's operating point of tt, 27 C, 1.6 V: a mismatch sample

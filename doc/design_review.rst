@@ -390,3 +390,36 @@ from the review of the plan for Release 3.
        takes four in a row of twelve, two of them exactly half a pitch off.
        ``tests/test_array_proofs.py`` holds the proof's verdict on odd branches to offsets
        worked out in the test.
+   * - 26
+     - On Magic's RC extraction of the OTA layout the supply nets carry resistor networks
+       through every tap, well and contact row, 17,116 of its 22,860 resistors. A bench
+       run took three to fifteen times a schematic run, which would have put the OTA's
+       sign-off past its CI line, and with ngspice's default solver some runs ended in
+       an overflow.
+     - high
+     - The rows run on the extraction with VDD and VSS lumped (``rislay/lump.py``,
+       ``make extraction``): the resistors and capacitors between pieces of one supply
+       net go, every other resistor and every other capacitor stays. Four decks use KLU.
+     - ``make lump-compare`` writes ``doc/reports/lump_compare.md``, every bench at tt on
+       both netlists (run L3 of ``doc/ota_fc.md``); ``tests/test_lump.py`` holds the
+       lumping to a small case, and refuses a resistor that joins a supply to another
+       net, an unknown line and a net that is no port.
+   * - 27
+     - On the extraction Newton started from the outputs' nodeset alone overflowed the
+       ``res_xhigh_po`` model at some corners, and gmin stepping from the start overflowed
+       it at others; an error voids the run. Under KLU the schematic even settled in a
+       second operating point at tt, -20 C, 1.98 V (outputs 925 mV low).
+     - medium
+     - ``ac.sp``, ``loop.sp``, ``noise.sp`` and ``thd.sp`` set the inner nets' nodesets
+       from the sizing script's point, as ``mc.sp`` and ``rejection.sp`` did, and
+       ``design/ota_fc/benches.py`` writes them. The power-up deck keeps no nodeset.
+     - ``make ota-signoff`` on the extraction; ``make generated`` fails on stale lines.
+   * - 28
+     - Under KLU the schematic's power-up at ss, 85 C, 1.98 V ended with the outputs
+       904 mV from VCM, where the default solver reaches 0.53 mV: the outcome of that
+       ramp depends on the solver's path.
+     - medium
+     - The power-up deck keeps ngspice's default solver. The start-up margin at that
+       corner is still to be shown.
+     - Open: named in the closing note of issue 27, for the power-up rows on the
+       extraction.

@@ -757,15 +757,21 @@ one with the current probes, combined as 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) on 
 circuit of that mode. Every deck starts Newton from the outputs at VCM with `.nodeset`
 and 300 iterations before gmin stepping, because gmin stepping from zero can overflow the
 voltage coefficient of the `res_xhigh_po` model ("out of range for ^"), which voids the
-run. On the extraction it was the other way round: Newton's first attempt overflowed the
-same model at some corners (ac at ss, 27 C, 1.98 V; loop at tt, 85 C, 1.6 V; noise at ss,
--20 C, 1.6 V) and gmin stepping then converged, but the printed error voided the run. So
-`ac.sp`, `loop.sp`, `noise.sp` and `thd.sp` set `.option noopiter`, which goes to gmin
-stepping at once. `ac.sp`, `loop.sp`, `supply.sp`, `mc.sp` and `powerup.sp` set `.option
-klu`: KLU gives their figures to the printed digits at tt on the lumped extraction in a
-fraction of the time (run L4 of `doc/ota_fc.md`). `noise.sp` cannot use it (ngspice 45 has
-no noise analysis under KLU), `thd.sp` moved by 2.5% under it, and `rejection.sp` was not
-compared, so those three keep the default solver. `reltol` is 1e-5, because the default 1e-3 leaves the DC point about 1 mV loose,
+run. On the extraction Newton started from the outputs alone overflowed the same model at
+some corners (ac at ss, 27 C, 1.98 V; loop at tt, 85 C, 1.6 V; noise at ss, -20 C, 1.6 V),
+and going to gmin stepping at once (`.option noopiter`) overflowed it at others (noise at
+sf, 27 C, 1.98 V). So `ac.sp`, `loop.sp`, `noise.sp` and `thd.sp` now set the inner nets'
+`.nodeset` lines at the sizing script's point of tt, 27 C, 1.8 V, as `mc.sp` and
+`rejection.sp` did. `ac.sp`, `loop.sp`, `supply.sp` and `mc.sp` set `.option klu`, ngspice's
+KLU solver, which gave their figures to the printed digits at tt on the lumped extraction in
+a fraction of the default solver's time (run L4 of `doc/ota_fc.md`). The others keep the
+default solver: ngspice 45 has no noise analysis under KLU; `thd_pct` moved by 2.5% under it;
+`rejection.sp` was not compared; and under KLU the power-up of the schematic at ss, 85 C,
+1.98 V ended with the outputs 904 mV from VCM and 7.7 uA drawn, where the default solver
+gives 0.53 mV. That power-up run depends on the solver's path, which says the start-up
+margin there is thin (a finding for the power-up rows in issue 28). KLU also found a second
+operating point of the schematic at tt, -20 C, 1.98 V (outputs 925 mV low, gain 7.5 dB)
+from the outputs' nodeset alone, which the inner nets' nodesets now steer clear of. `reltol` is 1e-5, because the default 1e-3 leaves the DC point about 1 mV loose,
 which is 3% of a weak-inversion current. We saw the GBW at tt move by 1.4% between two
 runs of one deck at the default.
 
