@@ -12,10 +12,6 @@ cloadn outn 0 2p
 * KLU: ngspice's KLU solver gives this deck's figures to the printed digits on the
 * extraction in a fraction of the default solver's time (doc/ota_fc.md, run L4)
 .option klu
-* noopiter: Newton's first attempt, even from the nodesets below, can drive a CMFB
-* resistor's voltage coefficient out of range on the extraction at some corners, and
-* ngspice's error voids the run; gmin stepping from the nodesets converges there
-.option noopiter
 .option itl1=300 reltol=1e-5
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/2} v(inn)={vdd/2}
 * inner nets on the line through the sizing script's points of tt, 27 C, 1.6 and 1.8 V, in

@@ -758,11 +758,17 @@ circuit of that mode. Every deck starts Newton from the outputs at VCM with `.no
 and 300 iterations before gmin stepping, because gmin stepping from zero can overflow the
 voltage coefficient of the `res_xhigh_po` model ("out of range for ^"), which voids the
 run. On the extraction Newton started from the outputs alone overflowed the same model at
-some corners (ac at ss, 27 C, 1.98 V; loop at tt, 85 C, 1.6 V; noise at ss, -20 C, 1.6 V),
-and going to gmin stepping at once (`.option noopiter`) overflowed it at others (noise at
-sf, 27 C, 1.98 V). So `ac.sp`, `loop.sp`, `noise.sp` and `thd.sp` now set the inner nets'
-`.nodeset` lines at the sizing script's point of tt, 27 C, 1.8 V, as `mc.sp` and
-`rejection.sp` did. `ac.sp`, `loop.sp`, `supply.sp` and `mc.sp` set `.option klu`, ngspice's
+some corners (ac at ss, 27 C, 1.98 V; loop at tt, 85 C, 1.6 V; noise at ss, -20 C, 1.6 V).
+Inner nets' nodesets at one supply were no cure: at 1.6 V the 1.8 V point put XP above VDD,
+and Newton overflowed at tt. So `ac.sp`, `loop.sp`, `noise.sp` and `thd.sp` now set the
+inner nets' `.nodeset` lines on the straight line through the sizing script's points at tt,
+27 C, 1.6 and 1.8 V, in the deck's `vdd`; `design/ota_fc/benches.py` writes them, as for
+`mc.sp` and `rejection.sp`. Newton from those nodesets still overflows at a few points,
+which signoff then counts as runs without a value. Going to gmin stepping at once
+(`.option noopiter`) was tried and dropped: it overflowed at other points, and worse, it
+settled in a second operating point of the cell with no error printed (ac at ff, 85 C,
+1.6 V: outputs 780 mV from VCM, gain -23 dB; loop at tt, 27 C, 1.8 V with the default
+solver: no loop gain), so a figure of the wrong state would have been judged. `ac.sp`, `loop.sp`, `supply.sp` and `mc.sp` set `.option klu`, ngspice's
 KLU solver, which gave their figures to the printed digits at tt on the lumped extraction in
 a fraction of the default solver's time (run L4 of `doc/ota_fc.md`). The others keep the
 default solver: ngspice 45 has no noise analysis under KLU; `thd_pct` moved by 2.5% under it;

@@ -616,8 +616,8 @@ doublet well past its crossing, where the loop gain is already about 30 dB under
 
 The layout (`design/ota_fc/layout.py`, described in the README) is clean in DRC and LVS
 against the xschem LVS export, and Magic extracts it with `parasitics = "rc"` (run L1).
-The cell is 387.33 um by 402.025 um, 155,700 um2. The rows are still judged on the
-schematic, because a run on the extraction costs several times a schematic run.
+The cell is 387.33 um by 402.025 um, 155,700 um2. Since this issue the rows of
+`signoff/ota.toml` are judged on the extraction, with the supply nets lumped (below).
 
 ### Cost of the extraction
 
@@ -625,14 +625,18 @@ schematic, because a run on the extraction costs several times a schematic run.
 |---|---|---|---|---|
 | xschem simulation netlist | 623 | 16 | 0 | 53 |
 | Magic's RC extraction | 663 | 22,869 | 1,399 | 3,247 |
+| the same with VDD and VSS lumped (`make extraction`) | 663 | 5,744 | 1,399 | 2,089 |
 
-The extraction has 40 more transistors (the arrays' dummies, which the export leaves out),
-and its resistors are almost all between the contacts of the tap regions. Magic's
-resistance extraction joins every contact of a tap region to every other one, so the
-resistors grow as the square of the contacts. On 3,247 nodes there are 22,851 distinct
-node pairs with a resistor. The first form of the layout had a p-tap ring round the NMOS
-tiers and an n-well ring round the PMOS tiers, and its extraction held 62,818 resistors
-(the extraction of run L1 on 9f8829f), so those rings were taken out again.
+The extraction has 40 more transistors (the arrays' dummies, which the export leaves out).
+Its resistors sit mostly on the supply nets: Magic's resistance extraction makes a node of
+every contact cut on every layer of a contact row, so the taps, wells and contact rows of
+VDD and VSS carry 17,116 of the 22,860 resistors of `signoff extract` (VSS 12,796 and VDD
+4,320 in signoff's netlist of run L2). The first form of the layout had a p-tap ring round
+the NMOS tiers and an n-well ring round the PMOS tiers, and its extraction held 62,818
+resistors (the extraction of run L1 on 9f8829f), so those rings were taken out again. A
+guard ring with one contact every 2 um in place of full rows cut Magic's raw resistors of
+the OTA from 147,893 to 106,171, but not the time of a run under KLU (14.4 s against
+13.3 s for ac at tt), so that change was not kept (run L6).
 
 One run of each bench at tt, 1.8 V, 27 C, ngspice alone on one core, as signoff wrote the
 deck and with `.option klu` added (run L2):
@@ -647,24 +651,26 @@ deck and with `.option klu` added (run L2):
 | thd | 10.2 s | 8.3 s | | | 0.0101% | no value |
 | powerup, 10 us ramp | 7.0 s | 6.8 s | 74.1 s | 16.5 s | 3.345 mV | 3.299 mV |
 
-KLU gives the same figures to the printed digits for ac, loop, supply and powerup, and
-within 0.08% for the rejection sample. ngspice 45 refuses a noise analysis under KLU ("Noise
-simulation is not (yet) supported with 'option KLU'"), so the noise deck prints no figure
-with it. On the extraction the THD run stops in ngspice with a number out of range
-(4.669e+247) and gives no value.
+ngspice 45 refuses a noise analysis under KLU ("Noise simulation is not (yet) supported
+with 'option KLU'"). On the full extraction the THD run stopped with a number out of range
+(4.669e+247), and one Monte Carlo sample took 117 s (640 s under KLU). Counted against the
+OTA's runs in CI, one pass on the full extraction came to about 6,000 core-seconds before
+the Monte Carlo and THD runs and the faults, against 1,800 s for the whole stage on two
+cores.
 
-Counted against the OTA's runs in CI (ac, loop, noise and supply at 45 points, rejection at
-40 samples, powerup at 30 points, with KLU wherever it runs), one pass of the rows on this
-extraction comes to about 6,000 core-seconds before the Monte Carlo and THD runs and the
-faults, against 1,800 s for the whole stage on two cores. The rows therefore stay on the
-schematic until the extraction is smaller. The tap regions' contact rows are the place to
-start, because they give most of the resistors.
-
-The extraction also moves the figures. At tt the GBW falls by 27% and pm_dm by 11.7
-degrees, to 50.46 degrees against the row's 50, while pm_cm rises to 81.49 degrees. The
-long metal 4 bus lines and metal 3 stubs load the outputs and the folding nodes FP and FN
-with wiring capacitance. Moving the rows onto the extraction will need a floorplan with
-shorter FP, FN and output nets.
+Shorting the resistor networks of VDD and VSS in copies of the run folders' netlists took
+ac from 33.7 s to 10.3 s on the default solver, noise from 47 s to 5 s, mc from 145 s to
+28 s and thd from 328 s to 26 s, and moved no figure printed at tt by more than 0.04%
+but `thd_pct` (0.4%, where the full run had printed an overflow) (run L6, with several
+runs sharing the machine). Shorting VDD alone or VSS alone did not help the default
+solver, whose time swung from 29 s to 102 s between such copies. So the netlist that
+`signoff/ota.toml` simulates is the extraction with VDD and VSS lumped (`rislay/lump.py`,
+`make extraction`): every piece of a supply net is joined into the net, the resistors and
+capacitors between two of its pieces go, and every other element stays. Signal nets,
+TAIL with the input pair's n-well among them, keep their resistors. The cost is the supply
+rails' IR drop and the wells' distributed resistance, at 11 uA and below the loop's
+frequencies; `doc/reports/lump_compare.md` (run L3) puts every bench at tt on both
+netlists side by side.
 
 ## Runs
 
