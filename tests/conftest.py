@@ -150,6 +150,18 @@ def export(folder, schematic=ROOT / "xschem" / "ota_fc.sch", simulation=False):
     return netlist.read_text()
 
 
+def without_inner_nets(text, netlist_text):
+    """The deck for a netlist without the OTA's inner nets (a behavioural stand-in): the
+    decks' .nodeset lines name those nets, KLU refuses a node that is not in the matrix
+    ("KLU mode cannot create a new element"), and ngspice reads a nodeset whose value is an
+    expression on such a node as a syntax error. So such a netlist runs without KLU and
+    without the inner nets' nodesets; the OTA's own netlists keep both."""
+    if re.search(r"\bvcn\b", netlist_text, re.IGNORECASE):
+        return text
+    text = text.replace(".option klu\n", "")
+    return "".join(line for line in text.splitlines(keepends=True) if not line.startswith(".nodeset v(x1."))
+
+
 def simulate(folder, netlist_text, deck, corner, temp, vdd, plants=()):
     """A deck (a name in benches/ or a path) in plain ngspice on a netlist of ota_fc at one
     corner of the kit's library, with text replacements; returns its log."""
@@ -160,6 +172,7 @@ def simulate(folder, netlist_text, deck, corner, temp, vdd, plants=()):
     for old, new in plants:
         assert old in text
         text = text.replace(old, new)
+    text = without_inner_nets(text, netlist_text)
     library = kit_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     title, body = text.split("\n", 1)
     header = f".lib {library} {corner}\n.temp {temp}\n.param vdd={vdd}\n.include ota_fc.spice\n"
@@ -192,10 +205,7 @@ def bare(folder, netlist_text, deck, plants=(), vdd=1.8):
     for old, new in plants:
         assert old in text
         text = text.replace(old, new)
-    # The decks' .nodeset lines name the OTA's inner nets, which the stand-in lacks; ngspice's
-    # default solver adds such a node to the matrix, but KLU refuses it ("KLU mode cannot
-    # create a new element") and the analysis aborts, so the stand-in runs without KLU.
-    text = text.replace(".option klu\n", "")
+    text = without_inner_nets(text, netlist_text)
     title, body = text.split("\n", 1)
     (folder / "run.sp").write_text(f"{title}\n.temp 27\n.param vdd={vdd}\n.include ota_fc.spice\n{body}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,

@@ -768,16 +768,18 @@ which signoff then counts as runs without a value. Going to gmin stepping at onc
 (`.option noopiter`) was tried and dropped: it overflowed at other points, and worse, it
 settled in a second operating point of the cell with no error printed (ac at ff, 85 C,
 1.6 V: outputs 780 mV from VCM, gain -23 dB; loop at tt, 27 C, 1.8 V with the default
-solver: no loop gain), so a figure of the wrong state would have been judged. `ac.sp`, `loop.sp`, `supply.sp` and `mc.sp` set `.option klu`, ngspice's
-KLU solver, which gave their figures to the printed digits at tt on the lumped extraction in
-a fraction of the default solver's time (run L4 of `doc/ota_fc.md`). The others keep the
-default solver: ngspice 45 has no noise analysis under KLU; `thd_pct` moved by 2.5% under it;
-`rejection.sp` was not compared; and under KLU the power-up of the schematic at ss, 85 C,
+solver: no loop gain), so a figure of the wrong state would have been judged. `supply.sp` and `mc.sp` set `.option klu`, ngspice's KLU solver, which gave their figures to
+the printed digits at tt on the lumped extraction in a fraction of the default solver's
+time (run L4 of `doc/ota_fc.md`); `mc.sp` starts from its nodesets at its one point. The
+others keep the default solver. ngspice 45 has no noise analysis under KLU, `thd_pct` moved
+by 2.5% under it, and `rejection.sp` was not compared. For `ac.sp` and `loop.sp` KLU was
+tried and dropped, because from the same nodesets it settled in the second operating point
+(ac at fs, -20 C, 1.8 V and at sf, 27 C, 1.8 V on the extraction, outputs 840 to 880 mV from
+VCM; ac at tt, -20 C, 1.98 V on the schematic from the outputs' nodeset alone, 925 mV),
+where the default solver did not. And under KLU the power-up of the schematic at ss, 85 C,
 1.98 V ended with the outputs 904 mV from VCM and 7.7 uA drawn, where the default solver
-gives 0.53 mV. That power-up run depends on the solver's path, which says the start-up
-margin there is thin (a finding for the power-up rows in issue 28). KLU also found a second
-operating point of the schematic at tt, -20 C, 1.98 V (outputs 925 mV low, gain 7.5 dB)
-from the outputs' nodeset alone, which the inner nets' nodesets now steer clear of. `reltol` is 1e-5, because the default 1e-3 leaves the DC point about 1 mV loose,
+gives 0.53 mV. That the power-up's end depends on the solver's path says the start-up
+margin there is thin; it is left for the power-up rows on the extraction. `reltol` is 1e-5, because the default 1e-3 leaves the DC point about 1 mV loose,
 which is 3% of a weak-inversion current. We saw the GBW at tt move by 1.4% between two
 runs of one deck at the default.
 
