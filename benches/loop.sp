@@ -11,15 +11,6 @@ cloadn outn 0 2p
 * 1 mV of VSG is 3% of a weak-inversion current
 .option itl1=300 reltol=1e-5
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(pinp)={vdd/2} v(pinn)={vdd/2}
-* inner nets on the line through the sizing script's points of tt, 27 C, 1.6 and 1.8 V, in
-* vdd: on the extraction
-* Newton started from the outputs alone can overflow the resistor model's voltage
-* coefficient. design/ota_fc/benches.py writes the lines of x1's nets from sizes.toml.
-.nodeset v(x1.vcn)={0.779+0.001*(vdd-1.6)} v(x1.vbp)={0.590+1.000*(vdd-1.6)} v(x1.vcp)={0.435+1.000*(vdd-1.6)}
-.nodeset v(x1.fp)={0.195+0.005*(vdd-1.6)} v(x1.fn)={0.195+0.005*(vdd-1.6)} v(x1.xp)={1.418+0.997*(vdd-1.6)}
-.nodeset v(x1.xn)={1.418+0.997*(vdd-1.6)} v(x1.tail)={1.115+0.491*(vdd-1.6)} v(x1.cmfb)={0.760+1.002*(vdd-1.6)}
-.nodeset v(x1.cmo)={0.763+0.995*(vdd-1.6)} v(x1.s1a)={0.417+0.441*(vdd-1.6)} v(x1.s1b)={0.417+0.441*(vdd-1.6)}
-.nodeset v(x1.s2a)={0.417+0.441*(vdd-1.6)} v(x1.s2b)={0.417+0.441*(vdd-1.6)}
 
 * one probe in series with each output pin, ahead of the load, the feedback and the
 * sense inputs; a voltage and a current injection each, driven in antiphase for the

@@ -10,9 +10,6 @@ cloadn outn 0 2p
 * Newton from the outputs at VCM, with room to converge before gmin stepping, whose
 * steps can overflow the high-poly resistor's voltage coefficient; reltol 1e-5 because
 * 1 mV of VSG is 3% of a weak-inversion current
-* KLU: ngspice's KLU solver gives this deck's figures to the printed digits on the
-* extraction in a fraction of the default solver's time (doc/ota_fc.md, run L4)
-.option klu
 .option itl1=300 reltol=1e-5
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 

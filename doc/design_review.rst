@@ -405,15 +405,16 @@ from the review of the plan for Release 3.
        lumping to a small case, and refuses a resistor that joins a supply to another
        net, an unknown line and a net that is no port.
    * - 27
-     - On the extraction Newton started from the outputs' nodeset alone overflowed the
-       ``res_xhigh_po`` model at some corners, and gmin stepping from the start overflowed
-       it at others; an error voids the run. Under KLU the schematic even settled in a
-       second operating point at tt, -20 C, 1.98 V (outputs 925 mV low).
+     - On the extraction Newton started from the outputs' nodeset overflows the
+       ``res_xhigh_po`` model's voltage coefficient at a few points, and the error voids
+       the run. Inner nets' nodesets, gmin stepping at once and KLU each settled some run
+       in a second operating point of the cell (outputs far from VCM) without an error.
      - medium
-     - ``ac.sp``, ``loop.sp``, ``noise.sp`` and ``thd.sp`` set the inner nets' nodesets
-       from the sizing script's point, as ``mc.sp`` and ``rejection.sp`` did, and
-       ``design/ota_fc/benches.py`` writes them. The power-up deck keeps no nodeset.
-     - ``make ota-signoff`` on the extraction; ``make generated`` fails on stale lines.
+     - None kept: the decks start as on the schematic, and each row with a voided run
+       stays on the pending list with its points. The second operating point is a finding
+       for the rows on the extraction.
+     - ``make ota-signoff``; the attempts are in the README, section "OTA sign-off on the
+       layout".
    * - 28
      - Under KLU the schematic's power-up at ss, 85 C, 1.98 V ended with the outputs
        904 mV from VCM, where the default solver reaches 0.53 mV: the outcome of that

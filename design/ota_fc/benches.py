@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Writes the OTA's operating-point and start-up benches (benches/op.sp, benches/startup.sp)
-and the inner-net .nodeset lines of benches/mc.sp, rejection.sp, ac.sp, loop.sp, noise.sp
-and thd.sp from
+and the inner-net .nodeset lines of benches/mc.sp and benches/rejection.sp from
 design/ota_fc/sizes.toml; --check fails when the committed decks differ."""
 
 import argparse
@@ -13,24 +12,17 @@ from schematic import ROOT, SIZES, SchematicError, load
 OP = ROOT / "benches" / "op.sp"
 STARTUP = ROOT / "benches" / "startup.sp"
 
-# inner nets started from the sizing script's operating point: deck, supply of the point
-# (None: the line through the points at 1.6 and 1.8 V, in the deck's vdd), cell net and the
-# script's node
+# inner nets started from the sizing script's operating point: deck, supply of the point,
+# cell net and the script's node
 NODESETS = {
     ROOT / "benches" / "mc.sp": (1.6, [("vcn", "VCN"), ("vbp", "VBP"), ("vcp", "VCP"), ("fp", "F"), ("fn", "F"),
                                       ("xp", "X"), ("xn", "X"), ("tail", "TAIL"), ("cmfb", "CMFB"), ("cmo", "CMO"),
                                       ("s1a", "S"), ("s1b", "S"), ("s2a", "S"), ("s2b", "S")]),
-    **{ROOT / "benches" / f"{deck}.sp": (None, [("vcn", "VCN"), ("vbp", "VBP"), ("vcp", "VCP"), ("fp", "F"),
-                                              ("fn", "F"), ("xp", "X"), ("xn", "X"), ("tail", "TAIL"),
-                                              ("cmfb", "CMFB"), ("cmo", "CMO"), ("s1a", "S"), ("s1b", "S"),
-                                              ("s2a", "S"), ("s2b", "S")])
-       for deck in ("ac", "loop", "noise", "thd")},
     ROOT / "benches" / "rejection.sp": (1.8, [("tail", "TAIL"), ("fp", "F"), ("fn", "F"), ("xp", "X"), ("xn", "X"),
                                              ("cmfb", "CMFB"), ("cmo", "CMO"), ("vbp", "VBP"), ("vcn", "VCN"),
                                              ("vcp", "VCP")]),
 }
 NODESET = ".nodeset v(x1."
-LOW, HIGH = 1.6, 1.8
 
 # the sizing script's nodes as the op bench prints them: node, net of the bench
 NODE_NETS = {"VBN": "iref", "RF": "x1.rf", "VCN": "x1.vcn", "VBP": "x1.vbp", "VCP": "x1.vcp", "MBPX": "x1.mbpx",
@@ -93,22 +85,12 @@ def operating_point(data, vdd):
 
 
 def nodeset_lines(data, vdd, nets):
-    if vdd is None:
-        low, high = operating_point(data, LOW), operating_point(data, HIGH)
-        missing = sorted({node for _, node in nets} - (set(low) & set(high)))
-        if missing:
-            raise SchematicError(f"the operating points at tt, {LOW} and {HIGH} V have no node {missing[0]}")
-        entries = [f"v(x1.{net})={{{low[node]:.3f}+{(high[node] - low[node]) / (HIGH - LOW):.3f}*(vdd-{LOW})}}"
-                   for net, node in nets]
-        per_line = 3
-    else:
-        nodes = operating_point(data, vdd)
-        missing = sorted({node for _, node in nets} - set(nodes))
-        if missing:
-            raise SchematicError(f"the operating point at tt, {vdd} V has no node {missing[0]}")
-        entries = [f"v(x1.{net})={nodes[node]:.3f}" for net, node in nets]
-        per_line = PER_LINE
-    return [".nodeset " + " ".join(entries[start:start + per_line]) for start in range(0, len(entries), per_line)]
+    nodes = operating_point(data, vdd)
+    missing = sorted({node for _, node in nets} - set(nodes))
+    if missing:
+        raise SchematicError(f"the operating point at tt, {vdd} V has no node {missing[0]}")
+    entries = [f"v(x1.{net})={nodes[node]:.3f}" for net, node in nets]
+    return [".nodeset " + " ".join(entries[start:start + PER_LINE]) for start in range(0, len(entries), PER_LINE)]
 
 
 def with_nodesets(deck, lines):

@@ -757,29 +757,26 @@ one with the current probes, combined as 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) on 
 circuit of that mode. Every deck starts Newton from the outputs at VCM with `.nodeset`
 and 300 iterations before gmin stepping, because gmin stepping from zero can overflow the
 voltage coefficient of the `res_xhigh_po` model ("out of range for ^"), which voids the
-run. On the extraction Newton started from the outputs alone overflowed the same model at
-some corners (ac at ss, 27 C, 1.98 V; loop at tt, 85 C, 1.6 V; noise at ss, -20 C, 1.6 V).
-Inner nets' nodesets at one supply were no cure: at 1.6 V the 1.8 V point put XP above VDD,
-and Newton overflowed at tt. So `ac.sp`, `loop.sp`, `noise.sp` and `thd.sp` now set the
-inner nets' `.nodeset` lines on the straight line through the sizing script's points at tt,
-27 C, 1.6 and 1.8 V, in the deck's `vdd`; `design/ota_fc/benches.py` writes them, as for
-`mc.sp` and `rejection.sp`. Newton from those nodesets still overflows at a few points,
-which signoff then counts as runs without a value. Going to gmin stepping at once
-(`.option noopiter`) was tried and dropped: it overflowed at other points, and worse, it
-settled in a second operating point of the cell with no error printed (ac at ff, 85 C,
-1.6 V: outputs 780 mV from VCM, gain -23 dB; loop at tt, 27 C, 1.8 V with the default
-solver: no loop gain), so a figure of the wrong state would have been judged. `supply.sp` and `mc.sp` set `.option klu`, ngspice's KLU solver, which gave their figures to
-the printed digits at tt on the lumped extraction in a fraction of the default solver's
-time (run L4 of `doc/ota_fc.md`); `mc.sp` starts from its nodesets at its one point. The
-others keep the default solver. ngspice 45 has no noise analysis under KLU, `thd_pct` moved
-by 2.5% under it, and `rejection.sp` was not compared. For `ac.sp` and `loop.sp` KLU was
-tried and dropped, because from the same nodesets it settled in the second operating point
-(ac at fs, -20 C, 1.8 V and at sf, 27 C, 1.8 V on the extraction, outputs 840 to 880 mV from
-VCM; ac at tt, -20 C, 1.98 V on the schematic from the outputs' nodeset alone, 925 mV),
-where the default solver did not. And under KLU the power-up of the schematic at ss, 85 C,
+run. On the extraction that Newton overflows the same model at a few points, and signoff
+counts each such run as one without a value; the rows concerned stay on the pending list
+with their points. Three remedies were tried and dropped, because each
+settled some run in a second operating point of the cell, with its outputs far from VCM,
+and printed no error there, so a figure of the wrong state would have been judged:
+
+| Tried | Where it settled in the second operating point |
+|---|---|
+| the inner nets' `.nodeset` lines on the straight line through the sizing script's points at tt, 27 C, 1.6 and 1.8 V | on the schematic: ac at ss, -20 C, 1.6 V (gain -128 dB) and noise at sf, 27 C, 1.98 V (114,493 uVrms) |
+| the same with gmin stepping at once (`.option noopiter`) | ac at ff, 85 C, 1.6 V (outputs 780 mV from VCM, gain -23 dB); loop at tt, 27 C, 1.8 V with the default solver (no loop gain) |
+| the same with KLU in `ac.sp` and `loop.sp` | ac at fs, -20 C, 1.8 V and at sf, 27 C, 1.8 V (outputs 840 to 880 mV from VCM) |
+
+`mc.sp` alone sets `.option klu`, ngspice's KLU solver: it gave the deck's figures to the
+printed digits on two mismatch samples at tt, 1.6 V on the lumped extraction in 9 s against
+23 s (run L4 of `doc/ota_fc.md`), and it starts from its nodesets at its one point. The
+other decks keep the default solver. Under KLU the power-up of the schematic at ss, 85 C,
 1.98 V ended with the outputs 904 mV from VCM and 7.7 uA drawn, where the default solver
-gives 0.53 mV. That the power-up's end depends on the solver's path says the start-up
-margin there is thin; it is left for the power-up rows on the extraction. `reltol` is 1e-5, because the default 1e-3 leaves the DC point about 1 mV loose,
+gives 0.53 mV. That the cell has a second operating point which a bench can reach from a
+start near the first, and that the power-up's end there depends on the solver's path, are
+findings for the rows on the extraction: the start-up margin at that corner is not shown. `reltol` is 1e-5, because the default 1e-3 leaves the DC point about 1 mV loose,
 which is 3% of a weak-inversion current. We saw the GBW at tt move by 1.4% between two
 runs of one deck at the default.
 
@@ -856,13 +853,12 @@ the rings' contact rows), which made each bench run several times slower, so the
 taken out again.
 
 The cell measures 387.33 um by 402.025 um, 155,700 um2, three times the 50,000 um2 of the
-stretch row `area`. `make layout-check`, a stage of `make test`, runs `signoff run
-signoff/ota_layout.toml --only drc,lvs,pex` on a configuration with the layout and the
-xschem LVS export, and both DRC and LVS pass (run L1 of `doc/ota_fc.md`). Its last line is
-SIGNOFF PARTIAL, which is no sign-off. The rows of `signoff/ota.toml` are still judged
-on the schematic, because one run on the extraction takes several times as long (the cost
-table of `doc/ota_fc.md`). `make layout-picture` renders `doc/ota_fc_layout.png` with the
-klayout module (`scripts/layout_picture.py`).
+stretch row `area`. `signoff/ota.toml` holds the layout to DRC and LVS against the xschem
+LVS export and simulates every row on its extraction (section "OTA sign-off on the
+layout"). `make layout-check` runs DRC, LVS and extraction alone on the study
+configuration `signoff/ota_layout.toml` (its last line is SIGNOFF PARTIAL, which is no
+sign-off), and `make layout-picture` renders `doc/ota_fc_layout.png` with the klayout
+module (`scripts/layout_picture.py`).
 
 ![ota_fc layout](doc/ota_fc_layout.png)
 
