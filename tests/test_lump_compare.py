@@ -64,3 +64,17 @@ def test_pairs_in_either_order_of_size():
 def test_one_sided_figures_fail(full, lumped, message):
     with pytest.raises(CompareError, match=message):
         pair(full, lumped)
+
+
+def test_a_voided_run_is_shown_not_compared():
+    text = PRINTED + ("supply tt temp=27.0 vdd=1.8: ngspice: Error: -1.5e+156, 2 out of range for ^; "
+                      "see build/x/run.log\n")
+    full = parse(text, ["ac", "loop", "supply"])
+    lumped = parse(text.replace("supply tt temp=27.0 vdd=1.8: ngspice: Error: -1.5e+156, 2 out of range for ^; "
+                                "see build/x/run.log", "supply tt temp=27.0 vdd=1.8: idd_ua=11.25"),
+                   ["ac", "loop", "supply"])
+    rows = pair(full, lumped)
+    void = [row for row in rows if row[0].startswith("supply")]
+    assert void == [("supply at tt temp=27.0 vdd=1.8", "no value",
+                     "ngspice: Error: -1.5e+156, 2 out of range for ^", "valued", None)]
+    assert "no value on a side" in report(rows, {"full": 1, "lumped": 1}, "abc")

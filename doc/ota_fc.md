@@ -672,6 +672,48 @@ rails' IR drop and the wells' distributed resistance, at 11 uA and below the loo
 frequencies; `doc/reports/lump_compare.md` (run L3) puts every bench at tt on both
 netlists side by side.
 
+### Sign-off on the layout
+
+`make ota-signoff` now runs DRC, LVS and extraction of the layout and every row on the
+lumped extraction (run L5, `taskset -c 2-7`, at beeb0ad). DRC, LVS (639 devices and the 10
+ports) and extraction pass; the verdict is SIGNOFF OPEN. Against the schematic (run R5,
+whose design and decks give the same row figures as now):
+
+| Row | Limit | Worst on the extraction | At | Runs without a value | Worst on the schematic | At |
+|---|---|---|---|---|---|---|
+| dc_gain | at least 60 dB | 71.88 dB | fs, -20 C, 1.6 V | 4 of 45 | 71.89 dB | fs, -20 C, 1.6 V |
+| gbw | at least 1 MHz | 2.064 MHz | fs, 85 C, 1.6 V | 4 of 45 | 2.830 MHz | fs, 85 C, 1.6 V |
+| pm_dm | at least 50 deg | 49.71 deg, missed at 7 points | ss, -20 C, 1.98 V | 3 of 45 | 60.38 deg | ss, -20 C, 1.6 V |
+| pm_cm | at least 50 deg | 73.09 deg | ff, 85 C, 1.98 V | 3 of 45 | 59.31 deg | fs, 85 C, 1.6 V |
+| noise | at most 7.0 uVrms | 6.824 uVrms | fs, 85 C, 1.6 V | 5 of 45 | 6.749 uVrms | fs, 85 C, 1.6 V |
+| supply_current | at most 12 uA | 11.253 uA | tt, 27 C, 1.8 V | | 11.253 uA | tt, 27 C, 1.8 V |
+| mc_yield | at least 0.95 | 1.0 | tt, 27 C, 1.6 V, 40 samples | | 1.0 | |
+| startup_fast | at most 50 mV | 9.03 mV | ss, -20 C, 1.6 V | | 9.04 mV | ss, -20 C, 1.6 V |
+| startup_slow | at most 50 mV | 9.03 mV | ss, -20 C, 1.6 V | | 9.04 mV | ss, -20 C, 1.6 V |
+| cmrr (stretch) | at least 80 dB | 91.78 dB | tt, sample 29 | | | |
+| psrr (stretch) | at least 70 dB | 81.04 dB | tt, sample 3 | | | |
+| thd (stretch) | at most 1% | 0.0353% | fs, 85 C, 1.6 V | 2 of 15 | | |
+| area (stretch) | at most 50,000 um2 | 155,716 um2 | | | | |
+
+The worst figures on the extraction are over the runs that gave a value. A run without a
+value is one where ngspice printed an overflow of the `res_xhigh_po` model's voltage
+coefficient while Newton sought the operating point, and signoff voids such a run; the
+points are listed on the pending rows. The README, section "OTA sign-off on the layout",
+lists three starts that were tried against it and why each was dropped: each settled some
+run in a second operating point of the cell without an error.
+
+The extraction costs the GBW 27% at its worst point and pm_dm about 10 degrees, which
+falls under its limit at seven cold slow-corner points: the metal 4 bus lines and metal 3
+stubs of the floorplan load the folding nodes FP and FN and the outputs. pm_cm rises by
+14 degrees, the gain and the noise barely move, and the power-up rows move by 0.01 mV.
+The rows that miss or lack a value stay on the pending list with their points.
+
+The faults of the layout (run L5): `layout_drift` (the sinks array's unit at L = 19.75 um in
+`layout.py` alone) and `startup_removed` (MSU out of the schematic alone) must fail LVS,
+and `startup_removed_layout` (MSU out of both) must fail `spec:startup_fast`. signoff cannot
+judge `tail_shrunk` while `spec:gbw` has runs without a value on the clean copy, so it stands
+as a pending row.
+
 ## Runs
 
 | Run | Command | Commit |
@@ -722,6 +764,10 @@ netlists side by side.
 | B7 | `.venv/bin/python -m pytest -q -rx -s tests/test_ota_benches.py -k output_range`, the listed miss with its reason brought up to date | 4244ebb with that reason |
 | L1 | `taskset -c 2-5 make layout-check` (`signoff run signoff/ota_layout.toml --only drc,lvs,pex`), ending SIGNOFF PARTIAL with drc, lvs and pex passed; the counts of its extracted netlist and of `build/xschem/ota_fc_sim.spice` | 1523a26 |
 | L2 | `signoff sim signoff/ota_layout.toml BENCH --corner tt --at vdd=1.8 --at temp=27` and the same with `signoff/ota.toml ... --schematic`, then `ngspice -b` on each run folder's `run.sp` on one core, as written and with `.option klu` before `.control` | 1523a26 |
+| L3 | `taskset -c 0,1 make lump-compare` (`scripts/lump_compare.py`), which writes `doc/reports/lump_compare.md`: every bench but mc at tt on the full and on the lumped extraction | beeb0ad with the script of the commit after it |
+| L4 | `ngspice -b` on one core on copies of the run folders of two mc samples (1 and 10) at tt, 1.6 V of a sign-off run on the lumped extraction, as written (KLU) and with `.option klu` taken out | 7d09db6 |
+| L5 | `taskset -c 2-7 make ota-signoff`, ending SIGNOFF OPEN with drc, lvs and pex passed | beeb0ad |
+| L6 | experiments outside the repository: Magic's extraction (signoff's commands) of a 100 um by 20 um ring with full rows and with a contact every 2 and 5 um (5,078, 796 and 334 resistors), the OTA with such rings (`make layout-check`, then ac at tt); copies of run folders of `signoff sim signoff/ota_layout.toml` whose netlists had the resistors of VDD, VSS and TAIL shorted by a script, run with `ngspice -b`, up to six at once | cfb559e and uncommitted changes |
 
 Runs before R4 other than T were started under `taskset -c 4-7`, and every ngspice run
 used one thread. The Python that drove Z2, O1, O2 and V, the decks of F, U0 and E0, and the
