@@ -725,9 +725,10 @@ names as `extracted`). Every other net keeps its resistors, and every capacitor 
 those between two pieces of one supply net. The supplies' resistor networks run through
 every tap, well and contact row: they hold three quarters of the extraction's resistors,
 made each run several times slower and, with ngspice's default solver, numerically
-fragile, and they move no figure at tt by more than 0.1% except near-zero errors
+fragile. At tt, lumping them moves the gain, GBW, both phase margins, the noise and the
+currents by at most 0.06%, `thd_pct` by 0.23% and the output CM errors by about 37 uV
 (`make lump-compare`, which writes `doc/reports/lump_compare.md`; run L3 of
-`doc/ota_fc.md`). Until 2219f8e the rows ran on the LVS export, which has no junction
+`doc/ota_fc.md`; the supply deck gave no value on the full extraction there). Until 2219f8e the rows ran on the LVS export, which has no junction
 geometry; from then until the layout they ran on the xschem simulation netlist. The
 benches are plain ngspice decks in `benches/`:
 

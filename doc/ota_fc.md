@@ -669,8 +669,13 @@ solver, whose time swung from 29 s to 102 s between such copies. So the netlist 
 capacitors between two of its pieces go, and every other element stays. Signal nets,
 TAIL with the input pair's n-well among them, keep their resistors. The cost is the supply
 rails' IR drop and the wells' distributed resistance, at 11 uA and below the loop's
-frequencies; `doc/reports/lump_compare.md` (run L3) puts every bench at tt on both
-netlists side by side.
+frequencies. `doc/reports/lump_compare.md` (run L3) puts every bench but mc at tt on both
+netlists side by side: the gain, GBW, both phase margins, the noise, PSRR and the currents
+move by at most 0.08%, `thd_pct` by 0.23%, the nominal CMRR (138 dB, with no mismatch) by
+0.21%, the power-up's settling time by 0.27%, and the output CM errors by about 37 uV
+(1.1% of 3.3 mV). The supply deck gave no value on the full extraction (an overflow of the
+resistor model); on the lumped one it reads 11.2531 uA, as the full extraction did in
+run L2.
 
 ### Sign-off on the layout
 
@@ -764,7 +769,7 @@ as a pending row.
 | B7 | `.venv/bin/python -m pytest -q -rx -s tests/test_ota_benches.py -k output_range`, the listed miss with its reason brought up to date | 4244ebb with that reason |
 | L1 | `taskset -c 2-5 make layout-check` (`signoff run signoff/ota_layout.toml --only drc,lvs,pex`), ending SIGNOFF PARTIAL with drc, lvs and pex passed; the counts of its extracted netlist and of `build/xschem/ota_fc_sim.spice` | 1523a26 |
 | L2 | `signoff sim signoff/ota_layout.toml BENCH --corner tt --at vdd=1.8 --at temp=27` and the same with `signoff/ota.toml ... --schematic`, then `ngspice -b` on each run folder's `run.sp` on one core, as written and with `.option klu` before `.control` | 1523a26 |
-| L3 | `taskset -c 0,1 make lump-compare` (`scripts/lump_compare.py`), which writes `doc/reports/lump_compare.md`: every bench but mc at tt on the full and on the lumped extraction | beeb0ad with the script of the commit after it |
+| L3 | `taskset -c 0,1 make lump-compare` (`scripts/lump_compare.py`), which writes `doc/reports/lump_compare.md`: every bench but mc at tt on the full and on the lumped extraction | 417b899 |
 | L4 | `ngspice -b` on one core on copies of the run folders of two mc samples (1 and 10) at tt, 1.6 V of a sign-off run on the lumped extraction, as written (KLU) and with `.option klu` taken out | 7d09db6 |
 | L5 | `taskset -c 2-7 make ota-signoff`, ending SIGNOFF OPEN with drc, lvs and pex passed | beeb0ad |
 | L6 | experiments outside the repository: Magic's extraction (signoff's commands) of a 100 um by 20 um ring with full rows and with a contact every 2 and 5 um (5,078, 796 and 334 resistors), the OTA with such rings (`make layout-check`, then ac at tt); copies of run folders of `signoff sim signoff/ota_layout.toml` whose netlists had the resistors of VDD, VSS and TAIL shorted by a script, run with `ngspice -b`, up to six at once | cfb559e and uncommitted changes |
