@@ -713,11 +713,15 @@ stubs of the floorplan load the folding nodes FP and FN and the outputs. pm_cm r
 14 degrees, the gain and the noise barely move, and the power-up rows move by 0.01 mV.
 The rows that miss or lack a value stay on the pending list with their points.
 
-The faults of the layout (run L5): `layout_drift` (the sinks array's unit at L = 19.75 um in
-`layout.py` alone) and `startup_removed` (MSU out of the schematic alone) must fail LVS,
-and `startup_removed_layout` (MSU out of both) must fail `spec:startup_fast`. signoff cannot
+The faults of the layout, in run L5: `layout_drift` (the sinks array's unit at L = 19.75 um
+in `layout.py` alone) fails LVS ("XMSINKP[1] is nfet_01v8 W=42 L=20 in the schematic and
+W=42 L=19.75 in the layout", and the same for every device of that unit); `startup_removed`
+(MSU out of the schematic alone) fails LVS ("nfet_01v8: 16 in the layout, 15 in the
+schematic"); `startup_removed_layout` (MSU out of both) fails `spec:startup_fast` with
+988.9 mV at fs, 10 us, -20 C, 1.98 V, all 20 points between 798 and 989 mV. signoff cannot
 judge `tail_shrunk` while `spec:gbw` has runs without a value on the clean copy, so it stands
-as a pending row.
+as a pending row; its copy with the tail and the layout's MTAIL at an eighth builds and
+extracts (run L5).
 
 ## Runs
 
